@@ -1,0 +1,43 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit clean
+
+all: sequencer
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest gdstk
+
+venv: $(PYTHON)
+
+sizing: $(PYTHON)
+	$(PYTHON) sizing/gmid.py --out build/sizing
+
+build/sequencer/sequencer.vvp: rtl/sequencer.sv rtl/build.sh
+	bash rtl/build.sh
+
+build/sequencer/sequencer_cells.sp: rtl/sequencer.sv rtl/synth.sh rtl/synth.tcl rtl/cells_to_spice.py | $(PYTHON)
+	bash rtl/synth.sh
+
+sequencer: build/sequencer/sequencer.vvp build/sequencer/sequencer_cells.sp
+
+stimulus: $(PYTHON)
+	$(PYTHON) benches/stimulus.py --out tests/cases/burst_2mhz.inc
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: sequencer $(PYTHON)
+	signoff run signoff/sievra.toml
+
+test: pytest signoff
+
+transmit: sequencer $(PYTHON)
+	signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000,cload=20p
+	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png
+
+clean:
+	rm -rf build

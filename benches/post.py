@@ -1,0 +1,98 @@
+"""Figures of the burst and sweep benches, from the data files that their decks write."""
+
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import measure  # noqa: E402
+
+F0 = 2e6
+BURST_START = 4e-6
+BURST_SPAN = 6e-6
+SETTLE_TOLERANCE = 0.01
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("error: SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def hd2(folder):
+    data = measure.read_wrdata(folder / "hd2.txt", ["time", "v(out)", "v(vref)"])
+    signal = data["v(out)"] - data["v(vref)"]
+    print(f"hd2_dbc = {measure.hd2_dbc(data['time'], signal, F0):.3f}")
+
+
+def bandwidth(folder):
+    files = sorted(folder.glob("bandwidth_[0-9]*"), key=lambda path: int(path.name.split("_")[1]))
+    if not files:
+        raise SystemExit(f"error: no bandwidth_N data in {folder}")
+    frequencies, gains = [], []
+    for path in files:
+        data = measure.read_wrdata(path, ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)", "stimulus_hz"])
+        frequency = float(data["stimulus_hz"][0])
+        time = data["time"]
+        output = measure.sine_amplitude(time, data["v(out)"] - data["v(vref)"], frequency, 4)
+        source = measure.sine_amplitude(time, data["v(dp)"] - data["v(dn)"], frequency, 4)
+        frequencies.append(frequency)
+        gains.append(20 * math.log10(output / source))
+    print(f"f3db_mhz = {measure.f3db_hz(frequencies, gains) / 1e6:.3f}")
+
+
+def read_figures(path):
+    figures = {}
+    if not path.exists():
+        raise SystemExit(f"error: {path} is missing")
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            figures[name.strip()] = float(value.split()[0])
+    return figures
+
+
+def transmit(folder):
+    edges = read_figures(folder / "edges.txt")
+    for name in ("t_en_rise", "t_ready", "t_en_fall"):
+        if name not in edges:
+            raise SystemExit(f"error: {name} missing from edges.txt")
+    data = measure.read_wrdata(folder / "transmit.txt",
+                               ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)"])
+    time = data["time"]
+    output = data["v(out)"] - data["v(vref)"]
+    source = data["v(dp)"] - data["v(dn)"]
+
+    # quiet record before the burst gives the settled value
+    quiet = (time >= BURST_START - 0.2e-6) & (time <= BURST_START)
+    if not quiet.any():
+        raise SystemExit("error: no samples before the burst")
+    before = time <= BURST_START
+    settled = output[quiet].mean()
+    settle = measure.settling_time(time[before], output[before], edges["t_en_rise"], settled, SETTLE_TOLERANCE)
+    wake = max(edges["t_ready"] - edges["t_en_rise"], settle)
+
+    windows = [(time[0], edges["t_ready"]), (edges["t_en_fall"], edges["t_en_fall"] + 1e-6)]
+    excursion = measure.max_excursion(time, output, 0.0, windows)
+
+    burst = (time >= BURST_START) & (time <= BURST_START + BURST_SPAN)
+    gain = measure.gain_db(time[burst], source[burst], output[burst], F0)
+
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"ref_error_mv = {excursion * 1e3:.3f}")
+    print(f"gain_db = {gain:.3f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]](run_dir())
+
+
+BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit}
+
+if __name__ == "__main__":
+    main()

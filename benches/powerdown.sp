@@ -1,0 +1,29 @@
+powerdown: both rails asleep, with the sequencer as kit cells and the clock running
+.param amp=0
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/dac.inc
+.include $ROOT/benches/clock.inc
+.include $ROOT/circuits/sievra_analog.sp
+.include $ROOT/circuits/sievra.sp
+.include $ROOT/build/sequencer/sequencer_cells.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+VCODE CODE 0 0
+VENS ENS 0 0
+REN ENS EN 50
+XDUT VDD VDDH 0 INP INN VREF OUT EN CLK READY sievra
+CREADY READY 0 5f
+
+.control
+set num_threads=1
+save i(vdd) i(vddh)
+tran 1n 4u
+meas tran i_vdd avg i(vdd) from=3u to=4u
+meas tran i_vddh avg i(vddh) from=3u to=4u
+let idd_vdd_ua = -i_vdd*1e6
+let idd_vddh_ua = -i_vddh*1e6
+let idd_ua = idd_vdd_ua + idd_vddh_ua
+echo "idd_vdd_ua = $&idd_vdd_ua"
+echo "idd_vddh_ua = $&idd_vddh_ua"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

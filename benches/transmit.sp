@@ -1,0 +1,34 @@
+transmit: asleep, wake with a runt enable, a 2 MHz burst at gain 10, asleep again
+.param amp=0.2 burst_delay=4u
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/dac.inc
+.include $ROOT/benches/clock.inc
+.include $ROOT/tests/cases/burst_2mhz.inc
+.include $ROOT/circuits/sievra_analog.sp
+.include $ROOT/circuits/sievra.sp
+.include $ROOT/circuits/sievra_sequencer.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* EN rises at 1 us, drops for 30 ns in the first count, falls 0.5 us after the burst
+VENS ENS 0 PWL(0 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0 1.53u 0 1.532u {vdd} 10.5u {vdd} 10.502u 0)
+REN ENS EN 50
+XDUT VDD VDDH 0 INP INN VREF OUT EN CLK READY sievra
+CREADY READY 0 5f
+
+.control
+set num_threads=1
+save v(out) v(vref) v(dp) v(dn) v(en) v(ready) v(xdut.xana.xcore.xdn)
+tran 1n 11.6u 0 2.5n
+let half = @vdd[dc]/2
+meas tran t_en_rise when v(en)=$&half rise=2
+meas tran t_ready when v(ready)=$&half rise=1
+meas tran t_en_fall when v(en)=$&half fall=2
+meas tran pulldown_gate_min_v min v(xdut.xana.xcore.xdn) from=4u to=10u
+meas tran mirror_vds_min_v min v(xdut.xana.xcore.xdn) from=4u to=10u
+print t_en_rise t_ready t_en_fall > edges.txt
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata transmit.txt v(out) v(vref) v(dp) v(dn)
+.endc
+.end

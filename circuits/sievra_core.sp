@@ -1,0 +1,15 @@
+* sievra_core: transimpedance stage, follower and feedback network
+
+.subckt sievra_core VDDH VSS A VBP VCASN INP INN VIP VIN OUT VREF XMID BIAS_EN_H BIAS_ENB_H
+XTIA VDDH VSS A XUP XDN VBP VCASN BIAS_EN_H BIAS_ENB_H sievra_tia
+XFOL VDDH VSS XUP XMID XDN OUT BIAS_EN_H BIAS_ENB_H sievra_follower
+XFB INP INN VIP VIN OUT VREF VSS sievra_feedback
+
+* estimated wire loads
+CWA A VSS 30f
+CWUP XUP VSS 50f
+CWDN XDN VSS 50f
+CWIP VIP VSS 20f
+CWIN VIN VSS 20f
+CWOUT OUT VSS 150f
+.ends sievra_core

@@ -1,0 +1,34 @@
+* sievra_follower: level-shift diodes and the complementary source follower
+
+.subckt sievra_follower VDDH VSS XUP XMID XDN OUT BIAS_EN_H BIAS_ENB_H
+
+* level-shift diodes, a third of the output devices, carry the 20 uA standing current
+* the pfet diode shares the pull-down well on OUT, so asleep its drain junction cannot pull XDN low
+XDU1 XUP XUP XMID VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+XDU2 XUP XUP XMID VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+XDD1 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+XDD2 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+
+* native pull-up, 600 um in 100 um units for 2 mA peak
+XPU1 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+XPU2 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+XPU3 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+XPU4 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+XPU5 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+XPU6 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
+
+* pull-down, 2.4 mm at L = 0.5 um in 20 um fingers, V_SG(2 mA) about 1.1 V at ss_cold
+* its own n-well is tied to OUT, so it has no body effect
+XPD1 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+XPD2 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+XPD3 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+XPD4 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+XPD5 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+XPD6 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+
+* sleep pulls: the mirrors stop at once, then XDN reaches OUT about as fast as XUP
+* leaves it, so neither half drives OUT alone
+XSU XUP BIAS_ENB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSD XDN BIAS_EN_H OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends sievra_follower

@@ -1,0 +1,29 @@
+* sievra_gm: nfet_01v8_lvt pair with push-pull output mirrors into node A
+
+.subckt sievra_gm VDD VSS VIP VIN A VBN
+
+* tail, 120 uA: four reference units
+XT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* input pair, 300 um2 each for offset, weak inversion for gm
+XM1 D1 VIP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=15 ad=43.5 as=43.5 pd=313 ps=313
+XM2 D2 VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=15 ad=43.5 as=43.5 pd=313 ps=313
+
+* load diodes, lvt so that VDD = 1.62 V leaves the pair in saturation
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+XM4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+
+* output copies: the inverting side sources into A, the other side sinks from it
+XM5 A D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+XM6 G6 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+XM7 D6 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
+XM8 D8 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
+
+* cascodes: G6 sits near D1 and the two sinks see equal drains
+XM7C G6 G6 D6 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
+XM8C A G6 D8 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
+
+.ends sievra_gm

@@ -1,0 +1,33 @@
+* sievra_sequencer co-simulation view
+
+* The logic runs in Icarus through d_cosim from the image that rtl/build.sh
+* writes, found through $ROOT, which the sign-off tool replaces with the
+* project root. ngspice lower-cases that path, so the project root must not
+* contain capitals. A deck can hold one instance of this view only, because
+* a second Icarus instance in the same ngspice process crashes it.
+
+* Every digital delay is given explicitly because XSPICE defaults to 1 ns.
+* The input bridges have a single threshold at vdd/2, because a level between
+* two thresholds reaches the flops as x, and Verilog counts both 0->x and x->1
+* as rising clock edges.
+
+.subckt sievra_sequencer EN CLK BIAS_EN CLAMP READY VDD VSS
+
+ain [%vd(CLK VSS) %vd(EN VSS)] [clk_d en_d] seq_in
+.model seq_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5}
++ rise_delay=10p fall_delay=10p
+
+acore [clk_d en_d] [bias_d clamp_d ready_d] seq_core
+.model seq_core d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/sequencer/sequencer.vvp"] delay=100p
+
+aout [bias_d clamp_d ready_d] [%vd(bias_a VSS) %vd(clamp_a VSS) %vd(ready_a VSS)] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd*0.5}
++ input_load=1f t_rise=100p t_fall=100p
+
+* output drivers
+xbias  bias_a  VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
+xclamp clamp_a VSS VSS VDD VDD CLAMP   sky130_fd_sc_hd__buf_2
+xready ready_a VSS VSS VDD VDD READY   sky130_fd_sc_hd__buf_2
+
+.ends sievra_sequencer

@@ -1,0 +1,30 @@
+* sievra_tia: common-gate pair at A, 5 V cascode, unity mirrors into the follower
+
+.subckt sievra_tia VDDH VSS A XUP XDN VBP VCASN BIAS_EN_H BIAS_ENB_H
+
+* common-gate replica at half width and half current
+XRS VGN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRN VGN VGN AREP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRP VGP VGP AREP AREP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41 ps=41
+XRB VGP VGP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=101 ps=101
+
+* common-gate pair, 20 uA standing
+XCGN CN VGN A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41 ps=41
+XCGP BD VGP A A sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=81 ps=81
+
+* shield for the thin nfet drain
+XCAS TD VCASN CN VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+
+* top mirror, unity, wide so that XUP can reach VDDH - 0.3 V
+XTD TD TD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
+XTO XUP TD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
+
+* bottom mirror, unity, wide so that XDN can reach 0.15 V at the negative peak
+XBD BD BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
+XBO XDN BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
+
+* both mirrors stop together at sleep entry, so neither follower half is left driving OUT
+XKT TD BIAS_EN_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKB BD BIAS_ENB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends sievra_tia

@@ -1,0 +1,16 @@
+from .spectrum import f3db_hz, gain_db, hd2_dbc
+from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
+                       sine_amplitude)
+from .wrdata import read_wrdata
+
+__all__ = [
+    "read_wrdata",
+    "resample",
+    "hd2_dbc",
+    "gain_db",
+    "sine_amplitude",
+    "f3db_hz",
+    "settling_time",
+    "max_excursion",
+    "gaussian_burst",
+]
