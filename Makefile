@@ -35,8 +35,9 @@ signoff: sequencer $(PYTHON)
 
 test: pytest signoff
 
+# the run also judges its rows, so a missed row does not stop the plot
 transmit: sequencer $(PYTHON)
-	signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000,cload=20p
+	-signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000 --at cload=20p
 	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png
 
 clean:

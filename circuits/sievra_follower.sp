@@ -10,6 +10,7 @@ XDD1 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=1
 XDD2 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 
 * native pull-up, 600 um in 100 um units for 2 mA peak
+* V_GS(2 mA) 0.24 V with the body on the source (nfet_05v0_nvt_tt, 3.3 uA/um)
 XPU1 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
 XPU2 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
 XPU3 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
@@ -17,7 +18,8 @@ XPU4 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 p
 XPU5 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
 XPU6 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
 
-* pull-down, 2.4 mm at L = 0.5 um in 20 um fingers, V_SG(2 mA) about 1.1 V at ss_cold
+* pull-down, 2.4 mm at L = 0.5 um in 20 um fingers
+* V_SG(2 mA) 1.14 V at ss, 0 C (pfet_g5v0d10v5_ss, 0.83 uA/um)
 * its own n-well is tied to OUT, so it has no body effect
 XPD1 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 XPD2 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812

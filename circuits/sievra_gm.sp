@@ -8,7 +8,8 @@ XT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=2
 XT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* input pair, 300 um2 each for offset, weak inversion for gm
+* input pair, 300 um2 each for offset
+* 0.19 uA/um gives gm/ID 22.6 and VGS 0.46 V (nfet_01v8_lvt_tt, L 1 um)
 XM1 D1 VIP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=15 ad=43.5 as=43.5 pd=313 ps=313
 XM2 D2 VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=15 ad=43.5 as=43.5 pd=313 ps=313
 

@@ -9,6 +9,7 @@ XRP VGP VGP AREP AREP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41
 XRB VGP VGP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=101 ps=101
 
 * common-gate pair, 20 uA standing
+* the nfet runs at 1 uA/um, gm/ID 20 (nfet_01v8_lvt_tt, L 0.5 um)
 XCGN CN VGN A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41 ps=41
 XCGP BD VGP A A sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=81 ps=81
 
@@ -16,10 +17,12 @@ XCGP BD VGP A A sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=81 ps=
 XCAS TD VCASN CN VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
 
 * top mirror, unity, wide so that XUP can reach VDDH - 0.3 V
+* V_SG 1.14 V at 0.2 uA/um (pfet_g5v0d10v5_tt, L 2 um)
 XTD TD TD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
 XTO XUP TD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
 
 * bottom mirror, unity, wide so that XDN can reach 0.15 V at the negative peak
+* V_GS 0.85 V and gm/gds 1100 at 0.2 uA/um (nfet_g5v0d10v5_tt, L 2 um)
 XBD BD BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
 XBO XDN BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
 

@@ -1,0 +1,96 @@
+Sievra datasheet
+================
+
+Sievra drives one piezoelectric element of an ultrasound patch with a linear copy of a DAC waveform, at a gain of 10, from a 1.8 V and a 5 V rail on SKY130. The amplifier is a class-B transimpedance stage closed by an on-chip resistor network. A wake-up sequencer takes it from power-down to a settled, ready output in about 2.1 us. Every figure here comes from the sign-off run on the schematic (the README's results table names the run and corners).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - transconductor, bias, sequencer, level-shifter inputs
+   * - VDDH
+     - supply
+     - 4.5 to 5.5 V
+     - common-gate stage, mirrors, follower, clamp, level-shifter outputs
+   * - VSS
+     - ground
+     - 0 V
+     - one ground for both rails
+   * - INP, INN
+     - input
+     - VDD/2 common mode
+     - 0.2 Vpp differential from the DAC, each side through 500 ohm
+   * - VREF
+     - input
+     - VDDH/2
+     - the element's return, reference of the feedback network and the clamp
+   * - OUT
+     - output
+     - VDDH
+     - drives the element, 1 kohm parallel to 20 pF, each varied by 50%
+   * - EN
+     - input
+     - VDD logic
+     - high to wake, asynchronous
+   * - CLK
+     - input
+     - VDD logic
+     - 20 MHz clock, free-running
+   * - READY
+     - output
+     - VDD logic
+     - high once OUT has settled and the driver may transmit
+
+The transfer is OUT - VREF = 10 (INP - INN), with the 500 ohm DAC source counted in R1.
+
+Conditions of use
+-----------------
+
+EN must be held low until both rails are valid, because the sequencer has no power-on reset. EN may fall only after a burst has ended, with the DAC held at its common mode VDD/2. The DAC must also hold VDD/2 while the driver sleeps, because the feedback network pulls OUT toward the DAC's level (21.5 mV at 1.5 kohm at tt).
+
+Wake-up sequence
+----------------
+
+EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT is held on VREF and XMID on OUT through 5 V transmission gates. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. EN low resets every flop at once. The clock reaches the flops only through a kit and2 gated by EN and a kit clock gate that closes at READY, so no logic switches while the driver sleeps or transmits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time after the last EN rise, transmit bench, tt
+   * - BIAS_EN and CLAMP rise
+     - 0.12 us
+   * - CLAMP falls
+     - 1.32 us
+   * - READY rises
+     - 2.12 us
+
+Design
+------
+
+The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail) with push-pull output mirrors into node A. Its sinking pair is a cascoded mirror so that both output copies see their diodes' drain voltages. Node A is held near 1.3 V by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
+
+The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.2 pF cap_mim_m3_1 across each R2.
+
+Changes from the BCD-SOI original
+---------------------------------
+
+The design follows chapter 3 of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology*. Three changes were made for SKY130:
+
+- the input pair is an nfet_01v8_lvt MOS pair, in place of the pMOS-npn composite pair of the original;
+- the transimpedance stage and the follower use 5 V MOS devices (g5v0d10v5 and the native nfet_05v0_nvt), in place of the 50 V DMOS devices;
+- the feedback resistors and the lead capacitors are on chip, in place of the original's external network.
+
+Results
+-------
+
+The results table is in the README, with the row, limit, worst figure and corner of every row of the specification. Rows that are not met are listed in signoff/pending with their best figures.
