@@ -52,8 +52,9 @@ XR2N19 2N_18 2N_19 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N20 2N_19 2N_20 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N21 2N_20 OUT VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 
-* lead capacitors across R2, matching R1 against the input-node capacitance
-XCFP VIP VREF sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCFN VIN OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* lead capacitors across R2, 0.24 pF: a larger one puts the R2 CF pole under 6 MHz
+* and costs bandwidth at ss_cold, a smaller one leaves ff_hot short of phase margin
+XCFP VIP VREF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFN VIN OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 .ends sievra_feedback

@@ -27,3 +27,8 @@ Cascode gate too high
 ---------------------
 
 Three 2/4 diodes at 5 uA put VCASN at 4.7 V, which left the top mirror almost no headroom. The diodes are now 10/1 and VCASN is 3.4 V at tt.
+
+Phase margin at ff_hot
+----------------------
+
+With 0.2 pF across each R2 the phase margin was 44.1 degrees at ff_hot, 1.5 kohm and 30 pF, where the follower and the transconductor are fastest and the crossover reaches 12 MHz. A larger lead capacitor raises the margin but puts the R2 CF pole, which also sets the closed-loop roll-off, lower. At 0.29 pF the margin was 49 degrees and the bandwidth at ss_cold fell to 3.07 MHz. The capacitors are now 0.24 pF (11 by 11 um), which gives 47.4 degrees at ff_hot and 3.39 MHz at ss_cold.
