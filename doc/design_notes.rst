@@ -11,7 +11,7 @@ The first transconductor used plain mirrors. The copy of the non-inverting side 
 Transconductor mirror pole
 --------------------------
 
-Load mirrors of 400 um2 (pfet_01v8_lvt, 100/4) put a pole near 5 MHz on the pair's drains, and the phase margin was 29 degrees at 1 kohm and 20 pF. The load and output mirrors are now 50/1, which moves that pole above 30 MHz and gives 49 to 72 degrees at tt. The area advice of DR4 is not met by these devices, so their share of the offset is larger than the plan's budget. The mismatch row shows one sample of eight at 50.3 mV.
+Load mirrors of 400 um2 (pfet_01v8_lvt, 100/4) put a pole near 5 MHz on the pair's drains, and the phase margin was 29 degrees at 1 kohm and 20 pF. The load and output mirrors are now 50/1, which moves that pole above 30 MHz. With the final lead capacitors the margin at tt is 52.8 to 80.1 degrees. The area advice of DR4 is not met by these devices, so their share of the offset is larger than the plan's budget. The mismatch row shows one sample of eight at 50.4 mV.
 
 Pull-down switched on while asleep
 ----------------------------------

@@ -25,7 +25,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
    * - DR3
      - high
      - ss_cold, 4.5 V, 500 ohm. An 800 um pull-down needs its gate at 0.06 to 0.11 V at the negative peak, so the bottom mirror leaves saturation.
-     - Pull-down of 2.4 mm at L = 0.5 um in 20 um fingers. At ss_cold the gate still reaches 0.19 V and HD2 misses the limit there (pending).
+     - Pull-down of 2.4 mm at L = 0.5 um in 20 um fingers. At ss_cold the gate still falls to 0.20 V and HD2 misses the limit there (pending).
      - hd2 and transmit print pulldown_gate_min_v and mirror_vds_min_v (the same node) at the negative peak, and hd2 prints pullup_gate_max_v. The gm/ID tables include pfet_g5v0d10v5 at ss, 0 C, V_DS = 1.25 V.
    * - DR4
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - medium
      - ss_hot. The resistor reference falls about 26% and gm with it.
      - Tail of four reference units (120 uA at tt), bandwidth checked at every corner.
-     - bandwidth at every corner and load (3.80 MHz at worst, ss_cold).
+     - bandwidth at every corner and load (3.39 MHz at worst, ss_cold).
    * - DR7
      - medium
      - ff_hot, 1.5 kohm, asleep. R1 + R2 pull OUT toward the DAC's common mode by 27 mV, 42 mV if the DAC drives 0 V.

@@ -30,23 +30,23 @@ Every figure below comes from `signoff run signoff/sievra.toml` on this commit (
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth, 2 Vpp | at least 3 MHz | 3.80 MHz | ss_cold, 500 ohm, 10 pF | met |
-| HD2, 2 MHz burst, 2 Vpp on OUT | at most -32 dBc | -25.1 dBc | ss_cold, 500 ohm, 30 pF | missed (pending) |
-| Loop phase margin at quiescence | at least 45 deg | 44.1 deg | ff_hot, 1.5 kohm, 30 pF | missed (pending) |
+| Closed-loop -3 dB bandwidth, 2 Vpp | at least 3 MHz | 3.39 MHz | ss_cold, 500 ohm, 10 pF | met |
+| HD2, 2 MHz burst, 2 Vpp on OUT | at most -32 dBc | -25.7 dBc | ss_cold, 500 ohm, 30 pF | missed (pending) |
+| Loop phase margin at quiescence | at least 45 deg | 47.4 deg | ff_hot, 1.5 kohm, 30 pF | met |
 | Wake-up to a settled, ready output | at most 3 us | 2.12 us | every corner | met |
 | Output from VREF, asleep and waking | at most 50 mV | 79.6 mV | ss_cold, 1.5 kohm, 10 pF | missed (pending) |
 | Enabled quiescent power | at most 1.8 mW | 1.51 mW | tt, 1 kohm, 20 pF | met |
 | Power-down current, both rails | at most 2 uA | 0.47 uA | ff_hot, clock running | met |
-| Burst gain at tt (function) | 17 to 23 dB | 19.63 dB | tt, 500 ohm, 10 pF | met |
-| Burst gain at every corner | 17 to 23 dB | 18.93 dB | ss_cold, 500 ohm, 10 pF | met |
-| Output from VREF, 8 mismatch samples | at most 50 mV | 50.3 mV | tt, sample 4 | missed (pending) |
-| HD2, 8 mismatch samples | at most -32 dBc | -40.6 dBc | tt, sample 3 | met |
+| Burst gain at tt (function) | 17 to 23 dB | 19.44 dB | tt, 500 ohm, 10 pF | met |
+| Burst gain at every corner | 17 to 23 dB | 18.60 dB | ss_hot, 500 ohm, 10 pF | met |
+| Output from VREF, 8 mismatch samples | at most 50 mV | 50.4 mV | tt, sample 4 | missed (pending) |
+| HD2, 8 mismatch samples | at most -32 dBc | -41.2 dBc | tt, sample 3 | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | met |
 | Model against the extracted core | at most 10% | | | not built (pending) |
 | Sequencer flow violations and slack | 0 and at least 0 ns | | | not built (pending) |
-| HD2 at tt (stretch) | at most -40 dBc | -40.4 dBc | tt, 500 ohm, 30 pF | met |
-| Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 6.90 MHz | tt, 500 ohm, 10 pF | met |
+| HD2 at tt (stretch) | at most -40 dBc | -40.9 dBc | tt, 500 ohm, 30 pF | met |
+| Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.91 MHz | tt, 500 ohm, 10 pF | met |
 
 Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. While rows stand in the pending list the run ends with SIGNOFF OPEN.
 
