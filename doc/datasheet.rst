@@ -1,7 +1,7 @@
 Sievra datasheet
 ================
 
-Sievra drives one piezoelectric element of an ultrasound patch with a linear copy of a DAC waveform, at a gain of 10, from a 1.8 V and a 5 V rail on SKY130. The amplifier is a class-B transimpedance stage closed by an on-chip resistor network. A wake-up sequencer takes it from power-down to a settled, ready output in about 2.1 us. Every figure here comes from the sign-off run on the schematic (the README's results table names the run and corners).
+Sievra drives one piezoelectric element of an ultrasound patch with a linear copy of a DAC waveform, at a gain of 10, from a 1.8 V and a 5 V rail on SKY130. The amplifier is a class-B transimpedance stage closed by an on-chip resistor network. A wake-up sequencer takes it from power-down to a settled, ready output in about 2.1 us. Every measured figure here comes from the sign-off benches on the schematic (the README's results table names the run and corners).
 
 Ports
 -----
@@ -55,7 +55,7 @@ The transfer is OUT - VREF = 10 (INP - INN), with the 500 ohm DAC source counted
 Conditions of use
 -----------------
 
-EN must be held low until both rails are valid, because the sequencer has no power-on reset. EN may fall only after a burst has ended, with the DAC held at its common mode VDD/2. The DAC must also hold VDD/2 while the driver sleeps, because the feedback network pulls OUT toward the DAC's level (21.5 mV at 1.5 kohm at tt).
+EN must be held low until both rails are valid, because the sequencer has no power-on reset. EN may fall only after a burst has ended, with the DAC held at its common mode VDD/2. The DAC must also hold VDD/2 while the driver sleeps, because the feedback network pulls OUT toward the DAC's level (21.5 mV at 1.5 kohm in the asleep window of the transmit bench at tt).
 
 Wake-up sequence
 ----------------
@@ -66,18 +66,18 @@ EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While
    :header-rows: 1
 
    * - Event
-     - Time after the last EN rise, transmit bench, tt
+     - Time after the last EN rise
    * - BIAS_EN and CLAMP rise
-     - 0.12 us
+     - 2 to 3 clocks, the synchroniser
    * - CLAMP falls
-     - 1.32 us
+     - 24 clocks later
    * - READY rises
-     - 2.12 us
+     - 16 clocks later, 2.12 us in the transmit bench at every corner
 
 Design
 ------
 
-The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail) with push-pull output mirrors into node A. Its sinking pair is a cascoded mirror so that both output copies see their diodes' drain voltages. Node A is held near 1.3 V by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
+The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail) with push-pull output mirrors into node A. Its sinking pair is a cascoded mirror so that both output copies see their diodes' drain voltages. Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
 
 The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.24 pF cap_mim_m3_1 across each R2.
 
