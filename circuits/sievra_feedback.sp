@@ -1,6 +1,6 @@
 * sievra_feedback: gain-of-10 difference network from one 4.75 kohm res_high_po unit
 
-.subckt sievra_feedback INP INN VIP VIN OUT VREF VSS
+.subckt sievra_feedback INP INN VIP VIN OUT VREF VDDH VSS BIAS_EN_H BIAS_ENB_H
 
 * R1, two units (9.5 kohm, plus the 500 ohm source)
 XR1P1 INP 1P_1 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
@@ -29,7 +29,7 @@ XR2P17 2P_16 2P_17 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2P18 2P_17 2P_18 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2P19 2P_18 2P_19 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2P20 2P_19 2P_20 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
-XR2P21 2P_20 VREF VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XR2P21 2P_20 2P_21 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N1 VIN 2N_1 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N2 2N_1 2N_2 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N3 2N_2 2N_3 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
@@ -50,7 +50,14 @@ XR2N17 2N_16 2N_17 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N18 2N_17 2N_18 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N19 2N_18 2N_19 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XR2N20 2N_19 2N_20 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
-XR2N21 2N_20 OUT VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XR2N21 2N_20 2N_21 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+
+* sleep switches at the VREF and OUT ends, matched, so that asleep no current
+* flows from VREF or OUT into the DAC and the thin input gates stay at its level
+XSPN 2P_21 BIAS_EN_H VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+XSPP 2P_21 BIAS_ENB_H VREF VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+XSNN 2N_21 BIAS_EN_H OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+XSNP 2N_21 BIAS_ENB_H OUT VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
 
 * lead capacitors across R2, 0.24 pF: a larger one puts the R2 CF pole under 6 MHz
 * and costs bandwidth at ss_cold, a smaller one leaves ff_hot short of phase margin

@@ -33,4 +33,7 @@ XPD6 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=11
 XSU XUP BIAS_ENB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSD XDN BIAS_EN_H OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* XMID held on OUT while asleep, so the clamp finds it there at wake
+XSM XMID BIAS_EN_H OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .ends sievra_follower
