@@ -10,7 +10,7 @@ XDD1 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=1
 XDD2 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 
 * native pull-up, 600 um in 100 um units for 2 mA peak
-* V_GS(2 mA) 0.24 V with the body on the source (nfet_05v0_nvt_tt, 3.3 uA/um)
+* body on VSS, so V_GS(2 mA) reaches 0.74 V with OUT at 3.25 V (hd2 bench, ss_cold, 500 ohm)
 XPU1 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
 XPU2 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
 XPU3 VDDH XUP OUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206

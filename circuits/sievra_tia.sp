@@ -1,6 +1,6 @@
 * sievra_tia: common-gate pair at A, 5 V cascode, unity mirrors into the follower
 
-.subckt sievra_tia VDDH VSS A XUP XDN VBP VCASN BIAS_EN_H BIAS_ENB_H
+.subckt sievra_tia VDDH VSS A XUP XDN VBP VCASN
 
 * common-gate replica at half width and half current
 XRS VGN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -27,9 +27,5 @@ XTO XUP TD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=
 * V_GS 0.85 V and gm/gds 1100 at 0.2 uA/um (nfet_g5v0d10v5_tt, L 2 um)
 XBD BD BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
 XBO XDN BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
-
-* both mirrors stop together at sleep entry, so neither follower half is left driving OUT
-XKT TD BIAS_EN_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKB BD BIAS_ENB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sievra_tia
