@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+# device groups
+# each row is a list of units: (name, kind, finger width, length, source/drain nets, gate net)
+# a unit of nf fingers lists nf + 1 source/drain nets, left to right
+FOLLOWER_PD = 20      # pull-down unit fingers (20 um each)
+FOLLOWER_PU = 5       # pull-up unit fingers (20 um each)
+MIRROR_HALVES = 10    # half-width fingers of each mirror side (10 um each)
+
+RES_UNITS = 23        # res_high_po units on each side (2 of R1, 21 of R2)
+RES_W = 2.85
+RES_L = 40.5
+CAP_SIDE = 11.0
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "hvi": (75, 20), "lvtn": (125, 44), "hvntm": (125, 20), "npc": (95, 20),
+    "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
+    "met3_pin": (70, 16), "met3_text": (70, 5),
+}
+
+KINDS = {
+    "nfet_01v8_lvt": dict(p=False, hv=False, lvtn=True),
+    "pfet_01v8_lvt": dict(p=True, hv=False, lvtn=True),
+    "nfet_g5v0d10v5": dict(p=False, hv=True, lvtn=False),
+    "pfet_g5v0d10v5": dict(p=True, hv=True, lvtn=False),
+    "nfet_05v0_nvt": dict(p=False, hv=True, lvtn=True),
+}
+
+SD = 0.29          # source/drain diffusion between gates
+STRIP = 0.26       # metal1 on each source/drain
+BAND_GAP = 0.5
+GATE_BAND = 0.8
+RING_GAP = 1.0
+TAP = 0.29
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Layout:
+    def __init__(self, name):
+        self.lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.lib.new_cell(name)
+        self.pieces = {}
+        self.tracks = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise ValueError(f"empty {layer} rectangle at {x0}, {y0}")
+        layer, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        # centred array of square cuts inside the box
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+        cx = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+        cy = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = cx + i * pitch
+                y = cy + j * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via1(self, x0, y0, x1, y1):
+        self.cuts("via1", x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.15, 0.17)
+
+    def via2(self, x0, y0, x1, y1):
+        self.cuts("via2", x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.2, 0.2)
+
+    def via3(self, x0, y0, x1, y1):
+        self.cuts("via3", x0 + 0.09, y0 + 0.09, x1 - 0.09, y1 - 0.09, 0.2, 0.2)
+
+    def piece(self, net, x0, y0, x1, y1):
+        # a met2 band that is carried to the net's track in the channel
+        self.pieces.setdefault(net, []).append((x0, y0, x1, y1))
+
+
+def diff_contacts(lay, xc, y0, y1, metal_top):
+    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
+    first = snap((y0 + y1) / 2 - (count - 1) * 0.34 / 2 - 0.085)
+    for k in range(count):
+        lay.rect("licon", xc - 0.085, first + k * 0.34, xc + 0.085, first + k * 0.34 + 0.17)
+    ly0 = min(first - 0.08, (y0 + y1) / 2 - 0.2)
+    ly1 = max(first + (count - 1) * 0.34 + 0.25, (y0 + y1) / 2 + 0.2)
+    lay.rect("li", xc - 0.085, ly0, xc + 0.085, ly1)
+    lay.cuts("mcon", xc - 0.085, max(ly0, y0 + 0.06), xc + 0.085, ly1, 0.17, 0.19)
+    lay.rect("met1", xc - STRIP / 2, y0, xc + STRIP / 2, metal_top)
+
+
+def unit_width(unit):
+    _, _, _, length, nets, _ = unit
+    fingers = len(nets) - 1
+    return fingers * length + (fingers + 1) * SD
+
+
+def draw_unit(lay, unit, x, y, height, bands):
+    name, kind, wf, length, nets, gate = unit
+    spec = KINDS[kind]
+    fingers = len(nets) - 1
+    width = unit_width(unit)
+    lay.rect("diff", x, y, x + width, y + wf)
+    if spec["hv"] and not spec["p"]:
+        lay.rect("hvntm", x - 0.185, y - 0.185, x + width + 0.185, y + wf + 0.185)
+    if spec["lvtn"]:
+        lay.rect("lvtn", x + SD - 0.18, y - 0.18, x + width - SD + 0.18, y + wf + 0.18)
+
+    # gates and the poly bar below them
+    for k in range(fingers):
+        gx = x + SD + k * (length + SD)
+        lay.rect("poly", gx, y - 0.44, gx + length, y + wf + 0.25)
+    lay.rect("poly", x + SD, y - 0.81, x + width - SD, y - 0.44)
+    lay.rect("npc", x + SD, y - 0.81, x + width - SD, y - 0.44)
+    first = x + SD + length / 2
+    last = x + width - SD - length / 2
+    for k in range(fingers):
+        gc = x + SD + k * (length + SD) + length / 2
+        lay.rect("licon", gc - 0.085, y - 0.71, gc + 0.085, y - 0.54)
+        lay.rect("mcon", gc - 0.085, y - 0.71, gc + 0.085, y - 0.54)
+    lay.rect("li", first - 0.165, y - 0.79, last + 0.165, y - 0.46)
+    lay.rect("met1", first - 0.145, y - 0.79, last + 0.145, y - 0.46)
+
+    # gate stub down to its band
+    gy0, gy1 = bands[("gate", gate)]
+    xm = x + width / 2
+    lay.rect("met1", xm - 0.25, gy0, xm + 0.25, y - 0.46)
+    lay.via1(xm - 0.25, gy0, xm + 0.25, gy1)
+
+    # source/drain strips up to their bands
+    for k, net in enumerate(nets):
+        xc = x + SD / 2 + k * (length + SD)
+        by0, by1 = bands[("sd", net)]
+        diff_contacts(lay, xc, y, y + wf, y + max(wf, height))
+        lay.via1(xc - STRIP / 2, by0, xc + STRIP / 2, by1)
+
+
+def unit_gap(a, b):
+    hv_n = [KINDS[u[1]]["hv"] and not KINDS[u[1]]["p"] for u in (a, b)]
+    return 1.2 if any(hv_n) else 0.6
+
+
+def draw_row(lay, units, x, y, ring_net=None):
+    """Draw one row of units with its bands; returns the row's bounding box."""
+    height = max(u[2] for u in units)
+    sd_nets = []
+    gate_nets = []
+    for u in units:
+        for net in u[4]:
+            if net not in sd_nets:
+                sd_nets.append(net)
+        if u[5] not in gate_nets:
+            gate_nets.append(u[5])
+    if ring_net and ring_net not in sd_nets:
+        sd_nets.append(ring_net)
+
+    bands = {}
+    count = len(sd_nets)
+    height = max(height, count * 0.6 + (count - 1) * BAND_GAP)
+    band = (height - (count - 1) * BAND_GAP) / count
+    for k, net in enumerate(sd_nets):
+        b0 = y + k * (band + BAND_GAP)
+        bands[("sd", net)] = (b0, b0 + band)
+    for k, net in enumerate(gate_nets):
+        b1 = y - 1.3 - k * (GATE_BAND + BAND_GAP)
+        bands[("gate", net)] = (b1 - GATE_BAND, b1)
+
+    cursor = x
+    for i, u in enumerate(units):
+        if i:
+            cursor += unit_gap(units[i - 1], u)
+        draw_unit(lay, u, cursor, y, height, bands)
+        cursor += unit_width(u)
+
+    implant = "psdm" if KINDS[units[0][1]]["p"] else "nsdm"
+    lay.rect(implant, x - 0.125, y - 0.125, cursor + 0.125, y + max(u[2] for u in units) + 0.125)
+
+    for (_, net), (b0, b1) in bands.items():
+        lay.rect("met2", x, b0, cursor, b1)
+        lay.piece(net, x, b0, cursor, b1)
+    bottom = min(b0 for b0, _ in bands.values())
+    return (x, bottom, cursor, y + height + 0.25)
+
+
+def draw_ring(lay, box, net, kind_p, hv):
+    """Tap ring around box; an n-tap ring sits in its own n-well."""
+    x0, y0, x1, y1 = box
+    x0 -= RING_GAP + TAP
+    y0 -= RING_GAP + TAP
+    x1 += RING_GAP + TAP
+    y1 += RING_GAP + TAP
+    implant = "nsdm" if kind_p else "psdm"
+    sides = [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1),
+             (x0, y0 + TAP, x0 + TAP, y1 - TAP), (x1 - TAP, y0 + TAP, x1, y1 - TAP)]
+    for k, (sx0, sy0, sx1, sy1) in enumerate(sides):
+        lay.rect("tap", sx0, sy0, sx1, sy1)
+        lay.rect("li", sx0 - 0.02, sy0 - 0.02, sx1 + 0.02, sy1 + 0.02)
+        lay.rect("met1", sx0, sy0, sx1, sy1)
+        # cuts stay clear of the corners, where the sides meet
+        if k < 2:
+            sx0, sx1 = sx0 + 0.3, sx1 - 0.3
+        else:
+            sy0, sy1 = sy0 + 0.3, sy1 - 0.3
+        lay.cuts("licon", sx0 + 0.06, sy0 + 0.06, sx1 - 0.06, sy1 - 0.06, 0.17, 0.17)
+        lay.cuts("mcon", sx0 + 0.06, sy0 + 0.06, sx1 - 0.06, sy1 - 0.06, 0.17, 0.19)
+    lay.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP + 0.125)
+    lay.rect(implant, x0 - 0.125, y1 - TAP - 0.125, x1 + 0.125, y1 + 0.125)
+    lay.rect(implant, x0 - 0.125, y0 + TAP + 0.125, x0 + TAP + 0.125, y1 - TAP - 0.125)
+    lay.rect(implant, x1 - TAP - 0.125, y0 + TAP + 0.125, x1 + 0.125, y1 - TAP - 0.125)
+    outer = 0.33 if hv else 0.18
+    if kind_p:
+        lay.rect("nwell", x0 - outer, y0 - outer, x1 + outer, y1 + outer)
+    if hv:
+        lay.rect("hvi", x0 - outer, y0 - outer, x1 + outer, y1 + outer)
+
+    # tie the ring to its band where the band crosses the left side
+    for px0, py0, px1, py1 in lay.pieces.get(net, []):
+        if py0 >= y0 and py1 <= y1:
+            lay.via1(x0, py0, x0 + TAP, py1)
+    return (x0 - outer, y0 - outer, x1 + outer, y1 + outer)
+
+
+def draw_group(lay, rows, x, y, ring_net, kind_p, hv):
+    """Stack rows inside one ring; returns the outer box."""
+    boxes = []
+    cursor = y
+    for units in rows:
+        gate_nets = {u[5] for u in units}
+        depth = 1.3 + len(gate_nets) * (GATE_BAND + BAND_GAP)
+        box = draw_row(lay, units, x, cursor + depth, ring_net)
+        boxes.append(box)
+        cursor = box[3] + 1.0
+    inner = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+             max(b[2] for b in boxes), max(b[3] for b in boxes))
+    return draw_ring(lay, inner, ring_net, kind_p, hv)
+
+
+def draw_channel(lay, x_right, wide=()):
+    """One met3 track per net, left of every group; bands reach it in met2."""
+    nets = sorted(lay.pieces)
+    x = x_right
+    for net in reversed(nets):
+        width = 3.0 if net in wide else 1.0
+        x -= width + 0.6
+        ys = [p[1] for p in lay.pieces[net]] + [p[3] for p in lay.pieces[net]]
+        lay.rect("met3", x, min(ys), x + width, max(ys))
+        for px0, py0, px1, py1 in lay.pieces[net]:
+            lay.rect("met2", x, py0, px0, py1)
+            lay.via2(x, py0, x + width, py1)
+        lay.tracks[net] = (x, min(ys), x + width, max(ys))
+    return x
+
+
+def label(lay, net, box):
+    x0, y0, x1, y1 = box
+    lay.rect("met3_pin", x0, y0, x1, y1)
+    layer, texttype = LAYERS["met3_pin"]
+    lay.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=texttype))
