@@ -270,3 +270,116 @@ def label(lay, net, box):
     lay.rect("met3_pin", x0, y0, x1, y1)
     layer, texttype = LAYERS["met3_pin"]
     lay.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=texttype))
+
+
+RES_HEAD = 2.08
+RES_GAP = 1.2
+
+
+def res_unit(lay, x, y, marked=True):
+    top = y + 2 * RES_HEAD + RES_L
+    lay.rect("poly", x, y, x + RES_W, top)
+    lay.rect("npc", x - 0.095, y - 0.095, x + RES_W + 0.095, top + 0.095)
+    if marked:
+        lay.rect("polyres", x, y + RES_HEAD, x + RES_W, top - RES_HEAD)
+    for y0, y1 in ((y + 0.08, y + RES_HEAD), (top - RES_HEAD, top - 0.08)):
+        for offset in (0.265, 0.975, 1.685, 2.395):
+            lay.rect("licon", x + offset, y0, x + offset + 0.19, y1)
+    for y0, y1 in ((y, y + RES_HEAD + 0.08), (top - RES_HEAD - 0.08, top)):
+        lay.rect("li", x, y0, x + RES_W, y1)
+        lay.cuts("mcon", x + 0.08, y0 + 0.1, x + RES_W - 0.08, y1 - 0.1, 0.17, 0.19)
+        lay.rect("met1", x + 0.02, y0 + 0.04, x + RES_W - 0.02, y1 - 0.04)
+    return top
+
+
+def res_array(lay, x, y, chains, dummies=True):
+    """Interleave the chains (ABBA); each chain is a list of node names, one more than its units."""
+    count = sum(len(c) - 1 for c in chains)
+    order = []
+    for k in range(count):
+        order.append(0 if k % 4 in (0, 3) else 1)
+    pitch = RES_W + RES_GAP
+    x_first = x + (pitch if dummies else 0)
+    # bands below and above carry the chain ends
+    lanes = {0: (0.3, 0.9), 1: (1.2, 1.8)}
+    below_count = sum(1 for c in chains for j, net in enumerate(c)
+                      if net is not None and (j == 0 or (j - 1) % 2 == 1))
+    res_y = y + below_count * 1.5 + 1.0
+    top = res_y + 2 * RES_HEAD + RES_L
+    units = [[k for k, c in enumerate(order) if c == side] for side in (0, 1)]
+    ends = []
+    for k in range(count):
+        res_unit(lay, x_first + k * pitch, res_y)
+    if dummies:
+        res_unit(lay, x, res_y, marked=False)
+        res_unit(lay, x_first + count * pitch, res_y, marked=False)
+    width = (count + (2 if dummies else 0)) * pitch - RES_GAP
+    lay.rect("rpm", x - 0.2, res_y - 0.2, x + width + 0.2, top + 0.2)
+
+    def head(k, at_top, side):
+        ux = x_first + k * pitch
+        l0, l1 = lanes[side]
+        hy = (top - RES_HEAD - 0.08) if at_top else res_y
+        return ux, hy + l0, ux + RES_W, hy + l1
+
+    def node_at(side, j):
+        """Heads that meet at node j of a chain: (unit, at_top) pairs."""
+        found = []
+        if j > 0:
+            found.append((units[side][j - 1], (j - 1) % 2 == 0))
+        if j < len(units[side]):
+            found.append((units[side][j], j % 2 == 1))
+        return found
+
+    taps = []
+    for side, chain in enumerate(chains):
+        for j, net in enumerate(chain):
+            heads = [head(k, t, side) for k, t in node_at(side, j)]
+            for hx0, hy0, hx1, hy1 in heads:
+                lay.rect("met2", hx0, hy0, hx1, hy1)
+                lay.via1(hx0 + 0.2, hy0, hx1 - 0.2, hy1)
+            if len(heads) == 2:
+                (ax0, ay0, _, ay1), (bx0, _, bx1, _) = heads
+                lay.rect("met2", min(ax0, bx0), ay0, max(ax0, bx0) + RES_W, ay1)
+            if net is not None:
+                taps.append((net, heads[0]))
+    # chain ends and taps reach their bands in metal3
+    below = [t for t in taps if t[1][1] < res_y + RES_HEAD]
+    above = [t for t in taps if t[1][1] >= res_y + RES_HEAD]
+    for group, base, step in ((below, y, 1.5), (above, top + 2.0, 1.5)):
+        for i, (net, (hx0, hy0, hx1, hy1)) in enumerate(group):
+            b0 = base + i * step
+            xm = (hx0 + hx1) / 2
+            lay.via2(xm - 0.5, hy0, xm + 0.5, hy1)
+            lay.rect("met3", xm - 0.5, min(hy0, b0), xm + 0.5, max(hy1, b0 + 1.0))
+            lay.via2(xm - 0.5, b0, xm + 0.5, b0 + 1.0)
+            lay.rect("met2", x, b0, xm + 0.5, b0 + 1.0)
+            lay.piece(net, x, b0, xm + 0.5, b0 + 1.0)
+    box = (x, y, x + width, top + 2.0 + len(above) * 1.5)
+    lay.rect("psdm", box[0] - RING_GAP, box[1] - RING_GAP, box[2] + RING_GAP, box[3] + RING_GAP)
+    return box
+
+
+def mim(lay, x, y, top_net, bottom_net, top_band, bottom_band):
+    """cap_mim_m3_1 with its bottom plate reached on the right, its top plate on the left."""
+    side = CAP_SIDE
+    lay.rect("capm", x, y, x + side, y + side)
+    lay.rect("met3", x - 0.2, y - 0.2, x + side + 2.2, y + side + 0.2)
+    lay.cuts("via3", x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, 0.2, 0.2)
+    lay.rect("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+
+    # top plate out to a metal3 island on the left
+    i0, i1 = top_band
+    lay.rect("met4", x - 3.0, y + i0, x + 0.5, y + i1)
+    lay.rect("met3", x - 3.0, y + i0, x - 1.5, y + i1)
+    lay.via3(x - 3.0, y + i0, x - 1.5, y + i1)
+    lay.via2(x - 3.0, y + i0, x - 1.5, y + i1)
+    lay.rect("met2", x - 3.0, y + i0, x - 1.5, y + i1)
+    lay.piece(top_net, x - 3.0, y + i0, x - 1.5, y + i1)
+
+    # bottom plate on the right
+    b0, b1 = bottom_band
+    lay.via2(x + side + 0.6, y + b0, x + side + 2.2, y + b1)
+    lay.rect("met2", x + side + 0.6, y + b0, x + side + 2.2, y + b1)
+    lay.piece(bottom_net, x + side + 0.6, y + b0, x + side + 2.2, y + b1)
+    return (x - 3.0, y - 0.2, x + side + 2.2, y + side + 0.2)
