@@ -5,11 +5,4 @@ XTIA VDDH VSS A XUP XDN VBP VCASN BIAS_EN_H BIAS_ENB_H sievra_tia
 XFOL VDDH VSS XUP XMID XDN OUT BIAS_EN_H BIAS_ENB_H sievra_follower
 XFB INP INN VIP VIN OUT VREF VDDH VSS BIAS_EN_H BIAS_ENB_H sievra_feedback
 
-* estimated wire loads
-CWA A VSS 30f
-CWUP XUP VSS 50f
-CWDN XDN VSS 50f
-CWIP VIP VSS 20f
-CWIN VIN VSS 20f
-CWOUT OUT VSS 150f
 .ends sievra_core

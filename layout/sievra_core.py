@@ -5,14 +5,32 @@ from pathlib import Path
 
 import gdstk
 
-# device groups
-# each row is a list of units: (name, kind, finger width, length, source/drain nets, gate net)
-# a unit of nf fingers lists nf + 1 source/drain nets, left to right
-FOLLOWER_PD = 20      # pull-down unit fingers (20 um each)
-FOLLOWER_PU = 5       # pull-up unit fingers (20 um each)
-MIRROR_HALVES = 10    # half-width fingers of each mirror side (10 um each)
-
-RES_UNITS = 23        # res_high_po units on each side (2 of R1, 21 of R2)
+# device groups: finger width, length and fingers of one unit (sievra_tia, sievra_follower, sievra_feedback)
+SIZES = {
+    "pull_down": (20, 0.5, 20),      # XPD1 to XPD6, pfet_g5v0d10v5 in the well on OUT
+    "pull_down_diode": (20, 0.5, 20),  # XDD1, XDD2
+    "pull_up": (20, 0.9, 5),         # XPU1 to XPU6, nfet_05v0_nvt
+    "pull_up_diode": (20, 0.9, 5),   # XDU1, XDU2
+    "sleep_down": (4, 1, 1),         # XSD
+    "sleep_mid": (4, 1, 1),          # XSM
+    "sleep_up": (0.42, 20, 1),       # XSU
+    "top_mirror": (10, 2, 5),        # XTD, XTO: fingers per side in each of two rows
+    "bottom_mirror": (10, 2, 5),     # XBD, XBO
+    "top_kill": (1, 0.5, 1),         # XKT
+    "bottom_kill": (1, 0.5, 1),      # XKB
+    "replica_source": (10, 4, 1),    # XRS
+    "replica_n": (10, 0.5, 1),       # XRN
+    "replica_p": (10, 0.5, 2),       # XRP
+    "replica_diode": (2, 1, 1),      # XRB
+    "common_gate_n": (10, 0.5, 2),   # XCGN
+    "common_gate_p": (10, 0.5, 4),   # XCGP
+    "cascode": (10, 1, 2),           # XCAS
+    "switch_n": (10, 0.5, 2),        # XSPN, XSNN
+    "switch_p": (10, 0.5, 4),        # XSPP, XSNP
+}
+PULL_UNITS = 6        # XPU and XPD units, with two diodes among each
+R1_UNITS = 2
+R2_UNITS = 21
 RES_W = 2.85
 RES_L = 40.5
 CAP_SIDE = 11.0
@@ -196,8 +214,8 @@ def draw_row(lay, units, x, y, ring_net=None):
     return (x, bottom, cursor, y + height + 0.25)
 
 
-def draw_ring(lay, box, net, kind_p, hv):
-    """Tap ring around box; an n-tap ring sits in its own n-well."""
+def draw_ring(lay, box, net, kind_p, hv, splits=()):
+    """Tap ring around box, with a tap across at each split; an n-tap ring sits in its own n-well."""
     x0, y0, x1, y1 = box
     x0 -= RING_GAP + TAP
     y0 -= RING_GAP + TAP
@@ -206,21 +224,26 @@ def draw_ring(lay, box, net, kind_p, hv):
     implant = "nsdm" if kind_p else "psdm"
     sides = [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1),
              (x0, y0 + TAP, x0 + TAP, y1 - TAP), (x1 - TAP, y0 + TAP, x1, y1 - TAP)]
-    for k, (sx0, sy0, sx1, sy1) in enumerate(sides):
+    across = [(x0 + TAP, ys - TAP / 2, x1 - TAP, ys + TAP / 2) for ys in splits]
+    for k, (sx0, sy0, sx1, sy1) in enumerate(sides + across):
         lay.rect("tap", sx0, sy0, sx1, sy1)
         lay.rect("li", sx0 - 0.02, sy0 - 0.02, sx1 + 0.02, sy1 + 0.02)
         lay.rect("met1", sx0, sy0, sx1, sy1)
         # cuts stay clear of the corners, where the sides meet
         if k < 2:
             sx0, sx1 = sx0 + 0.3, sx1 - 0.3
-        else:
+        elif k < 4:
             sy0, sy1 = sy0 + 0.3, sy1 - 0.3
+        else:
+            sx0, sx1 = sx0 + 0.5, sx1 - 0.5
         lay.cuts("licon", sx0 + 0.06, sy0 + 0.06, sx1 - 0.06, sy1 - 0.06, 0.17, 0.17)
         lay.cuts("mcon", sx0 + 0.06, sy0 + 0.06, sx1 - 0.06, sy1 - 0.06, 0.17, 0.19)
     lay.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP + 0.125)
     lay.rect(implant, x0 - 0.125, y1 - TAP - 0.125, x1 + 0.125, y1 + 0.125)
     lay.rect(implant, x0 - 0.125, y0 + TAP + 0.125, x0 + TAP + 0.125, y1 - TAP - 0.125)
     lay.rect(implant, x1 - TAP - 0.125, y0 + TAP + 0.125, x1 + 0.125, y1 - TAP - 0.125)
+    for ax0, ay0, ax1, ay1 in across:
+        lay.rect(implant, ax0, ay0 - 0.125, ax1, ay1 + 0.125)
     outer = 0.33 if hv else 0.18
     if kind_p:
         lay.rect("nwell", x0 - outer, y0 - outer, x1 + outer, y1 + outer)
@@ -237,16 +260,20 @@ def draw_ring(lay, box, net, kind_p, hv):
 def draw_group(lay, rows, x, y, ring_net, kind_p, hv):
     """Stack rows inside one ring; returns the outer box."""
     boxes = []
+    splits = []
     cursor = y
     for units in rows:
+        if boxes:
+            splits.append(cursor + RING_GAP + TAP / 2)
+            cursor += 2 * RING_GAP + TAP
         gate_nets = {u[5] for u in units}
         depth = 1.3 + len(gate_nets) * (GATE_BAND + BAND_GAP)
         box = draw_row(lay, units, x, cursor + depth, ring_net)
         boxes.append(box)
-        cursor = box[3] + 1.0
+        cursor = box[3]
     inner = (min(b[0] for b in boxes), min(b[1] for b in boxes),
              max(b[2] for b in boxes), max(b[3] for b in boxes))
-    return draw_ring(lay, inner, ring_net, kind_p, hv)
+    return draw_ring(lay, inner, ring_net, kind_p, hv, splits)
 
 
 def draw_channel(lay, x_right, wide=()):
@@ -383,3 +410,132 @@ def mim(lay, x, y, top_net, bottom_net, top_band, bottom_band):
     lay.rect("met2", x + side + 0.6, y + b0, x + side + 2.2, y + b1)
     lay.piece(bottom_net, x + side + 0.6, y + b0, x + side + 2.2, y + b1)
     return (x - 3.0, y - 0.2, x + side + 2.2, y + side + 0.2)
+
+
+PORTS = ["VDDH", "VSS", "A", "VBP", "VCASN", "INP", "INN", "VIP", "VIN", "OUT", "VREF", "XMID",
+         "BIAS_EN_H", "BIAS_ENB_H"]
+N5 = "nfet_g5v0d10v5"
+P5 = "pfet_g5v0d10v5"
+NVT = "nfet_05v0_nvt"
+NLVT = "nfet_01v8_lvt"
+PLVT = "pfet_01v8_lvt"
+GROUP_GAP = 3.0
+
+
+def alternate(first, second, fingers):
+    return [first if k % 2 == 0 else second for k in range(fingers + 1)]
+
+
+def unit(name, kind, size, source, drain, gate):
+    width, length, fingers = SIZES[size]
+    return (name, kind, width, length, alternate(source, drain, fingers), gate)
+
+
+def mirror_rows(kind, size, rail, diode, output):
+    """Two rows of half-width fingers, ABBA in each and swapped between them, with dummies."""
+    width, length, fingers = SIZES[size]
+    rows = []
+    for first, second in ((diode, output), (output, diode)):
+        nets = []
+        for k in range(fingers):
+            nets += [first if k % 2 == 0 else second, rail]
+        nets.append(first if fingers % 2 == 0 else second)
+        dummy = ("dummy", kind, width, length, [rail, rail], rail)
+        rows.append([dummy, ("mirror", kind, width, length, nets, diode), dummy])
+    return rows
+
+
+def interleave(prefix, diode_prefix, kind, size, diode_size, source, drain, diode_source, diode_drain, gate):
+    # two diodes at the thirds: units 1 2 D 3 4 D 5 6 share one centroid
+    units = []
+    pull = iter(range(1, PULL_UNITS + 1))
+    diodes = iter((1, 2))
+    slots = PULL_UNITS + 2
+    for k in range(slots):
+        if k in (slots // 4, slots - 1 - slots // 4):
+            units.append(unit(f"{diode_prefix}{next(diodes)}", kind, diode_size, diode_source, diode_drain, gate))
+        else:
+            units.append(unit(f"{prefix}{next(pull)}", kind, size, source, drain, gate))
+    return units
+
+
+def build_core(path):
+    lay = Layout("sievra_core")
+    x = 0.0
+    y = 0.0
+    boxes = []
+
+    def group(rows, ring, p_type, hv):
+        nonlocal y
+        box = draw_group(lay, rows, x, y + RING_GAP + TAP + 0.5, ring, p_type, hv)
+        if box[1] < y - 1e-6:
+            raise RuntimeError("group drawn below its origin")
+        boxes.append(box)
+        y = box[3] + GROUP_GAP
+
+    # follower: pull-down with its diodes in the well on OUT, then the native pull-up
+    pull_down = interleave("XPD", "XDD", P5, "pull_down", "pull_down_diode", "OUT", "VSS", "XMID", "XDN", "XDN")
+    pull_down += [unit("XSD", P5, "sleep_down", "OUT", "XDN", "BIAS_EN_H"),
+                  unit("XSM", P5, "sleep_mid", "OUT", "XMID", "BIAS_EN_H")]
+    group([pull_down], "OUT", True, True)
+    pull_up = interleave("XPU", "XDU", NVT, "pull_up", "pull_up_diode", "OUT", "VDDH", "XMID", "XUP", "XUP")
+    pull_up.append(unit("XSU", N5, "sleep_up", "VSS", "XUP", "BIAS_ENB_H"))
+    group([pull_up], "VSS", False, True)
+
+    # transimpedance stage: 5 V mirrors, kill switches, cascode, feedback switches
+    top = mirror_rows(P5, "top_mirror", "VDDH", "TD", "XUP")
+    top.append([unit("XKT", P5, "top_kill", "VDDH", "TD", "BIAS_EN_H"),
+                unit("XRS", P5, "replica_source", "VDDH", "VGN", "VBP"),
+                unit("XSPP", P5, "switch_p", "VREF", "2P_21", "BIAS_ENB_H"),
+                unit("XSNP", P5, "switch_p", "OUT", "2N_21", "BIAS_ENB_H")])
+    group(top, "VDDH", True, True)
+    bottom = mirror_rows(N5, "bottom_mirror", "VSS", "BD", "XDN")
+    bottom.append([unit("XCAS", N5, "cascode", "CN", "TD", "VCASN"),
+                   unit("XKB", N5, "bottom_kill", "VSS", "BD", "BIAS_ENB_H"),
+                   unit("XSPN", N5, "switch_n", "VREF", "2P_21", "BIAS_EN_H"),
+                   unit("XSNN", N5, "switch_n", "OUT", "2N_21", "BIAS_EN_H")])
+    group(bottom, "VSS", False, True)
+
+    # thin-oxide common-gate pair and replica, each pfet in its own well
+    group([[unit("XRN", NLVT, "replica_n", "AREP", "VGN", "VGN"),
+            unit("XRB", NLVT, "replica_diode", "VSS", "VGP", "VGP"),
+            unit("XCGN", NLVT, "common_gate_n", "A", "CN", "VGN")]], "VSS", False, False)
+    group([[unit("XCGP", PLVT, "common_gate_p", "A", "BD", "VGP")]], "A", True, False)
+    group([[unit("XRP", PLVT, "replica_p", "AREP", "VGP", "VGP")]], "AREP", True, False)
+
+    # feedback network: both chains in one array, lead capacitors side by side
+    chains = []
+    for side in ("P", "N"):
+        nodes = ["IN" + side] + [None] * (R1_UNITS - 1) + ["VI" + side] + [None] * (R2_UNITS - 1) + [f"2{side}_{R2_UNITS}"]
+        chains.append(nodes)
+    y += RING_GAP + TAP + 0.5
+    array = res_array(lay, x, y + 1.5, chains)
+    lay.piece("VSS", x, y, x + 5.0, y + 1.0)
+    lay.rect("met2", x, y, x + 5.0, y + 1.0)
+    ring = draw_ring(lay, (array[0], y, array[2], array[3]), "VSS", False, False)
+    if ring[1] < boxes[-1][3] + GROUP_GAP - 1e-6:
+        raise RuntimeError("resistor ring overlaps the group below")
+    y = ring[3] + GROUP_GAP
+    left = mim(lay, x + 3.0, y + 0.2, "VIP", "VREF", (0.5, 1.5), (9.5, 10.5))
+    mim(lay, left[2] + 6.0, y + 0.2, "VIN", "OUT", (3.0, 4.0), (6.5, 7.5))
+
+    channel = min(b[0] for b in boxes + [ring]) - GROUP_GAP
+    draw_channel(lay, channel, wide=("OUT", "VSS", "VDDH"))
+    for net in PORTS:
+        label(lay, net, lay.tracks[net])
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    lay.lib.write_gds(path)
+    return lay
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw sievra_core")
+    parser.add_argument("--out", default="build/gds/sievra_core.gds")
+    args = parser.parse_args()
+    build_core(args.out)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
