@@ -1,5 +1,9 @@
 loop: loop gain at quiescence by Tian's voltage and current injections at node A
 .param amp=0
+.include $ROOT/circuits/sievra_bias.sp
+.include $ROOT/circuits/sievra_gm.sp
+.include $ROOT/circuits/sievra_clamp.sp
+.include $ROOT/circuits/sievra_levelshift.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/dac.inc
 .include $ROOT/benches/analog_blocks.inc
