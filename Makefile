@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture clean
 
 all: sequencer
 
@@ -26,6 +26,12 @@ sequencer: build/sequencer/sequencer.vvp build/sequencer/sequencer_cells.sp
 
 stimulus: $(PYTHON)
 	$(PYTHON) benches/stimulus.py --out tests/cases/burst_2mhz.inc
+
+layout: $(PYTHON)
+	$(PYTHON) layout/sievra_core.py --out build/gds/sievra_core.gds
+
+layout-picture: layout
+	$(PYTHON) layout/plot_layout.py build/gds/sievra_core.gds doc/sievra_core_layout.png
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
