@@ -26,7 +26,7 @@ The plot is the transmit bench at tt, 1 kohm and 20 pF, on the schematic, made b
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sievra.toml` on this commit (the CI run), simulated on the schematic at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). None comes from an extracted layout yet, because the core is not drawn. Rows not met stand in [signoff/pending](signoff/pending).
+Every figure below comes from `signoff run signoff/sievra.toml` on this commit (the CI run), simulated on the schematic at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). None comes from an extracted layout, because signoff/sievra.toml does not take the core's layout yet. The run still had the estimated wire loads in sievra_core, which have since left the schematic for the drawn core. Rows not met stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -50,6 +50,27 @@ Every figure below comes from `signoff run signoff/sievra.toml` on this commit (
 
 Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. While rows stand in the pending list the run ends with SIGNOFF OPEN.
 
+## Core layout
+
+sievra_core is drawn by `make layout` (layout/sievra_core.py, gdstk), which writes build/gds/sievra_core.gds. Every device group is a row of multi-finger units under a tap ring, with one metal2 band for each net across the row and a metal3 track for each net in the channel on the left. The table at the top of the script holds the finger width, length and finger count of every group.
+
+| Group | Devices | Arrangement |
+|---|---|---|
+| Pull-down, in its own n-well on OUT | XPD1 to XPD6, XDD1, XDD2, XSD, XSM | XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6, one centroid |
+| Pull-up | XPU1 to XPU6, XDU1, XDU2, XSU | as the pull-down |
+| Top mirror, n-well on VDDH | XTD, XTO, XKT, XRS, XSPP, XSNP | two rows of 10 um fingers, ABBA and swapped, dummies at the ends |
+| Bottom mirror | XBD, XBO, XCAS, XKB, XSPN, XSNN | as the top mirror |
+| Thin nfets | XRN, XRB, XCGN | one row |
+| Thin pfets | XCGP on A, XRP on AREP | each in its own n-well |
+| Feedback | R1 and R2 of both sides, 46 res_high_po units | one row, sides ABBA, an unmarked dummy strip at each end |
+| Lead capacitors | XCFP, XCFN | side by side, equal |
+
+The mirrors are drawn in 10 um fingers where the schematic gives 20 um (nf = 5), because five fingers a side cannot share one centroid. XCAS, XCGN, XCGP and XRP, which the schematic gives as single wide fingers, are folded into 10 um fingers too. LVS compares the total width of parallel fingers, and the extracted netlist simulates the drawn fingers.
+
+`signoff run signoff/core.toml` passes DRC and LVS on this drawing, and its row core_phase_margin holds on the extracted netlist (parasitics c) at every corner, with 52.7 deg at worst (ff_hot, 1.5 kohm, 30 pF). Its planted fault (tests/faults/xsm_drain_on_xdn.patch) is caught by LVS. `make layout-picture` redraws doc/sievra_core_layout.png.
+
+![sievra_core layout](doc/sievra_core_layout.png)
+
 ## Use
 
 ```
@@ -70,6 +91,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 | tb/ | the sequencer's self-checking and reset testbenches |
 | benches/ | ngspice decks of the sign-off rows and their Python post-processing |
 | measure/ | measurement package (HD2, gain, -3 dB point, settling, excursion) |
+| layout/ | the core's gdstk drawing script and its picture |
 | sizing/ | gm/ID sweeps and the lookup used for the sizes in circuits/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults and generated stimulus |
