@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
@@ -334,7 +333,6 @@ def res_array(lay, x, y, chains, dummies=True):
     res_y = y + below_count * 1.5 + 1.0
     top = res_y + 2 * RES_HEAD + RES_L
     units = [[k for k, c in enumerate(order) if c == side] for side in (0, 1)]
-    ends = []
     for k in range(count):
         res_unit(lay, x_first + k * pitch, res_y)
     if dummies:
