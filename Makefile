@@ -36,14 +36,15 @@ layout-picture: layout
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer $(PYTHON)
+signoff: sequencer layout $(PYTHON)
+	signoff run signoff/core.toml
 	signoff run signoff/sievra.toml
 
 test: pytest signoff
 
 # the run also judges its rows, so a missed row does not stop the plot;
 # the old run folder goes first so that a failed run cannot be plotted
-transmit: sequencer $(PYTHON)
+transmit: sequencer layout $(PYTHON)
 	rm -rf build/signoff/sievra.sim.transmit
 	-signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000 --at cload=20p
 	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png

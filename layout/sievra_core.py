@@ -15,8 +15,6 @@ SIZES = {
     "sleep_up": (0.42, 20, 1),       # XSU
     "top_mirror": (10, 2, 5),        # XTD, XTO: fingers per side in each of two rows
     "bottom_mirror": (10, 2, 5),     # XBD, XBO
-    "top_kill": (1, 0.5, 1),         # XKT
-    "bottom_kill": (1, 0.5, 1),      # XKB
     "replica_source": (10, 4, 1),    # XRS
     "replica_n": (10, 0.5, 1),       # XRN
     "replica_p": (10, 0.5, 2),       # XRP
@@ -480,16 +478,14 @@ def build_core(path):
     pull_up.append(unit("XSU", N5, "sleep_up", "VSS", "XUP", "BIAS_ENB_H"))
     group([pull_up], "VSS", False, True)
 
-    # transimpedance stage: 5 V mirrors, kill switches, cascode, feedback switches
+    # transimpedance stage: 5 V mirrors, cascode, feedback switches
     top = mirror_rows(P5, "top_mirror", "VDDH", "TD", "XUP")
-    top.append([unit("XKT", P5, "top_kill", "VDDH", "TD", "BIAS_EN_H"),
-                unit("XRS", P5, "replica_source", "VDDH", "VGN", "VBP"),
+    top.append([unit("XRS", P5, "replica_source", "VDDH", "VGN", "VBP"),
                 unit("XSPP", P5, "switch_p", "VREF", "2P_21", "BIAS_ENB_H"),
                 unit("XSNP", P5, "switch_p", "OUT", "2N_21", "BIAS_ENB_H")])
     group(top, "VDDH", True, True)
     bottom = mirror_rows(N5, "bottom_mirror", "VSS", "BD", "XDN")
     bottom.append([unit("XCAS", N5, "cascode", "CN", "TD", "VCASN"),
-                   unit("XKB", N5, "bottom_kill", "VSS", "BD", "BIAS_ENB_H"),
                    unit("XSPN", N5, "switch_n", "VREF", "2P_21", "BIAS_EN_H"),
                    unit("XSNN", N5, "switch_n", "OUT", "2N_21", "BIAS_EN_H")])
     group(bottom, "VSS", False, True)
