@@ -15,15 +15,26 @@ CREADY READY 0 5f
 
 .control
 set num_threads=1
-save i(vdd) i(vddh)
+save i(vdd) i(vddh) i(vref) i(bdacp) i(bdacn)
 tran 1n 4u
 meas tran i_vdd avg i(vdd) from=3u to=4u
 meas tran i_vddh avg i(vddh) from=3u to=4u
+meas tran i_vref avg i(vref) from=3u to=4u
+meas tran i_dacp avg i(bdacp) from=3u to=4u
+meas tran i_dacn avg i(bdacn) from=3u to=4u
 let idd_vdd_ua = -i_vdd*1e6
 let idd_vddh_ua = -i_vddh*1e6
 let idd_ua = idd_vdd_ua + idd_vddh_ua
 echo "idd_vdd_ua = $&idd_vdd_ua"
 echo "idd_vddh_ua = $&idd_vddh_ua"
 echo "idd_ua = $&idd_ua"
+
+* currents out of the reference and the DAC, which the rails do not count
+let vref_source_ua = -i_vref*1e6
+let dacp_source_ua = -i_dacp*1e6
+let dacn_source_ua = -i_dacn*1e6
+echo "vref_source_ua = $&vref_source_ua"
+echo "dacp_source_ua = $&dacp_source_ua"
+echo "dacn_source_ua = $&dacn_source_ua"
 .endc
 .end
