@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 
@@ -56,11 +58,12 @@ def read_figures(path):
 
 def transmit(folder):
     edges = read_figures(folder / "edges.txt")
-    for name in ("t_en_rise", "t_ready", "t_en_fall"):
+    for name in ("t_en_rise", "t_ready", "t_en_fall", "half"):
         if name not in edges:
             raise SystemExit(f"error: {name} missing from edges.txt")
     data = measure.read_wrdata(folder / "transmit.txt",
-                               ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)"])
+                               ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)",
+                                "v(xdut.bias_en)", "v(xdut.clamp)"])
     time = data["time"]
     output = data["v(out)"] - data["v(vref)"]
     source = data["v(dp)"] - data["v(dn)"]
@@ -77,12 +80,23 @@ def transmit(folder):
     windows = [(time[0], edges["t_ready"]), (edges["t_en_fall"], edges["t_en_fall"] + 1e-6)]
     excursion = measure.max_excursion(time, output, 0.0, windows)
 
+    phases = measure.wake_phases(time, data["v(xdut.bias_en)"], data["v(xdut.clamp)"],
+                                 edges["half"], edges["t_ready"], edges["t_en_fall"])
+    if not phases["asleep_again"]:
+        raise SystemExit("error: the runt EN pulse did not put the driver back to sleep")
+    phase_excursions = {phase: measure.signed_excursion(time, output, 0.0, windows)
+                        for phase, windows in phases.items()}
+    at_ready = float(np.interp(edges["t_ready"], time, output))
+
     burst = (time >= BURST_START) & (time <= BURST_START + BURST_SPAN)
     gain = measure.gain_db(time[burst], source[burst], output[burst], F0)
 
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"wake_us = {wake * 1e6:.4f}")
     print(f"ref_error_mv = {excursion * 1e3:.3f}")
+    for phase in measure.PHASES:
+        print(f"{phase}_mv = {phase_excursions[phase] * 1e3:.3f}")
+    print(f"out_at_ready_mv = {at_ready * 1e3:.3f}")
     print(f"gain_db = {gain:.3f}")
 
 

@@ -17,18 +17,17 @@ CREADY READY 0 5f
 
 .control
 set num_threads=1
-save v(out) v(vref) v(dp) v(dn) v(en) v(ready) v(xdut.xana.xcore.xdn)
+save v(out) v(vref) v(dp) v(dn) v(en) v(ready) v(xdut.bias_en) v(xdut.clamp) v(xdut.xana.xcore.xdn)
 tran 1n 11.6u 0 2.5n
 let half = @vdd[dc]/2
 meas tran t_en_rise when v(en)=$&half rise=2
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_en_fall when v(en)=$&half fall=2
 meas tran pulldown_gate_min_v min v(xdut.xana.xcore.xdn) from=4u to=10u
-meas tran mirror_vds_min_v min v(xdut.xana.xcore.xdn) from=4u to=10u
-print t_en_rise t_ready t_en_fall > edges.txt
+print t_en_rise t_ready t_en_fall half > edges.txt
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata transmit.txt v(out) v(vref) v(dp) v(dn)
+wrdata transmit.txt v(out) v(vref) v(dp) v(dn) v(xdut.bias_en) v(xdut.clamp)
 .endc
 .end

@@ -1,6 +1,7 @@
 from .spectrum import f3db_hz, gain_db, hd2_dbc
+from .sequence import PHASES, crossing_times, wake_phases
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
-                       sine_amplitude)
+                       signed_excursion, sine_amplitude)
 from .wrdata import read_wrdata
 
 __all__ = [
@@ -12,5 +13,9 @@ __all__ = [
     "f3db_hz",
     "settling_time",
     "max_excursion",
+    "signed_excursion",
+    "crossing_times",
+    "wake_phases",
+    "PHASES",
     "gaussian_burst",
 ]

@@ -71,6 +71,19 @@ def max_excursion(t, v, ref, windows):
     The ref can be a number or an array on the time base of v. Values at the
     window edges are interpolated.
     """
+    return abs(_extreme(t, v, ref, windows, need_sample=True))
+
+
+def signed_excursion(t, v, ref, windows):
+    """The v - ref of largest magnitude over the given (t0, t1) windows, with its sign.
+
+    Like max_excursion, but a window may be shorter than the time step, in
+    which case its interpolated edges alone count.
+    """
+    return _extreme(t, v, ref, windows, need_sample=False)
+
+
+def _extreme(t, v, ref, windows, need_sample):
     t, v = as_trace(t, v)
     if np.ndim(ref) == 0:
         error = v - as_number(ref, "ref")
@@ -80,7 +93,7 @@ def max_excursion(t, v, ref, windows):
     if not windows:
         raise ValueError("no windows given")
 
-    largest = 0.0
+    extreme = 0.0
     for number, window in enumerate(windows):
         try:
             t0, t1 = window
@@ -94,11 +107,13 @@ def max_excursion(t, v, ref, windows):
             raise ValueError(f"window {number} ({t0:.9g} to {t1:.9g}) lies outside the "
                              f"record ({t[0]:.9g} to {t[-1]:.9g})")
         inside = (t >= t0) & (t <= t1)
-        if not inside.any():
+        if need_sample and not inside.any():
             raise ValueError(f"window {number} ({t0:.9g} to {t1:.9g}) holds no sample")
-        edges = np.interp([t0, t1], t, error)
-        largest = max(largest, np.abs(error[inside]).max(), np.abs(edges).max())
-    return float(largest)
+        values = np.concatenate([error[inside], np.interp([t0, t1], t, error)])
+        candidate = values[np.argmax(np.abs(values))]
+        if abs(candidate) > abs(extreme):
+            extreme = float(candidate)
+    return extreme
 
 
 def gaussian_burst(t, f0, amplitude, center, sigma):
