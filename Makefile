@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit mismatch crossings clean
 
 all: sequencer
 
@@ -41,6 +41,23 @@ transmit: sequencer $(PYTHON)
 	rm -rf build/signoff/sievra.sim.transmit
 	-signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000 --at cload=20p
 	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png
+
+# records outside CI; a missed row makes signoff exit 1, and the scripts
+# then refuse any run that left no figures
+SAMPLES ?= 300
+JOBS ?= 2
+MISMATCH_CSV ?= doc/mismatch.csv
+CROSSINGS_CSV ?= doc/crossings.csv
+ONLY ?=
+
+mismatch: sequencer $(PYTHON)
+	rm -rf build/mismatch
+	-signoff sim signoff/sievra.toml transmit --corner tt,ff_hot --at rload=1000 --at cload=20p \
+		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch
+	$(PYTHON) benches/mismatch.py build/mismatch/spec --samples $(SAMPLES) --out $(MISMATCH_CSV)
+
+crossings: sequencer $(PYTHON)
+	$(PYTHON) benches/crossings.py --jobs $(JOBS) --out $(CROSSINGS_CSV) $(if $(ONLY),--only $(ONLY))
 
 clean:
 	rm -rf build

@@ -1,0 +1,51 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def read_figures(*paths):
+    """Figures printed as 'name = number' lines in the given logs.
+
+    A name printed more than once keeps its last value, as a bench that loops
+    prints its trial measures before the final ones.
+    """
+    figures = {}
+    for path in paths:
+        path = Path(path)
+        try:
+            text = path.read_text(errors="replace")
+        except FileNotFoundError:
+            raise ValueError(f"{path}: no such log") from None
+        for line in text.splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                value = float(match.group(2))
+                if not math.isfinite(value):
+                    raise ValueError(f"{path}: {match.group(1)} is {value}")
+                figures[match.group(1)] = value
+    return figures
+
+
+def sample_statistics(values, worst):
+    """Mean, sample standard deviation and worst value of a list of figures.
+
+    worst is "max" for the largest value, or "magnitude" for the value of
+    largest magnitude with its sign.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"needs at least 2 values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold NaN or inf")
+    if worst == "max":
+        extreme = values.max()
+    elif worst == "magnitude":
+        extreme = values[np.argmax(np.abs(values))]
+    else:
+        raise ValueError(f"worst must be 'max' or 'magnitude', got {worst!r}")
+    return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
+            "worst": float(extreme)}

@@ -1,0 +1,126 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from measure import read_figures, sample_statistics
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# read_figures
+
+def test_read_figures_from_ngspice_and_post_logs(tmp_path):
+    run = tmp_path / "run.log"
+    run.write_text("Circuit: * run at tt\n"
+                   "i_vdd               =  -2.594276e-04 from=  8.000000e-06 to=  1.0e-05\n"
+                   "out_max             =  3.4 at=  5.1e-06\n"
+                   "v(out) = 2.5\n"
+                   "Warning: vdsat = 0 here\n"
+                   "out_max             =  3.5 at=  5.2e-06\n"
+                   "phase_margin_deg = 47.4\n"
+                   "No. of Data Rows : 2042\n")
+    post = tmp_path / "post.log"
+    post.write_text("ref_error_mv = -25.037\nnote = 3V\n")
+    figures = read_figures(run, post)
+    assert figures == {"i_vdd": -2.594276e-04, "out_max": 3.5, "phase_margin_deg": 47.4,
+                       "ref_error_mv": -25.037}
+
+
+def test_read_figures_rejects(tmp_path):
+    with pytest.raises(ValueError, match="no such log"):
+        read_figures(tmp_path / "run.log")
+    bad = tmp_path / "bad.log"
+    bad.write_text("hd2_dbc = 1e999\n")
+    with pytest.raises(ValueError, match="hd2_dbc is inf"):
+        read_figures(bad)
+
+
+# sample_statistics
+
+@pytest.mark.parametrize("values, worst", [
+    ([-3.0, 1.0, 2.0], -3.0), ([2.0, 1.0, -3.0], -3.0),
+    ([3.0, -1.0, -2.0], 3.0), ([-2.0, -1.0, 3.0], 3.0)])
+def test_statistics_magnitude(values, worst):
+    result = sample_statistics(values, "magnitude")
+    assert result["worst"] == worst
+    assert result["mean"] == pytest.approx(sum(values) / 3)
+
+
+@pytest.mark.parametrize("values", [[1.0, 5.0, 3.0], [5.0, 3.0, 1.0], [3.0, 1.0, 5.0]])
+def test_statistics_max_and_sigma(values):
+    result = sample_statistics(values, "max")
+    assert result == {"mean": 3.0, "sigma": pytest.approx(2.0), "worst": 5.0}
+
+
+@pytest.mark.parametrize("values, worst, match", [
+    ([1.0], "max", "at least 2 values"),
+    ([1.0, float("nan")], "max", "NaN or inf"),
+    ([1.0, 2.0], "largest", "worst must be"),
+])
+def test_statistics_rejects(values, worst, match):
+    with pytest.raises(ValueError, match=match):
+        sample_statistics(values, worst)
+
+
+# mismatch record
+
+def make_runs(root, corners, samples, figures):
+    for corner in corners:
+        for sample in range(1, samples + 1):
+            folder = root / "transmit" / f"{corner}_cload_20p_rload_1000.0_sample_{sample}"
+            folder.mkdir(parents=True)
+            at_ready, ref_error = figures[corner][sample - 1]
+            (folder / "post.log").write_text(
+                f"wake_us = 2.12\nref_error_mv = {ref_error}\nout_at_ready_mv = {at_ready}\n")
+    (root / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "output_hold_mismatch,tt sample 1,26,mV,schematic\n")
+
+
+FIGURES = {"tt": [(-19.0, 26.0), (5.0, 30.0), (1.0, 28.0)],
+           "ff_hot": [(8.0, 20.0), (-2.0, 24.0), (0.0, 22.0)]}
+
+
+def test_mismatch_record(tmp_path):
+    make_runs(tmp_path, FIGURES, 3, FIGURES)
+    mismatch = load_script("mismatch")
+    table = mismatch.collect(tmp_path, ["tt", "ff_hot"], 3)
+    out = tmp_path / "mismatch.csv"
+    mismatch.write_record(out, table, "written by a test")
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# written by a test"
+    assert lines[1] == "corner,sample,out_at_ready_mv,ref_error_mv"
+    assert lines[2] == "tt,1,-19.000,26.000"
+    assert "tt,worst,-19.000,30.000" in lines
+    assert "ff_hot,worst,8.000,24.000" in lines
+    assert "ff_hot,mean,2.000,22.000" in lines
+    assert "tt,sigma,12.858,2.000" in lines
+    assert mismatch.netlist_kind(tmp_path) == "schematic"
+
+
+def test_mismatch_rejects_missing_sample(tmp_path):
+    make_runs(tmp_path, FIGURES, 3, FIGURES)
+    with pytest.raises(ValueError, match="0 folders for sample 4 at tt"):
+        load_script("mismatch").collect(tmp_path, ["tt"], 4)
+
+
+def test_mismatch_rejects_missing_figure(tmp_path):
+    make_runs(tmp_path, FIGURES, 3, FIGURES)
+    post = tmp_path / "transmit" / "ff_hot_cload_20p_rload_1000.0_sample_2" / "post.log"
+    post.write_text("ref_error_mv = 24\nout_at_ready_mv = garbled\n")
+    with pytest.raises(ValueError, match="no out_at_ready_mv"):
+        load_script("mismatch").collect(tmp_path, ["tt", "ff_hot"], 3)
+
+
+def test_mismatch_rejects_mixed_netlists(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "a,tt,1,mV,schematic\nb,tt,1,mV,extracted\n")
+    with pytest.raises(ValueError, match="expected one"):
+        load_script("mismatch").netlist_kind(tmp_path)
