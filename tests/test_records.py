@@ -124,3 +124,70 @@ def test_mismatch_rejects_mixed_netlists(tmp_path):
                                          "a,tt,1,mV,schematic\nb,tt,1,mV,extracted\n")
     with pytest.raises(ValueError, match="expected one"):
         load_script("mismatch").netlist_kind(tmp_path)
+
+
+# crossings record
+
+def test_crossing_limits_from_the_locked_rows():
+    limits = load_script("crossings").row_limits(ROOT / "signoff" / "sievra.limits.toml")
+    assert limits["transmit.ref_error_mv"] == [("output_hold", "at most 50 mV")]
+    assert limits["loop.phase_margin_deg"] == [("phase_margin", "at least 45 deg")]
+    assert limits["transmit.gain_db"] == [("function_corners", "17 to 23 dB")]
+    assert limits["hd2.hd2_dbc"] == [("hd2_2mhz", "at most -32 dBc")]
+    assert "quiescent.power_mw" not in limits
+
+
+def test_crossing_limits_reject(tmp_path):
+    crossings = load_script("crossings")
+    path = tmp_path / "limits.toml"
+    path.write_text("kind = 'models'\n")
+    with pytest.raises(ValueError, match="no rows to read"):
+        crossings.row_limits(path)
+    path.write_text("[[spec]]\nname = 'gain'\nfigure = 'loop.gain_db'\n")
+    with pytest.raises(ValueError, match="row gain has no limit"):
+        crossings.row_limits(path)
+
+
+def make_run(folder, figures, post=None):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at ff\n.param cload=30p\n.param rload=1500\n"
+                                   ".param amp=0.2\n")
+    (folder / "run.log").write_text(figures)
+    if post is not None:
+        (folder / "post.log").write_text(post)
+
+
+def test_crossing_rows(tmp_path):
+    crossings = load_script("crossings")
+    make_run(tmp_path / "transmit" / "ff_cload_30p_rload_1500",
+             "t_ready = 3.65e-06\n", "ref_error_mv = 61.5\nasleep_mv = -12\n")
+    limits = {"transmit.ref_error_mv": [("output_hold", "at most 50 mV")]}
+    rows = crossings.collect(tmp_path, "ff_hot_rchigh", "transmit", limits)
+    assert rows == [
+        ["ff_hot_rchigh", "transmit", "rload=1500 cload=30p", "t_ready", "3.65e-06", "", ""],
+        ["ff_hot_rchigh", "transmit", "rload=1500 cload=30p", "ref_error_mv", "61.5",
+         "output_hold", "at most 50 mV"],
+        ["ff_hot_rchigh", "transmit", "rload=1500 cload=30p", "asleep_mv", "-12", "", ""],
+    ]
+
+
+def test_crossing_rows_reject(tmp_path):
+    crossings = load_script("crossings")
+    with pytest.raises(ValueError, match="no runs"):
+        crossings.collect(tmp_path, "ss_cold", "loop", {})
+    make_run(tmp_path / "transmit" / "run", "t_ready = 3.65e-06\n")
+    with pytest.raises(ValueError, match="post.log: no such log"):
+        crossings.collect(tmp_path, "ss_cold", "transmit", {})
+    make_run(tmp_path / "loop" / "run", "Error: no crossing\n")
+    with pytest.raises(ValueError, match="no figures"):
+        crossings.collect(tmp_path, "ss_cold", "loop", {})
+    (tmp_path / "loop" / "run" / "run.log").write_text("phase_margin_deg = 50\n")
+    (tmp_path / "loop" / "run" / "run.sp").write_text(".param cload=30p\n")
+    with pytest.raises(ValueError, match="no rload parameter"):
+        crossings.collect(tmp_path, "ss_cold", "loop", {})
+
+
+def test_crossing_plan():
+    names = [name for name, *_ in load_script("crossings").planned_runs()]
+    assert len(names) == len(set(names)) == 4 * 4 + 4
+    assert "ff_hot_lowsupply:loop" in names and "tt:transmit:dac_at_ground" in names
