@@ -16,7 +16,7 @@ meas tran i_vdd avg i(vdd) from=8u to=10u
 meas tran i_vddh avg i(vddh) from=8u to=10u
 meas tran a_v avg v(xdut.a) from=8u to=10u
 let out_from_vref = v(out) - v(vref)
-meas tran out_offset avg out_from_vref from=8u to=10u
+meas tran out_offset_v avg out_from_vref from=8u to=10u
 let idd_vdd_ua = -i_vdd*1e6
 let idd_vddh_ua = -i_vddh*1e6
 let power_mw = (-i_vdd*@vdd[dc] - i_vddh*@vddh[dc])*1e3
@@ -27,7 +27,7 @@ echo "power_mw = $&power_mw"
 * node A against the transconductor's output range
 let a_to_vdd_v = @vdd[dc] - a_v
 let a_to_vss_v = a_v
-let out_offset_mv = out_offset*1e3
+let out_offset_mv = out_offset_v*1e3
 echo "a_to_vdd_v = $&a_to_vdd_v"
 echo "a_to_vss_v = $&a_to_vss_v"
 echo "out_offset_mv = $&out_offset_mv"
