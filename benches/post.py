@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 
@@ -12,6 +14,10 @@ F0 = 2e6
 BURST_START = 4e-6
 BURST_SPAN = 6e-6
 SETTLE_TOLERANCE = 0.01
+BIAS_TOLERANCE = 0.01
+CASCODE_TOLERANCE = 0.01
+RAIL_VALID = 0.999
+STARTED_UA = 5.0
 
 
 def run_dir():
@@ -86,13 +92,67 @@ def transmit(folder):
     print(f"gain_db = {gain:.3f}")
 
 
+def crossing(time, signal, level, start, rising):
+    """First time after start at which signal crosses level in the given direction."""
+    later = np.flatnonzero(time >= start)
+    above = signal[later] > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    edges = edges[above[edges + 1] == rising]
+    if not edges.size:
+        direction = "rises" if rising else "falls"
+        raise SystemExit(f"error: no sample after {start:.9g} s where the signal {direction} through {level:.6g}")
+    i = later[edges[0]]
+    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def startup_figures(data):
+    """Settling of the bias after the rails rise with BIAS_EN high, and after BIAS_EN rises."""
+    time = data["time"]
+    vdd = data["v(vdd)"][-1]
+
+    # the rails are valid once both are within 0.1% of their final values
+    rails = max(crossing(time, data[rail], RAIL_VALID * data[rail][-1], time[0], True)
+                for rail in ("v(vdd)", "v(vddh)"))
+    sleep = crossing(time, data["v(bias_en)"], vdd / 2, rails, False)
+    wake = crossing(time, data["v(bias_en)"], vdd / 2, sleep, True)
+
+    # the operating point is the mean of the last 0.1 us
+    final = {name: data[name][time >= time[-1] - 0.1e-6].mean() for name in ("unit", "unit_h", "v(vcasn)")}
+    for name in ("unit", "unit_h"):
+        if final[name] * 1e6 < STARTED_UA:
+            raise SystemExit(f"error: the bias did not start, {name} ends at {final[name] * 1e6:.4g} uA")
+    tolerance = {"unit": BIAS_TOLERANCE * final["unit"], "unit_h": BIAS_TOLERANCE * final["unit_h"],
+                 "v(vcasn)": CASCODE_TOLERANCE * final["v(vcasn)"]}
+
+    # both starts are judged against the one operating point, so a start into
+    # another state never settles
+    awake = time <= sleep
+    figures = {}
+    for label, start, part in (("ramp_settle_us", rails, awake), ("settle_us", wake, time >= 0)):
+        times = [measure.settling_time(time[part], data[name][part], start, final[name], tolerance[name])
+                 for name in final]
+        figures[label] = max(times) * 1e6
+    figures["unit_ua"] = final["unit"] * 1e6
+    figures["unit_h_ua"] = final["unit_h"] * 1e6
+    figures["vcasn_v"] = final["v(vcasn)"]
+    return figures
+
+
+def startup(folder):
+    data = measure.read_wrdata(folder / "startup.txt",
+                               ["v(vdd)", "v(vddh)", "v(bias_en)", "v(vcasn)", "unit", "unit_h"])
+    for name, value in startup_figures(data).items():
+        print(f"{name} = {value:.4f}")
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}}")
     BENCHES[sys.argv[1]](run_dir())
 
 
-BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit}
+BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit, "startup": startup}
 
 if __name__ == "__main__":
     main()

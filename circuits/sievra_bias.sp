@@ -1,4 +1,4 @@
-* sievra_bias: resistor reference, mirror gates and the cascode gate
+* sievra_bias: constant-gm reference, mirror gates and the cascode gate
 
 .subckt sievra_bias VDD VDDH VSS BIAS_EN BIAS_EN_H BIAS_ENB_H VBN VBP VCASN
 
@@ -6,28 +6,65 @@
 XIP ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* reference, 30 uA at tt
-* the switch drops under 10 mV at 30 uA
-XSW RTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* about 35 kohm, sets (VDD - VGS)/R
-XRREF RTOP VBN VSS sky130_fd_pr__res_high_po w=1.41 l=150
-* long diode, the unit of every nfet_01v8 mirror
-XND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XNOFF VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* constant-gm core, 10 uA a branch at tt
+* gm of XMN1 is set by XRS alone; it runs at the input pair's 0.2 uA/um, L and finger
+* width, so the pair's gm follows it (gm/ID 22.5, nfet_01v8_lvt_tt, L 1 um)
+XMN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=2 ad=7.25 as=7.25 pd=54 ps=54
+* four times XMN1; ln 4 of weak inversion sets about 0.1 V across XRS
+XMN2 N2 N1 RS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=8 ad=29 as=29 pd=212 ps=212
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=42.4
+* cascodes hold XMN2's drain at XMN1's, which takes most of the supply dependence out
+XMN1C N1C N1C N1 VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=2 ad=7.25 as=7.25 pd=54 ps=54
+XMN2C P N1C N2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=8 ad=29 as=29 pd=212 ps=212
+* pfet unit w 10 l 4 at 0.5 uA/um: V_SG 0.76 V, gm/gds 290 (pfet_01v8_lvt_tt, L 4 um),
+* low enough that XMN2C keeps 0.2 V at VDD 1.62 V and cold
+XMP1 N1C P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
+XMP2 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
 
-* 10 uA into the VDDH pfet reference
-* a third of the unit; the 5 V cascode keeps VDDH off the thin drain
-XNP NP1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 ad=0.96 as=0.96 pd=7.2 ps=7.2
+* 30 uA unit diode of every nfet_01v8 mirror, six pfet units
+XMP3 VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=4.35 pd=36 ps=36
+XND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* 10 uA for the VDDH pfet reference, two pfet units into a matched nfet pair
+* the 5 V cascode keeps VDDH off the thin drain
+XMP4 NQ P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
+XNQ NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XNP NP1 NQ VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XNPC VBP VDD NP1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 uA unit of every VDDH pfet source
 XPD VBP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPOFF VBP BIAS_EN_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* cascode gate, about 2.7 V from 5 uA in three diodes
+* cascode gate, about 3.4 V from 5 uA in three diodes
 XCS VCASN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XC1 VCASN VCASN C1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XC2 C1 C1 C2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XC3 C2 C2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* start-up
+* XSUP passes under 1 uA, and XSUN at XMN1's density takes 2 uA, so S falls once N1 is up;
+* until then S pulls P down and the core conducts
+XSUP S ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUN S N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XSUK P S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* asleep
+XPOFF1 P BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF1 N1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNOFF2 S ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNOFF3 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNOFF4 NQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPOFF VBP BIAS_EN_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCOFF VCASN BIAS_ENB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* estimated wire loads
+CWN1 N1 VSS 20f
+CWN1C N1C VSS 10f
+CWN2 N2 VSS 10f
+CWRS RS VSS 10f
+CWP P VSS 30f
+CWS S VSS 5f
+CWNQ NQ VSS 10f
+CWBN VBN VSS 100f
+CWBP VBP VSS 100f
+CWCAS VCASN VSS 100f
 .ends sievra_bias

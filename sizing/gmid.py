@@ -61,6 +61,7 @@ DEVICES = {
         Device("nfet_01v8_lvt", 1, 10.0, (0.35, 0.5, 1.0, 2.0, 4.0), THIN_VDS, 0.0, 1.8),
         Device("nfet_01v8", 1, 10.0, (0.15, 0.5, 1.0, 2.0, 4.0), THIN_VDS, 0.0, 1.8),
         Device("pfet_01v8", -1, 10.0, (0.15, 0.5, 1.0, 2.0, 4.0), THIN_VDS, 0.0, 1.8),
+        Device("pfet_01v8_lvt", -1, 10.0, (0.35, 0.5, 1.0, 2.0, 4.0), THIN_VDS, 0.0, 1.8),
         Device("nfet_g5v0d10v5", 1, 50.0, (0.5, 1.0, 2.0, 4.0), THICK_VDS, 0.0, 5.0),
         Device("pfet_g5v0d10v5", -1, 50.0, (0.5, 1.0, 2.0, 4.0), THICK_VDS, 0.0, 5.0),
         Device("nfet_05v0_nvt", 1, 50.0, (0.9, 1.0, 2.0, 4.0), THICK_VDS, -0.3, 5.0),
@@ -72,6 +73,7 @@ CORNERS = {"tt": 27.0, "ss": 0.0}
 RUNS = (
     ("nfet_01v8_lvt", "tt"),
     ("pfet_01v8", "tt"),
+    ("pfet_01v8_lvt", "tt"),
     ("nfet_01v8", "tt"),
     ("nfet_g5v0d10v5", "tt"),
     ("pfet_g5v0d10v5", "tt"),

@@ -11,6 +11,7 @@ Every device is an instance of the kit subcircuit from `$PDK_ROOT/sky130A/libs.t
 | nfet_01v8_lvt | 10 | 0.35, 0.5, 1, 2, 4 | 0.2, 0.45, 0.9 | 0 to 1.8 | tt 27 C |
 | nfet_01v8 | 10 | 0.15, 0.5, 1, 2, 4 | 0.2, 0.45, 0.9 | 0 to 1.8 | tt 27 C |
 | pfet_01v8 | 10 | 0.15, 0.5, 1, 2, 4 | 0.2, 0.45, 0.9 | 0 to 1.8 | tt 27 C |
+| pfet_01v8_lvt | 10 | 0.35, 0.5, 1, 2, 4 | 0.2, 0.45, 0.9 | 0 to 1.8 | tt 27 C |
 | nfet_g5v0d10v5 | 50 | 0.5, 1, 2, 4 | 0.3, 1.0, 1.25, 2.5 | 0 to 5.0 | tt 27 C |
 | pfet_g5v0d10v5 | 50 | 0.5, 1, 2, 4 | 0.3, 1.0, 1.25, 2.5 | 0 to 5.0 | tt 27 C, ss 0 C |
 | nfet_05v0_nvt | 50 | 0.9, 1, 2, 4 | 0.3, 1.0, 1.25, 2.5 | -0.3 to 5.0 | tt 27 C, ss 0 C |
