@@ -15,7 +15,7 @@ BURST_START = 4e-6
 BURST_SPAN = 6e-6
 SETTLE_TOLERANCE = 0.01
 BIAS_TOLERANCE = 0.01
-CASCODE_TOLERANCE = 0.01
+BIAS_TRACES = ("unit", "unit_h", "v(vcasn)")
 RAIL_VALID = 0.999
 STARTED_UA = 5.0
 
@@ -111,27 +111,30 @@ def startup_figures(data):
     time = data["time"]
     vdd = data["v(vdd)"][-1]
 
-    # the rails are valid once both are within 0.1% of their final values
     rails = max(crossing(time, data[rail], RAIL_VALID * data[rail][-1], time[0], True)
                 for rail in ("v(vdd)", "v(vddh)"))
     sleep = crossing(time, data["v(bias_en)"], vdd / 2, rails, False)
     wake = crossing(time, data["v(bias_en)"], vdd / 2, sleep, True)
 
-    # the operating point is the mean of the last 0.1 us
-    final = {name: data[name][time >= time[-1] - 0.1e-6].mean() for name in ("unit", "unit_h", "v(vcasn)")}
+    # operating point, from the last 0.1 us
+    tail = time >= time[-1] - 0.1e-6
+    final = {name: data[name][tail].mean() for name in BIAS_TRACES}
     for name in ("unit", "unit_h"):
         if final[name] * 1e6 < STARTED_UA:
             raise SystemExit(f"error: the bias did not start, {name} ends at {final[name] * 1e6:.4g} uA")
-    tolerance = {"unit": BIAS_TOLERANCE * final["unit"], "unit_h": BIAS_TOLERANCE * final["unit_h"],
-                 "v(vcasn)": CASCODE_TOLERANCE * final["v(vcasn)"]}
 
-    # both starts are judged against the one operating point, so a start into
-    # another state never settles
-    awake = time <= sleep
+    # both starts are judged against the one operating point, so a start
+    # into another state never settles and fails
     figures = {}
-    for label, start, part in (("ramp_settle_us", rails, awake), ("settle_us", wake, time >= 0)):
-        times = [measure.settling_time(time[part], data[name][part], start, final[name], tolerance[name])
-                 for name in final]
+    for label, start, stop in (("ramp_settle_us", rails, sleep), ("settle_us", wake, time[-1])):
+        part = time <= stop
+        times = []
+        for name in BIAS_TRACES:
+            try:
+                times.append(measure.settling_time(time[part], data[name][part], start, final[name],
+                                                   BIAS_TOLERANCE * abs(final[name])))
+            except ValueError as error:
+                raise SystemExit(f"error: {name} after {start:.9g} s: {error}") from None
         figures[label] = max(times) * 1e6
     figures["unit_ua"] = final["unit"] * 1e6
     figures["unit_h_ua"] = final["unit_h"] * 1e6
@@ -140,8 +143,7 @@ def startup_figures(data):
 
 
 def startup(folder):
-    data = measure.read_wrdata(folder / "startup.txt",
-                               ["v(vdd)", "v(vddh)", "v(bias_en)", "v(vcasn)", "unit", "unit_h"])
+    data = measure.read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vddh)", "v(bias_en)", *BIAS_TRACES])
     for name, value in startup_figures(data).items():
         print(f"{name} = {value:.4f}")
 

@@ -27,4 +27,11 @@ XM8 D8 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=5
 XM7C G6 G6 D6 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
 XM8C A G6 D8 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
 
+* estimated wire loads
+CWT TAIL VSS 20f
+CWD1 D1 VSS 20f
+CWD2 D2 VSS 20f
+CWG6 G6 VSS 15f
+CWD6 D6 VSS 10f
+CWD8 D8 VSS 10f
 .ends sievra_gm
