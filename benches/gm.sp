@@ -14,8 +14,8 @@ XGM VDD 0 VIP VIN A VBN sievra_gm
 VIP VIP 0 DC {(5*vdd + vddh/2)/11} AC 0.5
 VIN VIN 0 DC {(5*vdd + vddh/2)/11} AC 0.5 180
 
-* A is first placed anywhere, then moved onto G6, the level that the core's replica
-* gives it; G6 does not depend on A, so one pass is enough
+* A is first placed anywhere, then moved onto G6, where both outputs see the drain
+* voltages of their diodes; G6 does not depend on A, so one pass is enough
 VA A 0 DC {vdd/2}
 
 .control

@@ -7,25 +7,29 @@ XIP ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XIN ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * constant-gm core, 10 uA a branch at tt
-* gm of XMN1 is set by XRS alone; it runs at the input pair's 0.2 uA/um, L and finger
-* width, so the pair's gm follows it (gm/ID 22.5, nfet_01v8_lvt_tt, L 1 um)
+* gm of XMN1 is set by XRS alone; it runs at the input pair's 0.2 uA/um and L,
+* so the pair's gm follows it (gm/ID 22.5, nfet_01v8_lvt_tt, L 1 um)
 XMN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=2 ad=7.25 as=7.25 pd=54 ps=54
-* four times XMN1; ln 4 of weak inversion sets about 0.1 V across XRS
+* four times XMN1, which puts 50 mV across XRS
 XMN2 N2 N1 RS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=8 ad=29 as=29 pd=212 ps=212
+* 5 kohm for 10 uA at tt
 XRS RS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=42.4
 * cascodes hold XMN2's drain at XMN1's, which takes most of the supply dependence out
 XMN1C N1C N1C N1 VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=2 ad=7.25 as=7.25 pd=54 ps=54
 XMN2C P N1C N2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=8 ad=29 as=29 pd=212 ps=212
-* pfet unit w 10 l 4 at 0.5 uA/um: V_SG 0.76 V, gm/gds 290 (pfet_01v8_lvt_tt, L 4 um),
-* low enough that XMN2C keeps 0.2 V at VDD 1.62 V and cold
+* pfet unit w 5 l 2 at 1 uA/um: V_SG 0.75 V, gm/gds 156 (pfet_01v8_lvt_tt, L 2 um),
+* so XMN2C keeps 0.25 V at VDD 1.62 V and cold; L 4 would halve the supply dependence
+* but quadruple the load on P and double the settling time after BIAS_EN
 XMP1 N1C P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
 XMP2 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
 
 * 30 uA unit diode of every nfet_01v8 mirror, six pfet units
+* V_GS 0.77 V and gm/ID 9.1 at 3 uA/um (nfet_01v8_tt, L 2 um)
 XMP3 VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=4.35 pd=36 ps=36
 XND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * 10 uA for the VDDH pfet reference, two pfet units into a matched nfet pair
+* (a narrower copy of VBN falls in another W bin and gave 8.8 uA);
 * the 5 V cascode keeps VDDH off the thin drain
 XMP4 NQ P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
 XNQ NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -41,11 +45,12 @@ XC2 C1 C1 C2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=
 XC3 C2 C2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * start-up
-* XSUP passes under 1 uA, and XSUN at XMN1's density takes 2 uA, so S falls once N1 is up;
-* until then S pulls P down and the core conducts
+* S is high until N1 rises, and meanwhile XSUK pulls P down. XSUP passes 0.4 to 1.1 uA
+* against 4 uA in XSUN at XMN1's density, so S then sits within 11 mV of VSS. XSUK is
+* weak so that P does not fall far below its operating level
 XSUP S ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUN S N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XSUK P S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUK P S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * asleep
 XPOFF1 P BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -79,6 +79,8 @@ Design
 
 The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail) with push-pull output mirrors into node A. Its sinking pair is a cascoded mirror so that both output copies see their diodes' drain voltages. Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
 
+Every bias current comes from a constant-gm reference on res_high_po, gated by BIAS_EN and with its own start-up circuit. It holds the gm of the input pair, and of the devices that run in weak inversion, to the spread of the resistor.
+
 The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.24 pF cap_mim_m3_1 across each R2.
 
 Changes from the BCD-SOI original
