@@ -17,7 +17,7 @@ BDACN DN 0 V=V(VDD)/2
 RDACP DP INP 500
 RDACN DN INN 500
 
-* one more unit of each mirror, its drain near that of the units it copies
+* one more unit of each mirror as a current probe
 XSN SN VBN 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 VSN SN 0 0.5
 XSP SP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
