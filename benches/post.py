@@ -106,6 +106,15 @@ def crossing(time, signal, level, start, rising):
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
+def settling_in_window(time, values, start, stop, final, tolerance):
+    """Settling time from start within the record up to stop. A trace still
+    outside final +/- tolerance at stop is given the whole window, stop - start."""
+    part = time <= stop
+    if abs(values[part][-1] - final) > tolerance:
+        return stop - start
+    return measure.settling_time(time[part], values[part], start, final, tolerance)
+
+
 def startup_figures(data):
     """Settling of the bias after the rails rise with BIAS_EN high, and after BIAS_EN rises."""
     time = data["time"]
@@ -115,27 +124,23 @@ def startup_figures(data):
                 for rail in ("v(vdd)", "v(vddh)"))
     sleep = crossing(time, data["v(bias_en)"], vdd / 2, rails, False)
     wake = crossing(time, data["v(bias_en)"], vdd / 2, sleep, True)
+    windows = {"ramp_settle_us": (rails, sleep), "settle_us": (wake, time[-1])}
 
     # operating point, from the last 0.1 us
     tail = time >= time[-1] - 0.1e-6
     final = {name: data[name][tail].mean() for name in BIAS_TRACES}
-    for name in ("unit", "unit_h"):
-        if final[name] * 1e6 < STARTED_UA:
-            raise SystemExit(f"error: the bias did not start, {name} ends at {final[name] * 1e6:.4g} uA")
+    started = min(final["unit"], final["unit_h"]) * 1e6 >= STARTED_UA
 
-    # both starts are judged against the one operating point, so a start
-    # into another state never settles and fails
+    # both starts are judged against the one operating point, so a start into
+    # another state, or none, takes its whole window and fails the 1 us bound
     figures = {}
-    for label, start, stop in (("ramp_settle_us", rails, sleep), ("settle_us", wake, time[-1])):
-        part = time <= stop
-        times = []
-        for name in BIAS_TRACES:
-            try:
-                times.append(measure.settling_time(time[part], data[name][part], start, final[name],
-                                                   BIAS_TOLERANCE * abs(final[name])))
-            except ValueError as error:
-                raise SystemExit(f"error: {name} after {start:.9g} s: {error}") from None
-        figures[label] = max(times) * 1e6
+    for label, (start, stop) in windows.items():
+        if not started:
+            figures[label] = (stop - start) * 1e6
+            continue
+        figures[label] = max(settling_in_window(time, data[name], start, stop, final[name],
+                                                BIAS_TOLERANCE * abs(final[name]))
+                             for name in BIAS_TRACES) * 1e6
     figures["unit_ua"] = final["unit"] * 1e6
     figures["unit_h_ua"] = final["unit_h"] * 1e6
     figures["vcasn_v"] = final["v(vcasn)"]

@@ -23,7 +23,7 @@ VSN SN 0 0.5
 XSP SP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 VSP VDDH SP 1.5
 
-* trapezoidal integration rings from step to step in the sense currents
+* trapezoidal integration rings from step to step in the probe currents
 .option method=gear
 
 .control

@@ -58,14 +58,22 @@ def test_startup_slow_cascode_gate():
     assert figures["settle_us"] == pytest.approx(40e-3 * np.log(100), rel=0.01)
 
 
-@pytest.mark.parametrize("options, match", [
-    ({"end_level": 1e-3}, "did not start"),
-    ({"ramp_level": 0.8}, "never settles"),
-    ({"bias_en_falls": False}, "falls through"),
+@pytest.mark.parametrize("options, ramp_window, wake_window", [
+    ({"end_level": 1e-3}, 4.001 - 0.999, 8 - 6.001),
+    ({"ramp_level": 0.8}, 4.001 - 0.999, None),
 ])
-def test_startup_rejects(options, match):
-    with pytest.raises(SystemExit, match=match):
-        post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9), **options))
+def test_startup_unsettled_takes_window(options, ramp_window, wake_window):
+    figures = post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9), **options))
+    assert figures["ramp_settle_us"] == pytest.approx(ramp_window, rel=1e-3)
+    if wake_window is None:
+        assert figures["settle_us"] == pytest.approx(40e-3 * np.log(100), rel=0.01)
+    else:
+        assert figures["settle_us"] == pytest.approx(wake_window, rel=1e-3)
+
+
+def test_startup_rejects_missing_edge():
+    with pytest.raises(SystemExit, match="falls through"):
+        post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9), bias_en_falls=False))
 
 
 def test_startup_rejects_missing_or_short_file(tmp_path):
