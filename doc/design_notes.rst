@@ -36,7 +36,7 @@ With 0.2 pF across each R2 the phase margin was 44.1 degrees at ff_hot, 1.5 kohm
 Bias over corners
 -----------------
 
-The first bias took every current from (VDD − V_GS)/R into an nfet_01v8 diode. The tail current then ran 37% low at ss_cold and 60% high at ff_hot, and with the same core the loop's crossover spread from 2.92 MHz (ss_hot, 500 ohm) to 12.3 MHz (ff_hot, 1.5 kohm). The bias is now a constant-gm reference of 10 uA a branch at tt. XMN2 is four times XMN1 and has XRS in its source, so the loop sets the gm of XMN1 to about 1.1/R. XMN1 runs at the input pair's current density and length, which makes the pair's gm a fixed multiple of it. What is left is the spread of res_high_po, which is 12% high at ss_cold, 17% high at ss_hot and 12% low at ff_hot. Cascodes hold the drain of XMN2 at that of XMN1. Without them the reference moved by 4.5% between VDD = 1.62 V and 1.98 V, and with them it moves by 1.3%.
+The first bias took every current from (VDD − V_GS)/R into an nfet_01v8 diode. The tail current then ran 37% low at ss_cold and 60% high at ff_hot, and with the same core the loop's crossover spread from 2.92 MHz (ss_hot, 500 ohm) to 12.3 MHz (ff_hot, 1.5 kohm). The bias is now a constant-gm reference of 10 uA a branch at tt. XMN2 is four times XMN1 and has XRS in its source, so the loop sets the gm of XMN1 to about 1.1/R. XMN1 runs at the input pair's current density and length, which makes the pair's gm a fixed multiple of it. What is left is the spread of res_high_po, which is 12% high at ss_cold, 17% high at ss_hot and 12% low at ff_hot. Cascodes hold the drain of XMN2 at that of XMN1. Without them the pair's gm at tt moved by 9.5% between VDD = 1.62 V and 1.98 V, and with them it moves by 4.2%.
 
 VBP follows the same current. The common-gate pair, the follower near threshold and the 5 V mirrors all run in weak inversion, where gm is I/(n U_T), and the constant-gm current keeps their gm, and so the poles at A, X and OUT, in step with the transconductor's. The lead zero of the feedback network scales with R as well. In the first cut the VBP units carried 8.8 uA at tt instead of 10 uA, because the 3.3 um copy of VBN fell in another W bin of nfet_01v8. A matched pair of unit devices now gives 10.1 uA, which raises the VDDH currents of the core by 13% to their design values.
 
