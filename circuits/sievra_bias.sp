@@ -19,7 +19,7 @@ XMN1C N1C N1C N1 VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=2 ad=7.25 as=7.25 p
 XMN2C P N1C N2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=8 ad=29 as=29 pd=212 ps=212
 * pfet unit w 5 l 2 at 1 uA/um: V_SG 0.75 V, gm/gds 156 (pfet_01v8_lvt_tt, L 2 um),
 * so XMN2C keeps 0.25 V at VDD 1.62 V and cold; L 4 would take a third off the supply
-* dependence but quadruple the load on P and double the settling time after BIAS_EN
+* dependence but quadruple the load on P and lengthen the settling after BIAS_EN by 60%
 XMP1 N1C P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
 XMP2 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12
 
