@@ -14,6 +14,10 @@ F0 = 2e6
 BURST_START = 4e-6
 BURST_SPAN = 6e-6
 SETTLE_TOLERANCE = 0.01
+BIAS_TOLERANCE = 0.01
+BIAS_TRACES = ("unit", "unit_h", "v(vcasn)")
+RAIL_VALID = 0.999
+STARTED_UA = 5.0
 
 
 def run_dir():
@@ -100,13 +104,74 @@ def transmit(folder):
     print(f"gain_db = {gain:.3f}")
 
 
+def crossing(time, signal, level, start, rising):
+    """First time after start at which signal crosses level in the given direction."""
+    later = np.flatnonzero(time >= start)
+    above = signal[later] > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    edges = edges[above[edges + 1] == rising]
+    if not edges.size:
+        direction = "rises" if rising else "falls"
+        raise SystemExit(f"error: no sample after {start:.9g} s where the signal {direction} through {level:.6g}")
+    i = later[edges[0]]
+    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def settling_in_window(time, values, start, stop, final, tolerance):
+    """Settling time from start within the record up to stop. A trace still
+    outside final +/- tolerance at stop is given the whole window, stop - start."""
+    part = time <= stop
+    if abs(values[part][-1] - final) > tolerance:
+        return stop - start
+    return measure.settling_time(time[part], values[part], start, final, tolerance)
+
+
+def startup_figures(data):
+    """Settling of the bias after the rails rise with BIAS_EN high, and after BIAS_EN rises."""
+    time = data["time"]
+    vdd = data["v(vdd)"][-1]
+
+    rails = max(crossing(time, data[rail], RAIL_VALID * data[rail][-1], time[0], True)
+                for rail in ("v(vdd)", "v(vddh)"))
+    sleep = crossing(time, data["v(bias_en)"], vdd / 2, rails, False)
+    wake = crossing(time, data["v(bias_en)"], vdd / 2, sleep, True)
+    windows = {"ramp_settle_us": (rails, sleep), "settle_us": (wake, time[-1])}
+
+    # operating point, from the last 0.1 us
+    tail = time >= time[-1] - 0.1e-6
+    final = {name: data[name][tail].mean() for name in BIAS_TRACES}
+    started = min(final["unit"], final["unit_h"]) * 1e6 >= STARTED_UA
+
+    # both starts are judged against the one operating point, so a start into
+    # another state, or none, takes its whole window and fails the 1 us bound
+    figures = {}
+    for label, (start, stop) in windows.items():
+        if not started:
+            figures[label] = (stop - start) * 1e6
+            continue
+        figures[label] = max(settling_in_window(time, data[name], start, stop, final[name],
+                                                BIAS_TOLERANCE * abs(final[name]))
+                             for name in BIAS_TRACES) * 1e6
+    figures["unit_ua"] = final["unit"] * 1e6
+    figures["unit_h_ua"] = final["unit_h"] * 1e6
+    figures["vcasn_v"] = final["v(vcasn)"]
+    return figures
+
+
+def startup(folder):
+    data = measure.read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vddh)", "v(bias_en)", *BIAS_TRACES])
+    for name, value in startup_figures(data).items():
+        print(f"{name} = {value:.4f}")
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}}")
     BENCHES[sys.argv[1]](run_dir())
 
 
-BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit}
+BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit, "startup": startup}
 
 if __name__ == "__main__":
     main()
