@@ -11,8 +11,8 @@ XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP sievra_analog
 * saturation probe: a copy of the bottom mirror output XBO, outside the DUT, held at
 * its gate and drain voltages so that the model gives its V_DSAT at this corner.
 * Under mismatch the probe draws its own threshold, not that of XBO.
-EPROBEG PROBE_G 0 xdut.xcore.xtia.bd 0 1
-EPROBED PROBE_D 0 xdut.xcore.xdn 0 1
+BPROBEG PROBE_G 0 V=v(xdut.xcore.bd)
+BPROBED PROBE_D 0 V=v(xdut.xcore.xdn)
 XPROBE PROBE_D PROBE_G 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=206 ps=206
 
 .control
