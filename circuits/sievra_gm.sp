@@ -14,14 +14,18 @@ XM1 D1 VIP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=15 ad=43.5 as=43.5 
 XM2 D2 VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=15 ad=43.5 as=43.5 pd=313 ps=313
 
 * load diodes, lvt so that VDD = 1.62 V leaves the pair in saturation
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
-XM4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+* L 1.5 um halves their share of the offset against L 1 um; L 2 um put their pole
+* near 50 MHz and cost 6 degrees at ff_hot
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+XM4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103
 
 * output copies: the inverting side sources into A, the other side sinks from it
-XM5 A D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
-XM6 G6 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=103 ps=103
-XM7 D6 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
-XM8 D8 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
+* the sinking pair at L 2 um runs at gm/ID 9.7 instead of 13 (nfet_01v8_lvt_tt, 2.4 uA/um),
+* which halves the largest share of the offset
+XM5 A D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+XM6 G6 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103
+XM7 D6 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52 ps=52
+XM8 D8 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52 ps=52
 
 * cascodes: G6 sits near D1 and the two sinks see equal drains
 XM7C G6 G6 D6 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
