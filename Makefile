@@ -57,13 +57,13 @@ MISMATCH_CSV ?= doc/mismatch.csv
 CROSSINGS_CSV ?= doc/crossings.csv
 ONLY ?=
 
-mismatch: sequencer $(PYTHON)
+mismatch: sequencer layout $(PYTHON)
 	rm -rf build/mismatch
 	-signoff sim signoff/sievra.toml transmit --corner tt,ff_hot --at rload=1000 --at cload=20p \
 		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 	$(PYTHON) benches/mismatch.py build/mismatch/spec --samples $(SAMPLES) --out $(MISMATCH_CSV)
 
-crossings: sequencer $(PYTHON)
+crossings: sequencer layout $(PYTHON)
 	$(PYTHON) benches/crossings.py --jobs $(JOBS) --out $(CROSSINGS_CSV) $(if $(ONLY),--only $(ONLY))
 
 clean:

@@ -15,11 +15,11 @@ CONFIG = "benches/crossings.toml"
 LIMITS = pathlib.Path("signoff/sievra.limits.toml")
 RUNS = pathlib.Path("build/crossings")
 
-# quiescent stands for sievra_bias and sievra_gm, loop and hd2 for sievra_core,
-# transmit for sievra_clamp and sievra_levelshift
+# startup for sievra_bias, gm for sievra_gm, quiescent for both in the driver,
+# loop and hd2 for sievra_core, transmit for sievra_clamp and sievra_levelshift
 CROSSINGS = ("ss_cold", "ff_hot_lowsupply", "ss_cold_rclow", "ff_hot_rchigh")
-BENCHES = ("quiescent", "loop", "hd2", "transmit")
-POST = ("hd2", "transmit")
+BENCHES = ("startup", "gm", "quiescent", "loop", "hd2", "transmit")
+POST = ("startup", "hd2", "transmit")
 
 # the DAC at 0 V while the driver sleeps, at the specification's own corners
 DAC_AT_GROUND = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -68,9 +68,15 @@ def run_load(folder):
     values = {}
     for name in ("rload", "cload"):
         found = re.findall(rf"^\.param {name}=(\S+)$", text, re.MULTILINE)
-        if not found:
+        if found:
+            values[name] = found[-1]
+
+    # a block bench such as gm drives no element at all
+    if not values:
+        return "no load"
+    for name in ("rload", "cload"):
+        if name not in values:
             raise ValueError(f"{path}: no {name} parameter")
-        values[name] = found[-1]
     return f"rload={values['rload']} cload={values['cload']}"
 
 

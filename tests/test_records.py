@@ -187,7 +187,17 @@ def test_crossing_rows_reject(tmp_path):
         crossings.collect(tmp_path, "ss_cold", "loop", {})
 
 
+def test_crossing_rows_without_load(tmp_path):
+    crossings = load_script("crossings")
+    folder = tmp_path / "gm" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at ss\n.param vdd=1.62\n")
+    (folder / "run.log").write_text("gm_ms = 1.01\n")
+    rows = crossings.collect(tmp_path, "ss_cold", "gm", {"gm.gm_ms": [("gm_min", "at least 0.55 mS")]})
+    assert rows == [["ss_cold", "gm", "no load", "gm_ms", "1.01", "gm_min", "at least 0.55 mS"]]
+
+
 def test_crossing_plan():
     names = [name for name, *_ in load_script("crossings").planned_runs()]
-    assert len(names) == len(set(names)) == 4 * 4 + 4
+    assert len(names) == len(set(names)) == 4 * 6 + 4
     assert "ff_hot_lowsupply:loop" in names and "tt:transmit:dac_at_ground" in names
