@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while designing the first cut, its cause and the fix. Figures are from ngspice runs of the schematic at tt unless a note says otherwise.
+Each note records a failure met while designing, its cause and the fix, in the order in which they were met. A later note can replace an earlier fix, and then says so. Figures up to "Bias over corners" are from ngspice runs of the schematic at tt unless a note says otherwise. Later notes name their netlist, and from "Node A at ss_cold" on most are from `signoff sim` on the extracted core.
 
 Transconductor systematic offset
 --------------------------------
@@ -11,17 +11,17 @@ The first transconductor used plain mirrors. The copy of the non-inverting side 
 Transconductor mirror pole
 --------------------------
 
-Load mirrors of 400 um2 (pfet_01v8_lvt, 100/4) put a pole near 5 MHz on the pair's drains, and the phase margin was 29 degrees at 1 kohm and 20 pF. The load and output mirrors are now 50/1, which moves that pole above 30 MHz. With the final lead capacitors the margin at tt is 52.8 to 80.1 degrees. The area advice of DR4 is not met by these devices, so their share of the offset is larger than the plan's budget. The mismatch row shows one sample of eight at 50.4 mV.
+Load mirrors of 400 um2 (pfet_01v8_lvt, 100/4) put a pole near 5 MHz on the pair's drains, and the phase margin was 29 degrees at 1 kohm and 20 pF. The load and output mirrors became 50/1, which moved that pole above 30 MHz. The area advice of DR4 was not met by these devices, so their share of the offset was larger than the plan's budget, and one mismatch sample of eight reached 50.4 mV. "Transconductor offset" below gives their present sizes.
 
 Pull-down switched on while asleep
 ----------------------------------
 
-With the level-shift pfet diode in a well of its own on XMID, OUT sat 840 mV below VREF while asleep. The native diodes pulled XMID down to XUP, which is held at VSS while asleep, and the pfet diode's drain junction then clamped XDN to about 0.7 V, so the pull-down conducted 0.57 mA into the element. The pfet diode now shares the pull-down's well on OUT. Asleep, OUT now sits 21.5 mV below VREF at 1.5 kohm, the current drawn by the feedback network.
+With the level-shift pfet diode in a well of its own on XMID, OUT sat 840 mV below VREF while asleep. The native diodes pulled XMID down to XUP, which is held at VSS while asleep, and the pfet diode's drain junction then clamped XDN to about 0.7 V, so the pull-down conducted 0.57 mA into the element. The pfet diode now shares the pull-down's well on OUT. OUT then sat 21.5 mV below VREF at 1.5 kohm, pulled by the feedback network, until the sleep switches of "Current from VREF while asleep" opened that path.
 
 Dip at sleep entry
 ------------------
 
-When EN fell, OUT dipped by 147 mV at 1.5 kohm and 10 pF. The top mirror stopped at once because its cascode gate is pulled to ground, the bottom mirror kept sinking while node A discharged, and the 4 um long pull on XUP turned the native pull-up off within 20 ns. The pull-down's quiescent current then flowed into the element alone. Two switches now stop both mirrors together, XUP is pulled by a 0.42/20 device, and XDN is pulled to OUT by a 4/1 pfet so that the pull-down turns off about as fast as the pull-up. The worst excursion at tt is now 32.9 mV. At ss_cold it is still 79.6 mV (pending).
+When EN fell, OUT dipped by 147 mV at 1.5 kohm and 10 pF. The top mirror stopped at once because its cascode gate is pulled to ground, the bottom mirror kept sinking while node A discharged, and the 4 um long pull on XUP turned the native pull-up off within 20 ns. The pull-down's quiescent current then flowed into the element alone. Two switches then stopped both mirrors together, XUP is pulled by a 0.42/20 device, and XDN is pulled to OUT by a 4/1 pfet so that the pull-down turns off about as fast as the pull-up. The worst excursion at tt fell to 32.9 mV, and 79.6 mV remained at ss_cold. The mirror switches were removed later ("Sleep entry with XMID held").
 
 Cascode gate too high
 ---------------------
@@ -31,7 +31,7 @@ Three 2/4 diodes at 5 uA put VCASN at 4.7 V, which left the top mirror almost no
 Phase margin at ff_hot
 ----------------------
 
-With 0.2 pF across each R2 the phase margin was 44.1 degrees at ff_hot, 1.5 kohm and 30 pF, where the follower and the transconductor are fastest and the crossover reaches 12 MHz. A larger lead capacitor raises the margin but puts the R2 CF pole, which also sets the closed-loop roll-off, lower. At 0.29 pF the margin was 49 degrees and the bandwidth at ss_cold fell to 3.07 MHz. The capacitors are now 0.24 pF (11 by 11 um), which gives 47.4 degrees at ff_hot and 3.39 MHz at ss_cold.
+With 0.2 pF across each R2 the phase margin was 44.1 degrees at ff_hot, 1.5 kohm and 30 pF, where the follower and the transconductor are fastest and the crossover reaches 12 MHz. A larger lead capacitor raises the margin but puts the R2 CF pole, which also sets the closed-loop roll-off, lower. At 0.29 pF the margin was 49 degrees and the bandwidth at ss_cold fell to 3.07 MHz. The capacitors are 0.24 pF (11 by 11 um), which gave 47.4 degrees at ff_hot and 3.39 MHz at ss_cold on the first cut's schematic. "Lead capacitor on the extracted core" gives the trade on the drawn core.
 
 Bias over corners
 -----------------
@@ -81,3 +81,53 @@ The figures below are from the gm and startup benches (signoff sim, schematic, 1
 Settling counts until both unit currents and VCASN stay within 1% of their operating point, and a start that never gets there is given its whole window. With the rails rising in 50 us instead of 1 us, the bias was settled before the rails were valid at ss_cold and ff_hot.
 
 With this bias and the present core, the loop bench on the schematic gives a crossover from 4.72 MHz (ss_hot, 500 ohm, 30 pF) to 12.9 MHz (ff_hot, 1.5 kohm, 10 pF) and a phase margin from 47.0 degrees (ff_hot, 1.5 kohm, 30 pF) upwards. The lowest bandwidth is 4.27 MHz (ss_hot, 500 ohm, 10 pF) and the worst HD2 is −41.0 dBc (ss_cold, 1.5 kohm, 30 pF). Quiescent power at tt is 1.64 mW and the power-down current at ff_hot is 0.15 uA.
+
+Node A at ss_cold
+-----------------
+
+The common-gate replica stacked a pfet_01v8_lvt diode on a 5 V nfet diode, so node A sat at two threshold voltages of slow devices: 1.46 V at ss_cold, 0.16 V under VDD = 1.62 V. The transconductor's sourcing output went into triode there, which gave 65.6 mV of settled offset at OUT and HD2 of -25.7 dBc (first cut, schematic). The lower diode of the replica is now a thin nfet_01v8_lvt, so A follows G6 of the transconductor, where its sourcing and sinking outputs see equal drains. A sweep of the replica's gate on the schematic put the zero of the offset near G6 at every corner. With the 2/1 diode HD2 at ss_cold went to -37.8 dBc, but after the constant-gm bias A came within 0.33 V of VDD at ss_cold, close to the 0.3 V that the rows node_a_to_vdd and node_a_to_vss now require. A 3/1 diode gives 0.37 V at the cost of about 2 mV more offset at OUT.
+
+Current from VREF while asleep
+------------------------------
+
+Asleep, the feedback network was a DC path from VREF through R2P and R1P, and from OUT through R2N and R1N, into the DAC's common mode. At ff_hot VREF supplied 36 uA while both rails drew 0.47 uA. Matched 5 V transmission gates now open R2P at its VREF end and R2N at its OUT end while BIAS_EN_H is low, so the thin input gates stay at the DAC's level. The powerdown bench now shows about 4.3 uA from VREF at ff_hot, which is leakage of the 2.4 mm pull-down and its n-well on OUT to VSS. It moves OUT by about 6 mV at 1.5 kohm.
+
+Step on OUT at wake
+-------------------
+
+At wake OUT stepped by -26 mV within 2 ns at tt, 1.5 kohm, 10 pF. Each level shifter pulls its falling output down hard and lets the rising one up through weak pfets, so CLAMPB_H fell about 1 ns before CLAMP_H rose. The channel charge of the clamp's 80 um pfet, about 0.3 pC, reached the 10 pF on OUT before the clamp conducted. Each level shifter now ends in a pair of long inverters (pfet 0.42/8, nfet 0.42/16), which ramp the clamp and sleep switches over some 30 ns, so the charge arrives while the switch conducts and VREF takes it back. The step is now about -10 mV at that load. XMID is also held on OUT while asleep by a small pfet in the well on OUT, so the clamp no longer has to charge it from 0 V at wake.
+
+Sleep entry with XMID held
+--------------------------
+
+With XMID held on OUT, the mirror switches of "Dip at sleep entry" made the sleep entry worse. The top mirror's switch, a pfet on BIAS_EN_H, turned on near the top of that signal's fall, and the bottom mirror's nfet switch only later in the rise of BIAS_ENB_H, so the pull-up lost its drive first. OUT fell by 46.8 mV at ff_hot, 1.5 kohm, 10 pF (schematic). Without those switches both mirrors stop when the replica current stops, and the step was 17.4 mV.
+
+Transconductor stopping first at sleep entry
+--------------------------------------------
+
+With the constant-gm bias the transconductor stopped within 3 ns of BIAS_EN falling. Its sinking output outlasted its sourcing output, node A fell, and the common-gate nfet passed more current to the top mirror while the 5 V side was still running. OUT rose by 28.4 mV at ff_hot, 1.5 kohm, 10 pF (extracted core). Stopping the transconductor faster, with switches on its mirror gates, made it -78.8 mV. The bias's enable inverter now has a weak pull-up, so the transconductor runs some 50 ns longer while the 5 V side winds down, and the step is 16.8 mV there. Sleep entry, and the short sleep of the bench's 30 ns EN-low pulse, still give the largest excursions at most corners and loads. Holding OUT with the clamp through the sleep entry would remove it, but the sequencer's clock stops with EN, so that needs a change to the sequencer.
+
+Transconductor offset
+---------------------
+
+After the changes above, 30 mismatch samples of the transmit bench at tt (1 kohm, 20 pF, extracted core) gave a sigma of 16.1 mV for OUT - VREF at READY. Most of it came from the transconductor's load and output mirrors (pfet_01v8_lvt 50/1) and its sinking mirror (nfet_01v8_lvt 25/1 at gm/ID 13). The sinking mirror at 25/2 gave 14.2 mV. Load and output pfets at 50/2 as well gave 9.2 mV, but their pole on the pair's drains moved to about 50 MHz and the phase margin at ff_hot, 1.5 kohm, 30 pF fell from 52.7 to 47.4 degrees, with a lowest margin over the swing of 44.0. At 50/1.5 the sigma is 10.7 mV and the margin 50.1 degrees, which is what the transconductor now uses.
+
+Lead capacitor on the extracted core
+------------------------------------
+
+On the extracted core the lowest phase margin is 50.1 degrees at ff_hot, 1.5 kohm, 30 pF (0.24 pF lead capacitors), short of the 52 degrees set before drawing. Lead capacitors of 0.31 pF (12.5 um square) gave 53.0 degrees there and -39.2 dBc at ss_hot, but the bandwidth at ss_hot, 500 ohm, 10 pF fell from 4.03 to 3.19 MHz, because the capacitor across R2 also sets the closed-loop pole 1/(2 pi R2 CF). The capacitors stay at 0.24 pF.
+
+Extracted capacitance
+---------------------
+
+The estimated wire loads of the first cut were far below what extraction of the drawn core gives: 581 fF on XDN against 50 fF, 236 fF on XUP against 50 fF, 345 fF on XMID, which had none, and 1.3 pF on OUT against 150 fF. Most of XDN's share is in the 2.4 mm pull-down itself. With the first bias the extracted core crossed over at 2.55 MHz at ss_hot, 500 ohm, and gave 3.36 MHz of bandwidth and -32.5 dBc of HD2 there. The constant-gm bias raised these to 4.03 MHz and -38 dBc.
+
+Probe on an inner node of the drawn core
+----------------------------------------
+
+The hd2 bench takes the bottom mirror's V_DSAT from a probe copy of XBO driven from the mirror's gate. That gate was a net inside sievra_tia, and the extracted netlist is flat, so the probe's sources named a net that did not exist and every hd2 run failed at its operating point. BD is now a net of sievra_core, which keeps its name in both netlists.
+
+Circuit fault on a drawn block
+------------------------------
+
+The planted fault that drops one level-shift diode on each side of the follower was caught by quiescent_power while the core ran as a schematic. Once every row simulated the extracted core, a patch to the core's schematic changed no simulated netlist, and the fault was no longer caught. It now runs in signoff/core.toml, where LVS finds the schematic and the drawn core apart.
