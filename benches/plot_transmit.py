@@ -28,7 +28,7 @@ def main():
     axes[1].plot(time_us, data["v(out)"] - data["v(vref)"], linewidth=0.8)
     axes[1].set_ylabel("OUT - VREF, V")
     axes[1].set_xlabel("time, us")
-    axes[0].set_title("transmit bench, tt, 1 kohm and 20 pF, schematic")
+    axes[0].set_title("transmit bench, tt, 1 kohm and 20 pF, core as extracted")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()

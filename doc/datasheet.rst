@@ -55,12 +55,12 @@ The transfer is OUT - VREF = 10 (INP - INN), with the 500 ohm DAC source counted
 Conditions of use
 -----------------
 
-EN must be held low until both rails are valid, because the sequencer has no power-on reset. EN may fall only after a burst has ended, with the DAC held at its common mode VDD/2. The DAC must also hold VDD/2 while the driver sleeps, because the feedback network pulls OUT toward the DAC's level (21.5 mV at 1.5 kohm in the asleep window of the transmit bench at tt).
+EN must be held low until both rails are valid, because the sequencer has no power-on reset. EN may fall only after a burst has ended, with the DAC held at its common mode VDD/2. While the driver sleeps, switches open the feedback network at its VREF and OUT ends, so the DAC's level does not reach OUT. The record of `make crossings` includes the asleep window with the DAC at 0 V.
 
 Wake-up sequence
 ----------------
 
-EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT is held on VREF and XMID on OUT through 5 V transmission gates. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. EN low resets every flop at once. The clock reaches the flops only through a kit and2 gated by EN and a kit clock gate that closes at READY, so no logic switches while the driver sleeps or transmits.
+EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT is held on VREF and XMID on OUT through 5 V transmission gates. The level shifters ramp every switch gate over some 30 ns, so the switches' channel charge returns through the switch itself. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. EN low resets every flop at once. The clock reaches the flops only through a kit and2 gated by EN and a kit clock gate that closes at READY, so no logic switches while the driver sleeps or transmits.
 
 .. list-table::
    :header-rows: 1
@@ -77,11 +77,18 @@ EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While
 Design
 ------
 
-The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail) with push-pull output mirrors into node A. Its sinking pair is a cascoded mirror so that both output copies see their diodes' drain voltages. Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
+The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail at tt) with push-pull output mirrors into node A. Its load and output mirrors are pfet_01v8_lvt 50/1.5, and its sinking pair is a cascoded nfet_01v8_lvt mirror (25/2 under 25/1 cascodes), so that both output copies see their diodes' drain voltages. Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. Its lower diode is a thin nfet, so A sits near the gate of the sinking cascode, where the transconductor's two outputs see equal drains. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
 
-Every bias current comes from a constant-gm reference on res_high_po, gated by BIAS_EN and with its own start-up circuit. It holds the gm of the input pair, and of the devices that run in weak inversion, to the spread of the resistor.
+Every bias current comes from a constant-gm reference on res_high_po, gated by BIAS_EN and with its own start-up circuit. It holds the gm of the input pair, and of the devices that run in weak inversion, to the spread of the resistor. Its enable inverter releases slowly, so at sleep entry the transconductor runs on while the 5 V side winds down.
 
-The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.24 pF cap_mim_m3_1 across each R2.
+The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.24 pF cap_mim_m3_1 across each R2. Matched 5 V transmission gates at the VREF end of R2P and the OUT end of R2N open it while the driver sleeps. Asleep, small devices pull the pull-up's gate to VSS and hold the pull-down's gate and XMID on OUT.
+
+Layout
+------
+
+The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The mirrors are common-centroid with dummies, each follower half interleaves its output units with its level-shift diodes, the four feedback resistors form one array of the unit with dummies at both ends, and guard rings separate the thin-oxide devices, the 5 V devices and the well on OUT.
+
+.. image:: sievra_core_layout.png
 
 Changes from the BCD-SOI original
 ---------------------------------
