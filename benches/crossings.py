@@ -100,15 +100,6 @@ def collect(spec_folder, label, bench, limits):
     return rows
 
 
-def netlists(spec_folder):
-    path = spec_folder / "values.csv"
-    try:
-        with path.open(newline="") as handle:
-            return {row["netlist"] for row in csv.DictReader(handle)}
-    except (FileNotFoundError, KeyError):
-        raise ValueError(f"{path}: no netlist column") from None
-
-
 def simulate(corner, bench, at, jobs, folder):
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
@@ -156,13 +147,13 @@ def main():
             simulate(corner, bench, at, arguments.jobs, folder)
         try:
             rows += collect(folder / "spec", label, bench, limits)
-            kinds |= netlists(folder / "spec")
+            kinds.add(measure.netlist_views(folder / "netlists"))
         except ValueError as error:
             failures.append(f"{name}: {error}")
             rows.append([label, bench, "", "error", "", "", str(error)])
 
     generator = (f"written by benches/crossings.py (make crossings) from signoff sim "
-                 f"{CONFIG}, {' and '.join(sorted(kinds)) or 'no netlist'}")
+                 f"{CONFIG}, {'; '.join(sorted(kinds)) or 'no netlist'}")
     write_record(arguments.out, rows, generator)
     print(f"wrote {arguments.out}")
     if failures:

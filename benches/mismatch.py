@@ -19,20 +19,6 @@ def sample_folder(runs, corner, sample):
     return matches[0]
 
 
-def netlist_kind(runs):
-    path = runs / "values.csv"
-    try:
-        with path.open(newline="") as handle:
-            kinds = {row["netlist"] for row in csv.DictReader(handle)}
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such table") from None
-    except KeyError:
-        raise ValueError(f"{path}: no netlist column") from None
-    if len(kinds) != 1:
-        raise ValueError(f"{path}: netlists {sorted(kinds)}, expected one")
-    return kinds.pop()
-
-
 def collect(runs, corners, samples):
     table = {}
     for corner in corners:
@@ -75,7 +61,7 @@ def main():
     corners = arguments.corners.split(",")
     try:
         table = collect(arguments.runs, corners, arguments.samples)
-        netlist = netlist_kind(arguments.runs)
+        netlist = measure.netlist_views(arguments.runs.parent / "netlists")
         generator = (f"written by benches/mismatch.py (make mismatch) from signoff sim "
                      f"signoff/sievra.toml transmit, {arguments.samples} mismatch samples at "
                      f"{' and '.join(corners)}, 1 kohm and 20 pF, {netlist}")

@@ -1,5 +1,5 @@
 from .spectrum import f3db_hz, gain_db, hd2_dbc
-from .records import read_figures, sample_statistics
+from .records import netlist_views, read_figures, sample_statistics
 from .sequence import PHASES, crossing_times, wake_phases
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
                        signed_excursion, sine_amplitude)
@@ -19,6 +19,7 @@ __all__ = [
     "wake_phases",
     "PHASES",
     "read_figures",
+    "netlist_views",
     "sample_statistics",
     "gaussian_burst",
 ]

@@ -49,3 +49,26 @@ def sample_statistics(values, worst):
         raise ValueError(f"worst must be 'max' or 'magnitude', got {worst!r}")
     return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
             "worst": float(extreme)}
+
+
+def netlist_views(folder):
+    """Which cells a signoff run simulated extracted and which as schematics,
+    from the netlists it wrote, as text for a record's first line."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ValueError(f"{folder}: no netlists folder")
+    extracted, schematic = [], []
+    for path in sorted(folder.glob("*.spice")):
+        name = path.name.removesuffix(".spice")
+        if name.endswith(".schematic"):
+            schematic.append(name.removesuffix(".schematic"))
+        else:
+            extracted.append(name)
+    if not extracted and not schematic:
+        raise ValueError(f"{folder}: no netlists")
+    parts = []
+    if extracted:
+        parts.append(" ".join(extracted) + " as extracted from the layout")
+    if schematic:
+        parts.append(" ".join(schematic) + " as schematics")
+    return ", ".join(parts)

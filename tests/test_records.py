@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import measure
 from measure import read_figures, sample_statistics
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,7 +103,6 @@ def test_mismatch_record(tmp_path):
     assert "ff_hot,worst,8.000,24.000" in lines
     assert "ff_hot,mean,2.000,22.000" in lines
     assert "tt,sigma,12.858,2.000" in lines
-    assert mismatch.netlist_kind(tmp_path) == "schematic"
 
 
 def test_mismatch_rejects_missing_sample(tmp_path):
@@ -119,11 +119,23 @@ def test_mismatch_rejects_missing_figure(tmp_path):
         load_script("mismatch").collect(tmp_path, ["tt", "ff_hot"], 3)
 
 
-def test_mismatch_rejects_mixed_netlists(tmp_path):
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
-                                         "a,tt,1,mV,schematic\nb,tt,1,mV,extracted\n")
-    with pytest.raises(ValueError, match="expected one"):
-        load_script("mismatch").netlist_kind(tmp_path)
+def test_netlist_views(tmp_path):
+    folder = tmp_path / "netlists"
+    (folder / "kit").mkdir(parents=True)
+    for name in ("sievra_gm.schematic.spice", "sievra_core.spice", "sievra_bias.schematic.spice"):
+        (folder / name).write_text("* netlist\n")
+    assert measure.netlist_views(folder) == (
+        "sievra_core as extracted from the layout, sievra_bias sievra_gm as schematics")
+    (folder / "sievra_core.spice").unlink()
+    assert measure.netlist_views(folder) == "sievra_bias sievra_gm as schematics"
+
+
+def test_netlist_views_rejects_missing(tmp_path):
+    with pytest.raises(ValueError, match="no netlists folder"):
+        measure.netlist_views(tmp_path / "netlists")
+    (tmp_path / "netlists").mkdir()
+    with pytest.raises(ValueError, match="no netlists$"):
+        measure.netlist_views(tmp_path / "netlists")
 
 
 # crossings record
