@@ -139,7 +139,7 @@ def main():
         runs = [run for run in runs if run[0] in wanted]
 
     limits = row_limits()
-    rows, failures, kinds = [], [], set()
+    rows, failures, netlists = [], [], []
     for name, corner, bench, at in runs:
         label = corner if at is None else f"{corner} {at}"
         folder = RUNS / name.replace(":", "_")
@@ -147,13 +147,17 @@ def main():
             simulate(corner, bench, at, arguments.jobs, folder)
         try:
             rows += collect(folder / "spec", label, bench, limits)
-            kinds.add(measure.netlist_views(folder / "netlists"))
+            netlists.append(folder / "netlists")
         except ValueError as error:
             failures.append(f"{name}: {error}")
             rows.append([label, bench, "", "error", "", "", str(error)])
 
-    generator = (f"written by benches/crossings.py (make crossings) from signoff sim "
-                 f"{CONFIG}, {'; '.join(sorted(kinds)) or 'no netlist'}")
+    try:
+        views = measure.netlist_views(*netlists)
+    except ValueError as error:
+        failures.append(str(error))
+        views = "no netlist"
+    generator = f"written by benches/crossings.py (make crossings) from signoff sim {CONFIG}, {views}"
     write_record(arguments.out, rows, generator)
     print(f"wrote {arguments.out}")
     if failures:

@@ -27,9 +27,11 @@ XM6 G6 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 nf=5 ad=14.5 as=14.5 pd
 XM7 D6 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52 ps=52
 XM8 D8 D6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52 ps=52
 
-* cascodes: G6 sits near D1 and the two sinks see equal drains
-XM7C G6 G6 D6 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
-XM8C A G6 D8 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52 ps=52
+* cascodes: the two sinks see equal drains
+* wide and short, so G6 sits some 0.15 V lower and leaves the copy XM6 room at VDD = 1.62 V;
+* at 25/1 the offset at OUT reached -39 mV at ff, 85 C and 1.62 V
+XM7C G6 G6 D6 VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
+XM8C A G6 D8 VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
 
 * estimated wire loads
 CWT TAIL VSS 20f

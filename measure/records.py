@@ -51,24 +51,23 @@ def sample_statistics(values, worst):
             "worst": float(extreme)}
 
 
-def netlist_views(folder):
-    """Which cells a signoff run simulated extracted and which as schematics,
-    from the netlists it wrote, as text for a record's first line."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise ValueError(f"{folder}: no netlists folder")
-    extracted, schematic = [], []
-    for path in sorted(folder.glob("*.spice")):
-        name = path.name.removesuffix(".spice")
-        if name.endswith(".schematic"):
-            schematic.append(name.removesuffix(".schematic"))
-        else:
-            extracted.append(name)
+def netlist_views(*folders):
+    """Which cells signoff runs simulated extracted and which as schematics,
+    from the netlists folders that they wrote, as text for a record's first line."""
+    extracted, schematic = set(), set()
+    for folder in map(Path, folders):
+        if not folder.is_dir():
+            raise ValueError(f"{folder}: no netlists folder")
+        names = [path.name.removesuffix(".spice") for path in folder.glob("*.spice")]
+        if not names:
+            raise ValueError(f"{folder}: no netlists")
+        schematic |= {name.removesuffix(".schematic") for name in names if name.endswith(".schematic")}
+        extracted |= {name for name in names if not name.endswith(".schematic")}
     if not extracted and not schematic:
-        raise ValueError(f"{folder}: no netlists")
+        raise ValueError("no netlists folder given")
     parts = []
     if extracted:
-        parts.append(" ".join(extracted) + " as extracted from the layout")
+        parts.append(" ".join(sorted(extracted)) + " as extracted from the layout")
     if schematic:
-        parts.append(" ".join(schematic) + " as schematics")
+        parts.append(" ".join(sorted(schematic)) + " as schematics")
     return ", ".join(parts)

@@ -136,6 +136,18 @@ def test_netlist_views_rejects_missing(tmp_path):
     (tmp_path / "netlists").mkdir()
     with pytest.raises(ValueError, match="no netlists$"):
         measure.netlist_views(tmp_path / "netlists")
+    with pytest.raises(ValueError, match="no netlists folder given"):
+        measure.netlist_views()
+
+
+def test_netlist_views_union(tmp_path):
+    for folder, names in (("one", ("sievra_gm.schematic.spice",)),
+                          ("two", ("sievra_core.spice", "sievra_clamp.schematic.spice"))):
+        (tmp_path / folder).mkdir()
+        for name in names:
+            (tmp_path / folder / name).write_text("* netlist\n")
+    assert measure.netlist_views(tmp_path / "two", tmp_path / "one") == (
+        "sievra_core as extracted from the layout, sievra_clamp sievra_gm as schematics")
 
 
 # crossings record
