@@ -115,7 +115,7 @@ After the changes above, 30 mismatch samples of the transmit bench at tt (1 kohm
 Lead capacitor on the extracted core
 ------------------------------------
 
-On the extracted core the lowest phase margin is 50.1 degrees at ff_hot, 1.5 kohm, 30 pF (0.24 pF lead capacitors), short of the 52 degrees set before drawing. Lead capacitors of 0.31 pF (12.5 um square) gave 53.0 degrees there and -39.2 dBc at ss_hot, but the bandwidth at ss_hot, 500 ohm, 10 pF fell from 4.03 to 3.19 MHz, because the capacitor across R2 also sets the closed-loop pole 1/(2 pi R2 CF). The capacitors stay at 0.24 pF.
+On the extracted core the lowest phase margin at quiescence is about 49 degrees at ff_hot, 1.5 kohm, 30 pF (0.24 pF lead capacitors), short of the 52 degrees set before drawing. Lead capacitors of 0.31 pF (12.5 um square) gave 53.0 degrees there and -39.2 dBc at ss_hot, but the bandwidth at ss_hot, 500 ohm, 10 pF fell from 4.03 to 3.19 MHz (both on the core before the cascode change below), because the capacitor across R2 also sets the closed-loop pole 1/(2 pi R2 CF). The capacitors stay at 0.24 pF.
 
 Extracted capacitance
 ---------------------
@@ -131,3 +131,8 @@ Circuit fault on a drawn block
 ------------------------------
 
 The planted fault that drops one level-shift diode on each side of the follower was caught by quiescent_power while the core ran as a schematic. Once every row simulated the extracted core, a patch to the core's schematic changed no simulated netlist, and the fault was no longer caught. It now runs in signoff/core.toml, where LVS finds the schematic and the drawn core apart.
+
+Offset at the low supply on the fast corner
+-------------------------------------------
+
+`make crossings` found OUT settled 39 mV below VREF at ff, 85 C, 1.62 V and 4.5 V, and 44 mV of excursion in the transmit bench there, against a few millivolts at the four corners of the rows. A sweep of the replica's gate on the schematic showed that node A was not the cause. With VDD at 1.62 V the stacked diodes of the sinking mirror held G6 at 1.30 V, which left the copy XM6 only 0.32 V, and the mirror's two outputs parted. The cascodes of the sinking mirror are now 100/0.5 instead of 25/1, which lowers G6 by about 0.15 V at the same gate area. The offset there is -11 mV and the excursion 14 mV. Wider mirror devices under the cascodes did as well for the offset, but their slower gates made the sinking side outlast the sourcing side at sleep entry, and the sleep-entry step over 30 mismatch samples at tt reached 60 mV.
