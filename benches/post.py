@@ -106,16 +106,12 @@ def transmit(folder):
 
 def crossing(time, signal, level, start, rising):
     """First time after start at which signal crosses level in the given direction."""
-    later = np.flatnonzero(time >= start)
-    above = signal[later] > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    edges = edges[above[edges + 1] == rising]
-    if not edges.size:
+    times = measure.crossing_times(time, signal, level, rising)
+    times = times[times >= start]
+    if not times.size:
         direction = "rises" if rising else "falls"
         raise SystemExit(f"error: no sample after {start:.9g} s where the signal {direction} through {level:.6g}")
-    i = later[edges[0]]
-    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
-    return float(time[i] + fraction * (time[i + 1] - time[i]))
+    return float(times[0])
 
 
 def settling_in_window(time, values, start, stop, final, tolerance):

@@ -75,12 +75,15 @@ The mirrors are drawn in 10 um fingers where the schematic gives 20 um (nf = 5),
 
 ```
 make transmit   # the whole circuit at tt and 1 kohm, 20 pF; writes doc/transmit_tt.png
-make test       # the Python tests, then the whole sign-off run
+make test       # the Python tests, then the whole sign-off run (core, then driver)
+make layout     # draws the core into build/gds/sievra_core.gds
+make mismatch   # 300 mismatch samples of transmit at tt and ff_hot; writes doc/mismatch.csv
+make crossings  # each block's shortest bench at the crossings; writes doc/crossings.csv
 ```
 
-Both targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer. `make sizing` writes the gm/ID tables into build/sizing.
+The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make mismatch` and `make crossings` run outside CI and take about 40 and 15 minutes on 8 cores (JOBS sets the parallel runs).
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Magic and netgen (through signoff), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
 ## Layout of the project
 
