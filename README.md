@@ -22,7 +22,7 @@ OUT - VREF = 10 (INP - INN) with R1 = 9.5 kohm plus the 500 ohm DAC source and R
 
 ![transmit bench at tt](doc/transmit_tt.png)
 
-The plot is the transmit bench at tt, 1 kohm and 20 pF, on the schematic, made by `make transmit`: the driver sleeps, wakes with a 30 ns EN-low pulse in its first count, sends a 2 MHz Gaussian burst and sleeps again.
+The plot is the transmit bench at tt, 1 kohm and 20 pF, with the core as extracted from its layout, made by `make transmit`: the driver sleeps, wakes with a 30 ns EN-low pulse in its first count, sends a 2 MHz Gaussian burst and sleeps again.
 
 ## Results
 
@@ -52,22 +52,20 @@ Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. While r
 
 ## Core layout
 
-sievra_core is drawn by `make layout` (layout/sievra_core.py, gdstk), which writes build/gds/sievra_core.gds. Every device group is a row of multi-finger units under a tap ring, with one metal2 band for each net across the row and a metal3 track for each net in the channel on the left. The table at the top of the script holds the finger width, length and finger count of every group.
+sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make layout` (layout/sievra_core.py, gdstk) into build/gds/sievra_core.gds. Every device group is a row of multi-finger units inside a tap ring, with a metal2 band for each net across the row and a metal3 track for each net in the channel on the left. The table at the top of the script holds the finger width, length and count of every group.
 
 | Group | Devices | Arrangement |
 |---|---|---|
 | Pull-down, in its own n-well on OUT | XPD1 to XPD6, XDD1, XDD2, XSD, XSM | XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6, one centroid |
 | Pull-up | XPU1 to XPU6, XDU1, XDU2, XSU | as the pull-down |
-| Top mirror, n-well on VDDH | XTD, XTO, XKT, XRS, XSPP, XSNP | two rows of 10 um fingers, ABBA and swapped, dummies at the ends |
-| Bottom mirror | XBD, XBO, XCAS, XKB, XSPN, XSNN | as the top mirror |
+| Top mirror, n-well on VDDH | XTD, XTO, XRS, XSPP, XSNP | two rows of 10 um fingers, ABBA and swapped, dummies at the ends |
+| Bottom mirror | XBD, XBO, XCAS, XSPN, XSNN | as the top mirror |
 | Thin nfets | XRN, XRB, XCGN | one row |
 | Thin pfets | XCGP on A, XRP on AREP | each in its own n-well |
 | Feedback | R1 and R2 of both sides, 46 res_high_po units | one row, sides ABBA, an unmarked dummy strip at each end |
 | Lead capacitors | XCFP, XCFN | side by side, equal |
 
-The mirrors are drawn in 10 um fingers where the schematic gives 20 um (nf = 5), because five fingers a side cannot share one centroid. XCAS, XCGN, XCGP and XRP, which the schematic gives as single wide fingers, are folded into 10 um fingers too. LVS compares the total width of parallel fingers, and the extracted netlist simulates the drawn fingers.
-
-`signoff run signoff/core.toml` passes DRC and LVS on this drawing, and its row core_phase_margin holds on the extracted netlist (parasitics c) at every corner, with 52.7 deg at worst (ff_hot, 1.5 kohm, 30 pF). Its planted fault (tests/faults/xsm_drain_on_xdn.patch) is caught by LVS. `make layout-picture` redraws doc/sievra_core_layout.png.
+The mirrors are drawn in 10 um fingers where the schematic gives 20 um (nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, and its two planted faults (a sleep switch's drain drawn on the wrong net, and a diode unit dropped from the follower's schematic) are caught by LVS.
 
 ![sievra_core layout](doc/sievra_core_layout.png)
 
