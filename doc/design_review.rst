@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
    * - R5
      - high
      - Every corner. The crossover spread from 3.05 to 12.4 MHz because the tail current followed (VDD - V_GS)/R, and extraction adds capacitance at X, XUP, XDN and OUT.
-     - Constant-gm bias with start-up, and every row simulated on the extracted core. The schematic targets set before drawing (52 degrees, 3.6 MHz, -36 dBc) were then checked on the extracted core itself. Bandwidth and HD2 meet them there. The phase margin is 50.1 degrees at ff_hot, 1.5 kohm, 30 pF, short of the 52-degree target and above the 45-degree limit, because a larger lead capacitor lowers the closed-loop pole R2 CF and took the bandwidth at ss_hot to 3.19 MHz (design notes).
+     - Constant-gm bias with start-up, and every row simulated on the extracted core. The schematic targets set before drawing (52 degrees, 3.6 MHz, -36 dBc) were then checked on the extracted core itself. Bandwidth and HD2 meet them there. The phase margin is 48.8 degrees at ff_hot, 1.5 kohm, 30 pF, short of the 52-degree target and above the 45-degree limit, because a larger lead capacitor lowers the closed-loop pole R2 CF and took the bandwidth at ss_hot to 3.19 MHz (design notes).
      - gm bench and row gm_min, startup bench and rows bias_settle and bias_start_rails, loop, bandwidth and hd2 at every corner and load on the extracted core.
    * - R6
      - medium

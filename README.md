@@ -26,27 +26,32 @@ The plot is the transmit bench at tt, 1 kohm and 20 pF, with the core as extract
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sievra.toml` on this commit (the CI run), simulated on the schematic at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). None comes from an extracted layout, because signoff/sievra.toml does not take the core's layout yet. The run still had the estimated wire loads in sievra_core, which have since left the schematic for the drawn core. Rows not met stand in [signoff/pending](signoff/pending).
+Every figure below comes from `make signoff`, the run that CI makes: `signoff run signoff/core.toml`, then `signoff run signoff/sievra.toml` at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). sievra_core is simulated as extracted from its layout (Magic, capacitance only) and the other blocks (bias, transconductor, clamp, level shifters, and the sequencer as kit cells or through d_cosim) as schematics with estimated wire loads. The tool prints such mixed runs as "on the schematic". Rows not met stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth, 2 Vpp | at least 3 MHz | 3.39 MHz | ss_cold, 500 ohm, 10 pF | met |
-| HD2, 2 MHz burst, 2 Vpp on OUT | at most -32 dBc | -25.7 dBc | ss_cold, 500 ohm, 30 pF | missed (pending) |
-| Loop phase margin at quiescence | at least 45 deg | 47.4 deg | ff_hot, 1.5 kohm, 30 pF | met |
+| Closed-loop -3 dB bandwidth, 2 Vpp | at least 3 MHz | 4.25 MHz | ss_hot, 500 ohm, 10 pF | met |
+| HD2, 2 MHz burst, 2 Vpp on OUT | at most -32 dBc | -37.7 dBc | ss_hot, 1.5 kohm, 30 pF | met |
+| Loop phase margin at quiescence | at least 45 deg | 48.8 deg | ff_hot, 1.5 kohm, 30 pF | met |
 | Wake-up to a settled, ready output | at most 3 us | 2.12 us | every corner | met |
-| Output from VREF, asleep and waking | at most 50 mV | 79.6 mV | ss_cold, 1.5 kohm, 10 pF | missed (pending) |
-| Enabled quiescent power | at most 1.8 mW | 1.51 mW | tt, 1 kohm, 20 pF | met |
-| Power-down current, both rails | at most 2 uA | 0.47 uA | ff_hot, clock running | met |
-| Burst gain at tt (function) | 17 to 23 dB | 19.44 dB | tt, 500 ohm, 10 pF | met |
-| Burst gain at every corner | 17 to 23 dB | 18.60 dB | ss_hot, 500 ohm, 10 pF | met |
-| Output from VREF, 8 mismatch samples | at most 50 mV | 50.4 mV | tt, sample 4 | missed (pending) |
-| HD2, 8 mismatch samples | at most -32 dBc | -41.2 dBc | tt, sample 3 | met |
+| Output from VREF, asleep and waking | at most 50 mV | 25.2 mV | ff_hot, 1.5 kohm, 10 pF | met |
+| Enabled quiescent power | at most 1.8 mW | 1.64 mW | tt, 1 kohm, 20 pF | met |
+| Power-down current, both rails | at most 2 uA | 0.085 uA | ff_hot, clock running | met |
+| Burst gain at tt (function) | 17 to 23 dB | 19.52 dB | tt, 500 ohm, 10 pF | met |
+| Burst gain at every corner | 17 to 23 dB | 19.02 dB | ss_hot, 500 ohm, 10 pF | met |
+| Output from VREF, 8 mismatch samples | at most 50 mV | 33.8 mV | tt, sample 2 | met |
+| HD2, 8 mismatch samples | at most -32 dBc | -39.5 dBc | tt, sample 8 | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | met |
 | Model against the extracted core | at most 10% | | | not built (pending) |
 | Sequencer flow violations and slack | 0 and at least 0 ns | | | not built (pending) |
-| HD2 at tt (stretch) | at most -40 dBc | -40.9 dBc | tt, 500 ohm, 30 pF | met |
-| Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.91 MHz | tt, 500 ohm, 10 pF | met |
+| HD2 at tt (stretch) | at most -40 dBc | -39.8 dBc | tt, 500 ohm, 30 pF | missed, gates nothing |
+| Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.83 MHz | tt, 500 ohm, 10 pF | met |
+| Core phase margin (signoff/core.toml) | at least 45 deg | 48.8 deg | ff_hot, 1.5 kohm, 30 pF | met |
+
+The project's own rows, in signoff/sievra.toml, hold as well: the bias settles within 0.47 us of BIAS_EN (ss_hot) and within 0.26 us of both rails rising with BIAS_EN high, the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.37 V under VDD (ss_cold) and 0.95 V over VSS (ff_hot). signoff/core.toml passes DRC and LVS on the drawn core (73,524 um2, 2.96 pF of extracted wiring capacitance).
+
+Two records are made outside CI on the same netlists. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot (1 kohm, 20 pF) into [doc/mismatch.csv](doc/mismatch.csv): every sample stays within 50 mV, with 49.3 mV at worst (ff_hot), and OUT - VREF at READY has a sigma of 11.1 mV at tt and 10.1 mV at ff_hot. `make crossings` ran each block's shortest bench at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there. Only the tt-only rows miss at those crossings (quiescent power is 1.92 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc).
 
 Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. While rows stand in the pending list the run ends with SIGNOFF OPEN.
 
