@@ -4,7 +4,7 @@
 
 * enable inverter
 * The weak pull-up lets the transconductor run some 50 ns past BIAS_EN falling, while
-* the 5 V side winds down, which took the step at sleep entry from 28 to 19 mV at ff_hot.
+* the 5 V side winds down, which shrinks the step on OUT at sleep entry.
 XIP ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIN ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

@@ -12,7 +12,7 @@ XP1 LATB LAT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 p
 XP2 LAT LATB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slow output inverters
-* Long devices ramp the switch gates over about 100 ns, so the charge that the
+* Long devices ramp the switch gates over some 30 ns, so the charge that the
 * clamp and sleep switches move reaches OUT while a conducting path can return it.
 XOP OUT LATB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XON OUT LATB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
