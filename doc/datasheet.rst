@@ -1,7 +1,7 @@
 Sievra datasheet
 ================
 
-Sievra drives one piezoelectric element of an ultrasound patch with a linear copy of a DAC waveform, at a gain of 10, from a 1.8 V and a 5 V rail on SKY130. The amplifier is a class-B transimpedance stage closed by an on-chip resistor network. A wake-up sequencer takes it from power-down to a settled, ready output in about 2.1 us. Every measured figure here comes from the sign-off benches on the schematic (the README's results table names the run and corners).
+Sievra drives one piezoelectric element of an ultrasound patch with a linear copy of a DAC waveform, at a gain of 10, from a 1.8 V and a 5 V rail on SKY130. The amplifier is a class-B transimpedance stage closed by an on-chip resistor network. A wake-up sequencer takes it from power-down to a settled, ready output in about 2.1 us. Every measured figure here comes from the sign-off benches, with the drawn core simulated as extracted and the other blocks as schematics (the README's results table names the run and corners).
 
 Ports
 -----

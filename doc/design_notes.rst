@@ -80,7 +80,7 @@ The figures below are from the gm and startup benches (signoff sim, schematic, 1
 
 Settling counts until both unit currents and VCASN stay within 1% of their operating point, and a start that never gets there is given its whole window. With the rails rising in 50 us instead of 1 us, the bias was settled before the rails were valid at ss_cold and ff_hot.
 
-With this bias and the present core, the loop bench on the schematic gives a crossover from 4.72 MHz (ss_hot, 500 ohm, 30 pF) to 12.9 MHz (ff_hot, 1.5 kohm, 10 pF) and a phase margin from 47.0 degrees (ff_hot, 1.5 kohm, 30 pF) upwards. The lowest bandwidth is 4.27 MHz (ss_hot, 500 ohm, 10 pF) and the worst HD2 is −41.0 dBc (ss_cold, 1.5 kohm, 30 pF). Quiescent power at tt is 1.64 mW and the power-down current at ff_hot is 0.15 uA.
+With this bias and the core as it then stood, the loop bench on the schematic gave a crossover from 4.72 MHz (ss_hot, 500 ohm, 30 pF) to 12.9 MHz (ff_hot, 1.5 kohm, 10 pF) and a phase margin from 47.0 degrees (ff_hot, 1.5 kohm, 30 pF) upwards. The lowest bandwidth was 4.27 MHz (ss_hot, 500 ohm, 10 pF) and the worst HD2 was −41.0 dBc (ss_cold, 1.5 kohm, 30 pF). Quiescent power at tt was 1.64 mW and the power-down current at ff_hot 0.15 uA.
 
 Node A at ss_cold
 -----------------
