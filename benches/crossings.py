@@ -13,6 +13,7 @@ import measure  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 LIMITS = pathlib.Path("signoff/sievra.limits.toml")
+OWN_ROWS = pathlib.Path("signoff/sievra.toml")
 RUNS = pathlib.Path("build/crossings")
 
 # startup for sievra_bias, gm for sievra_gm, quiescent for both in the driver,
@@ -34,13 +35,20 @@ def planned_runs():
     return runs
 
 
-def row_limits(path=LIMITS):
-    """Limits of the rows that bind at every corner, keyed by their figure."""
+def row_limits(*paths):
+    """Limits of the rows that bind at every corner, keyed by their figure: the
+    locked rows and the configuration's own, unless other files are given."""
+    limits = {}
+    for path in paths or (LIMITS, OWN_ROWS):
+        add_row_limits(limits, pathlib.Path(path))
+    return limits
+
+
+def add_row_limits(limits, path):
     try:
         rows = tomllib.loads(path.read_text())["spec"]
     except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{path}: no rows to read ({error})") from None
-    limits = {}
     for row in rows:
         if row.get("stretch") or "corners" in row or "samples" in row:
             continue
@@ -55,7 +63,6 @@ def row_limits(path=LIMITS):
         if row.get("unit"):
             text += f" {row['unit']}"
         limits.setdefault(row["figure"], []).append((row["name"], text))
-    return limits
 
 
 def run_load(folder):

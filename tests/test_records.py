@@ -161,6 +161,14 @@ def test_crossing_limits_from_the_locked_rows():
     assert "quiescent.power_mw" not in limits
 
 
+def test_crossing_limits_with_the_own_rows():
+    limits = load_script("crossings").row_limits(ROOT / "signoff" / "sievra.limits.toml",
+                                                ROOT / "signoff" / "sievra.toml")
+    assert limits["quiescent.a_to_vdd_v"] == [("node_a_to_vdd", "at least 0.3 V")]
+    assert limits["startup.settle_us"] == [("bias_settle", "at most 1 us")]
+    assert limits["transmit.ref_error_mv"] == [("output_hold", "at most 50 mV")]
+
+
 def test_crossing_limits_reject(tmp_path):
     crossings = load_script("crossings")
     path = tmp_path / "limits.toml"
