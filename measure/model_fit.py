@@ -1,0 +1,276 @@
+import numbers
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .checks import as_axis, as_number, as_trace, as_vector
+
+SAMPLES_PER_CYCLE = 256
+DF_POINTS = 1024
+
+
+def _complex_trace(freqs, values, name):
+    freqs = as_axis(freqs, "freqs")
+    values = np.asarray(values, dtype=complex)
+    if values.ndim != 1 or values.size != freqs.size:
+        raise ValueError(f"{name} must hold one complex value for each of the {freqs.size} frequencies")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or inf")
+    if np.any(values == 0):
+        raise ValueError(f"{name} holds a zero")
+    return freqs, values
+
+
+def _band(freqs, low, high):
+    inside = (freqs >= low) & (freqs <= high)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"fewer than 3 frequencies between {low:.6g} and {high:.6g} Hz")
+    return inside
+
+
+def _relative_fit(function, start, freqs, values):
+    def residual(parameters):
+        error = function(parameters, freqs) / values - 1
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start, x_scale="jac")
+    if not result.success:
+        raise ValueError(f"the fit did not converge: {result.message}")
+    return result.x, float(np.abs(residual(result.x)).max())
+
+
+def phasor(t, v, f, harmonic, cycles):
+    """Complex amplitude of harmonic k of f over the last whole cycles of the record.
+
+    A record v = A cos(2 pi k f t + phi) gives A exp(j phi).
+    """
+    t, v = as_trace(t, v)
+    f = as_number(f, "f", positive=True)
+    for name, value in (("harmonic", harmonic), ("cycles", cycles)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral) or value < 1:
+            raise ValueError(f"{name} must be a positive integer, got {value!r}")
+    span = cycles / f
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise ValueError(f"the record holds {(t[-1] - t[0]) * f:.3g} cycles of {f:.6g} Hz, "
+                         f"fewer than the {cycles} requested")
+    count = cycles * SAMPLES_PER_CYCLE
+    grid = t[-1] - span + span / count * np.arange(count)
+    samples = np.interp(grid, t, v)
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * harmonic * f * grid)))
+
+
+def second_harmonic_ratio(first, second):
+    """Second harmonic against the first, referred to the first one's phase.
+
+    For v = a cos(x) + b cos(2 x + psi) the result is (b / a) exp(j psi), whatever
+    the phase of x, so records with different delays can be compared.
+    """
+    if first == 0:
+        raise ValueError("the first harmonic is zero")
+    return second / first * (abs(first) / first)
+
+
+def transconductance(freqs, current, low=100e3, high=30e6):
+    """gm and the time constant of one pole fitted to the output current for 1 V differential."""
+    freqs, current = _complex_trace(freqs, current, "current")
+    band = _band(freqs, low, high)
+
+    def response(parameters, f):
+        gm, tau = parameters
+        return gm / (1 + 2j * np.pi * f * tau * 1e-9)
+
+    start = [abs(current[band][0]), 1.0]
+    (gm, tau_ns), _ = _relative_fit(response, start, freqs[band], current[band])
+    if gm <= 0 or tau_ns <= 0:
+        raise ValueError(f"the fit gave gm {gm:.4g} S and tau {tau_ns:.4g} ns")
+    return gm, tau_ns * 1e-9
+
+
+def input_capacitance(freqs, current_diff, current_cm, low=100e3, high=10e6):
+    """Capacitance of each input to ground and between the inputs.
+
+    current_diff is the current into one input with the inputs driven +-1 V,
+    current_cm the same with both at +1 V; both in the source's sign, so a
+    capacitance draws -j w C.
+    """
+    freqs, current_diff = _complex_trace(freqs, current_diff, "current_diff")
+    current_cm = _complex_trace(freqs, current_cm, "current_cm")[1]
+    band = _band(freqs, low, high)
+    omega = 2 * np.pi * freqs[band]
+    to_ground = float(np.median(-current_cm[band].imag / omega))
+    total = float(np.median(-current_diff[band].imag / omega))
+    between = (total - to_ground) / 2
+    if to_ground <= 0 or between <= 0:
+        raise ValueError(f"the inputs show {to_ground:.4g} F to ground and {between:.4g} F between them")
+    return to_ground, between
+
+
+def output_limit(vid, iout, gm):
+    """Largest output current of a tanh fitted to the transfer curve, gm fixed."""
+    vid, iout = as_trace(vid, iout, "iout", axis="vid")
+    gm = as_number(gm, "gm", positive=True)
+    if vid[0] >= 0 or vid[-1] <= 0:
+        raise ValueError("the sweep must cross zero")
+    offset = np.interp(0.0, vid, iout)
+    swing = iout - offset
+    if swing[-1] * swing[0] >= 0 or abs(swing).max() == 0:
+        raise ValueError("the output current does not change sign across the sweep")
+    sign = np.sign(swing[-1] - swing[0])
+
+    def residual(parameters):
+        limit = parameters[0]
+        return (limit * np.tanh(gm * vid / limit) - sign * swing) / abs(swing).max()
+
+    start = [abs(swing).max()]
+    result = least_squares(residual, start, bounds=([1e-9], [np.inf]))
+    return float(result.x[0])
+
+
+def feedback_network(freqs, beta, r1, r2, low=300e3, high=120e6):
+    """Lead capacitance across R2 and stray capacitance at the summing node.
+
+    beta is V(VIN)/V(OUT) with the input end of R1 (r1 includes its source)
+    grounded and the summing node otherwise open.
+    """
+    freqs, beta = _complex_trace(freqs, beta, "beta")
+    r1 = as_number(r1, "r1", positive=True)
+    r2 = as_number(r2, "r2", positive=True)
+    band = _band(freqs, low, high)
+
+    def response(parameters, f):
+        lead, stray = parameters[0] * 1e-12, parameters[1] * 1e-12
+        s = 2j * np.pi * f
+        across = 1 / r2 + s * lead
+        return across / (across + 1 / r1 + s * stray)
+
+    (lead, stray), _ = _relative_fit(response, [0.2, 0.05], freqs[band], beta[band])
+    if lead <= 0 or stray < 0:
+        raise ValueError(f"the fit gave {lead:.4g} pF across R2 and {stray:.4g} pF at the node")
+    return lead * 1e-12, stray * 1e-12
+
+
+def node_x(freqs, impedance, low=100e3, high=30e6):
+    """Resistance and capacitance of node X and the lumped mirror time constant.
+
+    impedance is V(X) for 1 A into node A; current into A pulls X down, so the
+    fitted form is -rx / (1 + s rx cx) / (1 + s tau).
+    """
+    freqs, impedance = _complex_trace(freqs, impedance, "impedance")
+    band = _band(freqs, low, high)
+
+    def response(parameters, f):
+        rx, cx, tau = parameters[0] * 1e3, parameters[1] * 1e-12, parameters[2] * 1e-9
+        s = 2j * np.pi * f
+        return -rx / (1 + s * rx * cx) / (1 + s * tau)
+
+    start = [abs(impedance[band][0]) / 1e3, 1 / (2 * np.pi * freqs[band][-1] * abs(impedance[band][-1])) / 1e-12, 1.0]
+    (rx, cx, tau), _ = _relative_fit(response, start, freqs[band], impedance[band])
+    if min(rx, cx, tau) <= 0:
+        raise ValueError(f"the fit gave rx {rx:.4g} kohm, cx {cx:.4g} pF, tau {tau:.4g} ns")
+    return rx * 1e3, cx * 1e-12, tau * 1e-9
+
+
+def follower(freqs, gain, rload, cload, low=100e3, high=60e6):
+    """Open-circuit gain and output resistance of the follower from its loaded response.
+
+    gain is V(OUT)/V(X) into rload parallel cload; the form is
+    g0 rload / (rload + ro) / (1 + s (ro || rload) cload).
+    """
+    freqs, gain = _complex_trace(freqs, gain, "gain")
+    rload = as_number(rload, "rload", positive=True)
+    cload = as_number(cload, "cload", positive=True)
+    band = _band(freqs, low, high)
+
+    def response(parameters, f):
+        g0, ro = parameters
+        parallel = ro * rload / (ro + rload)
+        return g0 * rload / (rload + ro) / (1 + 2j * np.pi * f * parallel * cload)
+
+    (g0, ro), _ = _relative_fit(response, [1.0, 100.0], freqs[band], gain[band])
+    if g0 <= 0 or ro <= 0:
+        raise ValueError(f"the fit gave g0 {g0:.4g} and ro {ro:.4g} ohm")
+    return g0, ro
+
+
+def load_divider(f, ro, rload, cload):
+    """Share of the follower's open-circuit voltage that reaches the load at f."""
+    load = 1 / (1 / rload + 2j * np.pi * f * cload)
+    return load / (load + ro)
+
+
+def follower_curve(u, g0, g1, vd, dg):
+    """Open-circuit follower output against node X, both from their quiescent levels."""
+    u = np.asarray(u, dtype=float)
+    return g1 * u - (g1 - g0) * vd * np.tanh(u / vd) + dg * (np.sqrt(u * u + vd * vd) - vd)
+
+
+def describing_function(amplitude, g0, g1, vd, dg=0.0):
+    """First and second harmonic of the follower curve driven by amplitude cos(theta)."""
+    amplitude = as_number(amplitude, "amplitude", positive=True)
+    theta = 2 * np.pi * np.arange(DF_POINTS) / DF_POINTS
+    out = follower_curve(amplitude * np.cos(theta), g0, g1, vd, dg)
+    first = 2 * np.mean(out * np.exp(-1j * theta))
+    second = 2 * np.mean(out * np.exp(-2j * theta))
+    return complex(first), complex(second)
+
+
+def follower_gain_curve(amplitudes, gains, g0):
+    """g1 and vd of the follower curve whose describing function fits the measured gains.
+
+    gains are open-circuit gains |V(OUT) / V(X)| at each amplitude of X.
+    """
+    amplitudes = as_vector(amplitudes, "amplitudes", min_size=3)
+    gains = as_vector(gains, "gains", min_size=3)
+    if gains.size != amplitudes.size:
+        raise ValueError("amplitudes and gains differ in length")
+    g0 = as_number(g0, "g0", positive=True)
+
+    def residual(parameters):
+        g1, vd = parameters
+        return [describing_function(a, g0, g1, vd)[0].real / a - gain for a, gain in zip(amplitudes, gains)]
+
+    result = least_squares(residual, [g0, 0.3], bounds=([0.1, 1e-3], [10, 10]))
+    g1, vd = result.x
+    return float(g1), float(vd)
+
+
+def _asymmetric_integrator(asymmetry, cycles=8, points=SAMPLES_PER_CYCLE):
+    """Node X for a unit sine current, C = 1 + asymmetry/2 rising and 1 - asymmetry/2 falling."""
+    theta = 2 * np.pi * np.arange(cycles * points) / points
+    current = np.sin(theta)
+    rate = current / np.where(current >= 0, 1 + asymmetry / 2, 1 - asymmetry / 2)
+
+    # the loop takes out the mean, which would otherwise ramp the node
+    rate -= rate.mean()
+    voltage = np.cumsum(rate) * (2 * np.pi / points)
+    last = voltage[-points:] - voltage[-points:].mean()
+    angle = theta[:points]
+    first = 2 * np.mean(last * np.exp(-1j * angle))
+    second = 2 * np.mean(last * np.exp(-2j * angle))
+    return second_harmonic_ratio(first, second)
+
+
+def capacitance_asymmetry(ratio, cx):
+    """Rise-minus-fall capacitance of node X that gives its measured second harmonic.
+
+    ratio is second_harmonic_ratio of node X under a sine current; the measured
+    ratio is projected on the one that the model's asymmetry makes.
+    """
+    cx = as_number(cx, "cx", positive=True)
+    trial = 0.1
+    unit = _asymmetric_integrator(trial)
+    share = (complex(ratio) * unit.conjugate()).real / abs(unit) ** 2
+    return float(share * trial * cx)
+
+
+def half_wave_imbalance(ratio, amplitude, g0, g1, vd):
+    """dg of the follower curve that gives the follower's own measured second harmonic.
+
+    ratio is the second harmonic of the open-circuit output against its first,
+    in second_harmonic_ratio form, at the given amplitude of X.
+    """
+    trial = 0.05
+    first, second = describing_function(amplitude, g0, g1, vd, trial)
+    unit = second_harmonic_ratio(first, second)
+    share = (complex(ratio) * unit.conjugate()).real / abs(unit) ** 2
+    return float(share * trial)
