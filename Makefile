@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture mismatch crossings clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture mismatch crossings model-sweeps clean
 
 all: sequencer
 
@@ -65,6 +65,12 @@ mismatch: sequencer layout $(PYTHON)
 
 crossings: sequencer layout $(PYTHON)
 	$(PYTHON) benches/crossings.py --jobs $(JOBS) --out $(CROSSINGS_CSV) $(if $(ONLY),--only $(ONLY))
+
+# the model bench at tt, then the model's sweeps from its fitted card
+model-sweeps: sequencer layout $(PYTHON)
+	rm -rf build/model-run build/model_sweeps
+	signoff sim signoff/sievra.toml model --corner tt --out build/model-run
+	$(PYTHON) benches/model_sweeps.py build/model-run/spec/model/tt --jobs $(JOBS)
 
 clean:
 	rm -rf build

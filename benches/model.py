@@ -220,6 +220,12 @@ def transistor_runs(folder, tokens):
     return f3db, hd2
 
 
+def model_driver(osdi, card):
+    """Deck lines that place the Verilog-A model as the driver."""
+    return (f".control\npre_osdi {osdi}\n.endc\n.include {card}\n"
+            "NDUT INP INN VREF OUT sievra_model")
+
+
 def model_runs(folder, tokens):
     sweep = folder / "model_sweep"
     sweep.mkdir(exist_ok=True)
@@ -266,7 +272,7 @@ def main():
 
     card = folder / "sievra_model.lib"
     model_card(card, parameters)
-    tokens.update(OSDI=compile_model(folder), CARD=card)
+    tokens["DRIVER"] = model_driver(compile_model(folder), card)
     model_f3db, model_hd2 = model_runs(folder, tokens)
     core_f3db, core_hd2 = transistor_runs(folder, tokens)
 

@@ -13,11 +13,34 @@ SAMPLE_RATE = 100e6
 EDGE = 2e-9
 
 
-def burst_pwl(f0, sigma, span):
-    """Sample-and-hold code of a unit Gaussian burst centred in `span`, with 2 ns edges."""
+ENVELOPES = ("gaussian", "hann", "tukey")
+TUKEY_TAPER = 0.5
+
+
+def envelope_burst(t, f0, span, sigma, envelope):
+    """Unit burst centred in span under a Gaussian (sigma), Hann or Tukey window."""
+    if envelope == "gaussian":
+        return gaussian_burst(t, f0, 1.0, span / 2, sigma)
+    if envelope not in ENVELOPES:
+        raise ValueError(f"unknown envelope {envelope!r}, expected one of {', '.join(ENVELOPES)}")
+    phase = np.clip(t / span, 0.0, 1.0)
+    if envelope == "hann":
+        window = np.sin(np.pi * phase) ** 2
+    else:
+        edge = TUKEY_TAPER / 2
+        window = np.ones_like(phase)
+        rising = phase < edge
+        falling = phase > 1 - edge
+        window[rising] = 0.5 * (1 - np.cos(np.pi * phase[rising] / edge))
+        window[falling] = 0.5 * (1 - np.cos(np.pi * (1 - phase[falling]) / edge))
+    return window * np.sin(2 * np.pi * f0 * (t - span / 2))
+
+
+def burst_pwl(f0, sigma, span, envelope="gaussian"):
+    """Sample-and-hold code of a unit burst centred in `span`, with 2 ns edges."""
     period = 1.0 / SAMPLE_RATE
     times = np.arange(0.0, span, period)
-    codes = gaussian_burst(times + period / 2, f0, 1.0, span / 2, sigma)
+    codes = envelope_burst(times + period / 2, f0, span, sigma, envelope)
     points = [(0.0, 0.0)]
     for start, code in zip(times, codes):
         points.append((start + EDGE, code))
@@ -41,8 +64,9 @@ def main():
     parser.add_argument("--f0", type=float, default=2e6)
     parser.add_argument("--sigma", type=float, default=0.75e-6)
     parser.add_argument("--span", type=float, default=6e-6)
+    parser.add_argument("--envelope", choices=ENVELOPES, default="gaussian")
     args = parser.parse_args()
-    write_include(args.out, "VCODE", burst_pwl(args.f0, args.sigma, args.span))
+    write_include(args.out, "VCODE", burst_pwl(args.f0, args.sigma, args.span, args.envelope))
 
 
 if __name__ == "__main__":

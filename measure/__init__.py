@@ -1,4 +1,4 @@
-from .spectrum import f3db_hz, gain_db, hd2_dbc
+from .spectrum import band_ratio_db, burst_spectrum, f3db_hz, gain_db, hd2_dbc
 from .records import netlist_views, read_figures, sample_statistics
 from .sequence import PHASES, crossing_times, wake_phases
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,

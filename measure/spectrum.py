@@ -122,3 +122,29 @@ def _envelope(spectrum, freqs, size, low, high):
     analytic = np.zeros(size, dtype=complex)
     analytic[:freqs.size][band] = 2 * spectrum[band]
     return np.abs(fft.ifft(analytic))
+
+
+def burst_spectrum(t, v, step, padding=8):
+    """Magnitude spectrum of a whole burst record, resampled at step and zero padded."""
+    t, v = as_trace(t, v)
+    step = as_number(step, "step", positive=True)
+    grid = uniform_grid(t, step)
+    signal = np.interp(grid, t, v)
+    signal -= signal.mean()
+    size = fft.next_fast_len(padding * grid.size)
+    return fft.rfftfreq(size, step), np.abs(fft.rfft(signal, size)) * step
+
+
+def band_ratio_db(freqs, magnitude, f0):
+    """Peak of the band 1.5 f0 to 2.5 f0 against that of 0.5 f0 to 1.5 f0, in dB."""
+    freqs, magnitude = as_trace(freqs, magnitude, "magnitude", axis="freqs")
+    f0 = as_number(f0, "f0", positive=True)
+    first = magnitude[(freqs >= 0.5 * f0) & (freqs < 1.5 * f0)]
+    second = magnitude[(freqs >= 1.5 * f0) & (freqs < 2.5 * f0)]
+    if first.size < 3 or second.size < 3:
+        raise ValueError(f"the spectrum does not resolve the bands around {f0:.6g} and {2 * f0:.6g} Hz")
+    if first.max() == 0:
+        raise ValueError(f"the fundamental band around {f0:.6g} Hz is empty")
+    if second.max() == 0:
+        raise ValueError(f"the second-harmonic band around {2 * f0:.6g} Hz is empty")
+    return float(20 * np.log10(second.max() / first.max()))

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (f3db_hz, gain_db, gaussian_burst, hd2_dbc, max_excursion,
+from measure import (band_ratio_db, burst_spectrum, f3db_hz, gain_db, gaussian_burst, hd2_dbc, max_excursion,
                      read_wrdata, resample, settling_time, sine_amplitude)
 
 CASES = Path(__file__).parent / "cases"
@@ -284,3 +284,25 @@ def test_gaussian_burst():
 def test_gaussian_burst_rejects(f0, sigma, match):
     with pytest.raises(ValueError, match=match):
         gaussian_burst(np.linspace(0, 1e-6, 5), f0, 1.0, 0.5e-6, sigma)
+
+
+# burst_spectrum and band_ratio_db
+
+def test_band_ratio_of_known_burst():
+    t = np.linspace(0, 10e-6, 20001)
+    fundamental = gaussian_burst(t, F0, 1.0, 5e-6, 0.75e-6)
+    second = gaussian_burst(t, 2 * F0, 0.01, 5e-6, 0.75e-6)
+    freqs, magnitude = burst_spectrum(t, fundamental + second, 2e-9)
+    assert band_ratio_db(freqs, magnitude, F0) == pytest.approx(-40, abs=0.2)
+
+    # the harmonic ten times larger reads 20 dB higher, the bands are not swapped
+    freqs, magnitude = burst_spectrum(t, fundamental + 10 * second, 2e-9)
+    assert band_ratio_db(freqs, magnitude, F0) == pytest.approx(-20, abs=0.2)
+
+
+def test_band_ratio_needs_both_bands():
+    freqs = np.linspace(0, 3e6, 31)
+    with pytest.raises(ValueError, match="does not resolve"):
+        band_ratio_db(freqs, np.ones(31), F0)
+    with pytest.raises(ValueError, match="second-harmonic band"):
+        band_ratio_db(np.linspace(0, 10e6, 101), np.where(np.linspace(0, 10e6, 101) < 3e6, 1.0, 0.0), F0)

@@ -1,13 +1,9 @@
-model burst: Gaussian burst at 2 Vpp on OUT of the Verilog-A model
-.control
-pre_osdi @OSDI@
-.endc
+model burst: a DAC burst at 2 Vpp on OUT, the driver placed by the script
 .param vdd=@VDD@ vddh=@VDDH@ rload=@RLOAD@ cload=@CLOAD@ amp=0.2 burst_delay=@DELAY@
-.include @CARD@
+@DRIVER@
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/dac.inc
 .include @STIMULUS@
-NDUT INP INN VREF OUT sievra_model
 
 .control
 set num_threads=1
