@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture mismatch crossings model-sweeps clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture mismatch crossings model-sweeps response-picture clean
 
 all: sequencer
 
@@ -48,6 +48,11 @@ transmit: sequencer layout $(PYTHON)
 	rm -rf build/signoff/sievra.sim.transmit
 	-signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000 --at cload=20p
 	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png
+
+# the datasheet's response plot, from the bandwidth runs that make signoff leaves
+response-picture: $(PYTHON)
+	$(PYTHON) benches/plot_response.py build/signoff/sievra/spec/bandwidth doc/response.png \
+		"2 Vpp closed-loop response, extracted core, make signoff (bandwidth bench)"
 
 # records outside CI; a missed row makes signoff exit 1, and the scripts
 # then refuse any run that left no figures

@@ -14,7 +14,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import post  # noqa: E402
 from measure import model_fit  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -103,18 +105,8 @@ def read_columns(path, columns):
 
 
 def sweep_f3db(folder):
-    files = sorted(folder.glob("bandwidth_[0-9]*"), key=lambda path: int(path.name.split("_")[1]))
-    if not files:
-        raise SystemExit(f"error: no bandwidth_N data in {folder}")
-    frequencies, gains = [], []
-    for path in files:
-        data = measure.read_wrdata(path, ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)", "stimulus_hz"])
-        frequency = float(data["stimulus_hz"][0])
-        output = measure.sine_amplitude(data["time"], data["v(out)"] - data["v(vref)"], frequency, 4)
-        source = measure.sine_amplitude(data["time"], data["v(dp)"] - data["v(dn)"], frequency, 4)
-        frequencies.append(frequency)
-        gains.append(20 * math.log10(output / source))
-    return measure.f3db_hz(frequencies, gains), frequencies, gains
+    frequencies, gains = post.bandwidth_points(folder)
+    return measure.f3db_hz(frequencies, gains)
 
 
 def transconductor(folder, tokens):
@@ -215,7 +207,7 @@ def transistor_runs(folder, tokens):
         path = work / deck
         path.write_text(text)
         runs[name] = (work, run_deck(work, path))
-    f3db = sweep_f3db(runs["sweep"][0])[0]
+    f3db = sweep_f3db(runs["sweep"][0])
     hd2 = burst_hd2(runs["burst"][0], "hd2.txt")
     return f3db, hd2
 
@@ -231,7 +223,7 @@ def model_runs(folder, tokens):
     sweep.mkdir(exist_ok=True)
     (sweep / ".spiceinit").write_text(SPICEINIT)
     run_deck(sweep, write_deck(sweep, "sweep.sp", DECKS / "sweep.sp", tokens))
-    f3db = sweep_f3db(sweep)[0]
+    f3db = sweep_f3db(sweep)
 
     burst = folder / "model_burst"
     burst.mkdir(exist_ok=True)

@@ -33,7 +33,8 @@ def hd2(folder):
     print(f"hd2_dbc = {measure.hd2_dbc(data['time'], signal, F0):.3f}")
 
 
-def bandwidth(folder):
+def bandwidth_points(folder):
+    """Frequency and closed-loop gain in dB of each step of one stepped-sine run."""
     files = sorted(folder.glob("bandwidth_[0-9]*"), key=lambda path: int(path.name.split("_")[1]))
     if not files:
         raise SystemExit(f"error: no bandwidth_N data in {folder}")
@@ -46,6 +47,11 @@ def bandwidth(folder):
         source = measure.sine_amplitude(time, data["v(dp)"] - data["v(dn)"], frequency, 4)
         frequencies.append(frequency)
         gains.append(20 * math.log10(output / source))
+    return frequencies, gains
+
+
+def bandwidth(folder):
+    frequencies, gains = bandwidth_points(folder)
     print(f"f3db_mhz = {measure.f3db_hz(frequencies, gains) / 1e6:.3f}")
 
 
