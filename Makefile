@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture mismatch crossings clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture flow mismatch crossings clean
 
 all: sequencer
 
@@ -32,6 +32,10 @@ layout: $(PYTHON)
 
 layout-picture: layout
 	$(PYTHON) layout/plot_layout.py build/gds/sievra_core.gds doc/sievra_core_layout.png
+
+flow: $(PYTHON)
+	bash flow/run.sh
+	$(PYTHON) -m measure.flow build/flow
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
