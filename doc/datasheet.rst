@@ -74,6 +74,37 @@ EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While
    * - READY rises
      - 16 clocks later, 2.12 us in the transmit bench at every corner
 
+Sequencer implementation
+------------------------
+
+`make flow` (flow/run.sh) takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd, from Yosys synthesis to the routed GDS, and checks the GDS with the platform's KLayout DRC deck. The two kit cells of the RTL (clock_enable and clock_gate) are kept as instantiated, the clock tree is built behind the clock gate, and setup and hold are repaired at a slow corner (ss_100C_1v60) and a fast corner (ff_n40C_1v95) with 0.2 ns of hold margin. The SDC, flow/sequencer.sdc, defines a 50 ns clock on CLK with 0.25 ns of setup and 0.1 ns of hold uncertainty, derates every delay by 5% (0.95 early, 1.05 late), and leaves a fifth of the period outside the block on every input and output.
+
+Because EN gates CLK in the and2, the SDC times the inputs from the falling edge of CLK, as if EN changed while CLK is low. In use EN stays asynchronous. A change while CLK is high gives one runt edge, which the synchroniser takes (see Wake-up sequence).
+
+The final database is then timed once for each corner in its own OpenSTA session (flow/sta.tcl), with parasitics extracted by OpenRCX from the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast one, the same SDC and derate, and propagated clocks. The session stops unless every flop is clocked from CLK through the and2 and the clock gate. The bench flow of signoff/sievra.toml runs the script, and measure/flow.py reads its three figures from the flow's reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Worst check
+   * - Routing and DRC violations
+     - 0
+     - 0
+     - detailed routing and KLayout DRC of the final GDS
+   * - Worst slack, slow corner
+     - at least 0 ns
+     - 0.817 ns
+     - hold, sync_en to bias_en
+   * - Worst slack, fast corner
+     - at least 0 ns
+     - 0.194 ns
+     - hold, sync_en to bias_en
+
+The worst setup slack is 14.5 ns at both corners, on the gating check of EN at the and2. The block has 10 flops and 51 cells besides taps and fill (591 um2) on a die of 51.8 um square. These figures are from `signoff sim signoff/sievra.toml flow`, whose flow run took about a minute on two cores.
+
 Design
 ------
 

@@ -136,3 +136,8 @@ Offset at the low supply on the fast corner
 -------------------------------------------
 
 `make crossings` found OUT settled 39 mV below VREF at ff, 85 C, 1.62 V and 4.5 V, and 44 mV of excursion in the transmit bench there, against a few millivolts at the four corners of the rows. A sweep of the replica's gate on the schematic showed that node A was not the cause. With VDD at 1.62 V the stacked diodes of the sinking mirror held G6 at 1.30 V, which left the copy XM6 only 0.32 V, and the mirror's two outputs parted. The cascodes of the sinking mirror are now 100/0.5 instead of 25/1, which lowers G6 by about 0.15 V at the same gate area. The offset there is -11 mV and the excursion 14 mV. Wider mirror devices under the cascodes did as well for the offset, but their slower gates made the sinking side outlast the sourcing side at sleep entry, and the sleep-entry step over 30 mismatch samples at tt reached 60 mV.
+
+Gated clock in the flow's hold repair
+-------------------------------------
+
+The first run of the OpenROAD flow timed EN from the rising edge of CLK, arriving 10 ns after it, as the outputs are timed. OpenSTA infers a clock gating check on the and2 that gates CLK with EN, and an AND gate lets its enable change only while the clock is low. EN arriving in the high phase failed the hold side of that check by 15 ns, and the flow's hold repair after clock tree synthesis stopped with RSZ-3009 when it tried to buffer the input port. The SDC now times the inputs from the falling edge of CLK, so EN arrives at 35 ns in the cycle. The gating check then passes by 10 ns on the hold side and by 14.5 ns on the setup side at both corners.

@@ -44,7 +44,8 @@ Every figure below comes from `make signoff`, the run that CI makes: `signoff ru
 | Sequencer testbench failures | 0 | 0 | Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | met |
 | Model against the extracted core | at most 10% | | | not built (pending) |
-| Sequencer flow violations and slack | 0 and at least 0 ns | | | not built (pending) |
+| Sequencer flow violations | 0 | 0 | detailed routing and KLayout DRC | met |
+| Sequencer slack, setup and hold, 5% derate | at least 0 ns | 0.194 ns | fast corner, hold | met |
 | HD2 at tt (stretch) | at most -40 dBc | -39.8 dBc | tt, 500 ohm, 30 pF | missed, gates nothing |
 | Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.83 MHz | tt, 500 ohm, 10 pF | met |
 | Core phase margin (signoff/core.toml) | at least 45 deg | 48.8 deg | ff_hot, 1.5 kohm, 30 pF | met |
@@ -82,11 +83,12 @@ make test       # the Python tests, then the whole sign-off run (core, then driv
 make layout     # draws the core into build/gds/sievra_core.gds
 make mismatch   # 300 mismatch samples of transmit at tt and ff_hot; writes doc/mismatch.csv
 make crossings  # each block's shortest bench at the crossings; writes doc/crossings.csv
+make flow       # the sequencer through the OpenROAD flow into build/flow, with its violations and slack
 ```
 
-The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make mismatch` and `make crossings` run outside CI and take about 40 and 15 minutes on 8 cores (JOBS sets the parallel runs).
+The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch` and `make crossings` run outside CI and take about 40 and 15 minutes on 8 cores (JOBS sets the parallel runs).
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Magic and netgen (through signoff), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
 ## Layout of the project
 
@@ -94,6 +96,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the tops sievra_analog and sievra |
 | rtl/ | the sequencer, its Icarus build and its Yosys synthesis |
+| flow/ | the sequencer's OpenROAD flow: script, config.mk, SDC and per-corner timing |
 | tb/ | the sequencer's self-checking and reset testbenches |
 | benches/ | ngspice decks of the sign-off rows and their Python post-processing |
 | measure/ | measurement package (HD2, gain, -3 dB point, settling, excursion) |
