@@ -1,7 +1,25 @@
 Sievra datasheet
 ================
 
-Sievra drives one piezoelectric element of an ultrasound patch with a linear copy of a DAC waveform, at a gain of 10, from a 1.8 V and a 5 V rail on SKY130. The amplifier is a class-B transimpedance stage closed by an on-chip resistor network. A wake-up sequencer takes it from power-down to a settled, ready output in about 2.1 us. Every measured figure here comes from the sign-off benches, with the drawn core simulated as extracted and the other blocks as schematics (the README's results table names the run and corners).
+Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.9 dBc at tt and -37.7 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 0.085 uA, and it wakes to a settled, ready output in 2.12 us. Enabled and quiescent it takes 1.64 mW from both rails.
+
+The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY.
+
+::
+
+             R1                       R2, CF
+   INP ------/\/\---+---------------/\/\/\-+-------------------------- VREF
+                    |                       (clamp: OUT to VREF, X to OUT)
+                 +--+--+   A   +------+  5 V  +---------+  X  +----------+
+                 | gm  |------>| CG   |------>| unity   |---->| follower |---+--- OUT
+                 +--+--+ 1.8 V | pair |cascode| mirrors |     +----------+   |
+                    |          +------+       +---------+                    |
+   INN ------/\/\---+---------------/\/\/\------------------------------------+
+             R1                       R2, CF
+
+   EN, CLK --> sequencer --> BIAS_EN, CLAMP --> level shifters --> bias, clamp;  READY
+
+Every figure in this datasheet names the run that made it and the netlist it ran on. In the sign-off runs sievra_core (transimpedance stage, follower and feedback network) is simulated as extracted from its layout, with capacitance, and the other blocks as schematics with estimated wire loads. Figures marked as model come from the Verilog-A model of the driver.
 
 Ports
 -----
@@ -114,6 +132,51 @@ Every bias current comes from a constant-gm reference on res_high_po, gated by B
 
 The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.24 pF cap_mim_m3_1 across each R2. Matched 5 V transmission gates at the VREF end of R2P and the OUT end of R2N open it while the driver sleeps. Asleep, small devices pull the pull-up's gate to VSS and hold the pull-down's gate and XMID on OUT.
 
+Verilog-A model
+---------------
+
+model/sievra.va is a continuous-time model of the whole driver, compiled by OpenVAF and loaded by ngspice through OSDI. Its equations follow the signal path. The feedback network is R1 and R2 with the lead capacitor CF across R2 and a stray capacitance at each summing node. The transconductor is gm limited by a tanh to its largest output current, with one pole, and its inputs carry their capacitance to ground and between them. The common-gate devices and mirrors are one pole into node X. Node X has its resistance and a capacitance of cx + dcx/2 on a rising edge and cx - dcx/2 on a falling one, so the node's rise and fall differ as they do in the circuit, which is the main source of HD2. The follower is a curve of gain g0 through crossover and g1 beyond vd, with its halves unequal by dg, behind its output resistance ro into the load.
+
+The model bench of signoff/sievra.toml (benches/model.py) takes every parameter from block simulations at the corner of the run, through the same header and netlists as the other benches, so the core is simulated as extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block simulation
+     - Parameters
+     - tt value
+   * - Transconductor on its own bias, A held at its quiescent level: AC with a differential and a common-mode drive, and the DC transfer
+     - gm, tau_gm, imax, cin, cdiff
+     - 1.29 mS, 3.24 ns, 123 uA, 246 fF (with the network's stray), 304 fF
+   * - Feedback network of the core, OUT driven: DC and AC
+     - r1, r2, cf
+     - 9.51 kohm, 100 kohm, 186 fF
+   * - Core with a current into A and a slow servo that holds OUT on VREF: AC
+     - rx, cx, tau_mirror, g0, ro
+     - 739 kohm, 1.98 pF, 6.37 ns, 0.958, 112 ohm
+   * - The same, driven by 2 MHz sines that swing X by 0.1 to 1.15 V
+     - g1, vd from the follower's describing function, dcx from the quadrature part and dg from the in-phase part of the second harmonic at OUT
+     - 1.018, 0.173 V, -341 fF, -0.014
+
+The follower's describing-function gain (open circuit) rises from 0.974 at 0.1 V on X to 1.011 at 1.15 V, as the class-B follower's output resistance falls with its current. Open loop, X carries HD2 of -37.6 dBc at 2 Vpp on OUT. The bench then runs the model and the extracted core through the same 2 Vpp stepped-sine sweep and the same 2 MHz burst, at 1 kohm and 20 pF, and prints both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, 1 kohm, 20 pF)
+     - Extracted core
+     - Model
+   * - 2 Vpp bandwidth
+     - 7.07 MHz
+     - 6.52 MHz (7.8% low, limit 10%)
+   * - HD2, 2 MHz burst at 2 Vpp
+     - -40.9 dBc
+     - -41.5 dBc
+
+These figures are from `signoff sim signoff/sievra.toml model --corner tt`. The model runs a sweep in 0.2 s, where the core takes 45 s.
+
+`make model-sweeps` runs the model bench at tt and then, on its fitted card, HD2 against burst frequency from 0.5 to 5 MHz with the extracted core at 1, 2 and 4 MHz beside it, and the spectra of 2 MHz bursts under Gaussian, Hann and Tukey envelopes (doc/model_hd2.csv, doc/model_bursts.csv and their plots below). The model agrees with the core at 2 MHz, where its asymmetries are fitted. Its HD2 rises by about 12 dB from 1 to 4 MHz where the core's rises by 22 dB (-52.6 to -30.7 dBc), so the model reads 5 dB high at 1 MHz and 5 dB low at 4 MHz. The second band of the three bursts is -41.7, -41.7 and -41.6 dBc on the model.
+
 Layout
 ------
 
@@ -121,16 +184,207 @@ The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/si
 
 .. image:: sievra_core_layout.png
 
-Changes from the BCD-SOI original
----------------------------------
-
-The design follows chapter 3 of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology*. Three changes were made for SKY130:
-
-- the input pair is an nfet_01v8_lvt MOS pair, in place of the pMOS-npn composite pair of the original;
-- the transimpedance stage and the follower use 5 V MOS devices (g5v0d10v5 and the native nfet_05v0_nvt), in place of the 50 V DMOS devices;
-- the feedback resistors and the lead capacitors are on chip, in place of the original's external network.
-
 Results
 -------
 
-The results table is in the README, with the row, limit, worst figure and corner of every row of the specification. Rows that are not met are listed in signoff/pending with their best figures.
+The table holds every row of the specification. Unless the source says otherwise, the figures come from `make signoff`, the run that CI makes, with the core extracted and the other blocks as schematics (printed by the tool as "on the schematic"). Typical is the range at tt over the four corners of the load (500 and 1500 ohm, 10 and 30 pF), worst is the worst over every corner and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Corner and load of the worst
+     - Source
+   * - 2 Vpp closed-loop bandwidth
+     - at least 3 MHz
+     - 5.97 to 7.92 MHz
+     - 4.25 MHz
+     - ss_hot, 500 ohm, 10 pF
+     - extracted core, bandwidth bench
+   * - HD2, 2 MHz burst at 2 Vpp
+     - at most -32 dBc
+     - -42.5 to -39.8 dBc
+     - -37.7 dBc
+     - ss_hot, 1.5 kohm, 30 pF
+     - extracted core, hd2 bench
+   * - Loop phase margin at quiescence
+     - at least 45 deg
+     - 54.3 to 76.6 deg
+     - 48.8 deg
+     - ff_hot, 1.5 kohm, 30 pF
+     - extracted core, loop bench
+   * - Enable to a ready, settled output
+     - at most 3 us
+     - 2.12 us
+     - 2.12 us
+     - ss_cold, 500 ohm, 10 pF
+     - extracted core with the sequencer through d_cosim, transmit bench
+   * - Output from VREF, asleep and waking
+     - at most 50 mV
+     - 14.7 to 24.1 mV
+     - 25.2 mV
+     - ff_hot, 1.5 kohm, 10 pF
+     - transmit bench
+   * - Enabled quiescent power (tt only)
+     - at most 1.8 mW
+     - 1.64 mW
+     - 1.64 mW
+     - tt, 1 kohm, 20 pF
+     - quiescent bench
+   * - Power-down current, both rails (ff_hot only)
+     - at most 2 uA
+     - 
+     - 0.085 uA
+     - ff_hot, 1 kohm, 20 pF, clock running
+     - powerdown bench, sequencer as kit cells on transistors
+   * - Model against the core, 2 Vpp bandwidth (tt only)
+     - at most 10%
+     - 7.8%
+     - 7.8%
+     - tt, 1 kohm, 20 pF
+     - model and extracted core, model bench
+   * - Burst gain, typical corner
+     - 17 to 23 dB
+     - 19.52 to 19.77 dB
+     - 19.52 dB
+     - tt, 500 ohm, 10 pF
+     - transmit bench
+   * - Burst gain, every corner
+     - 17 to 23 dB
+     - 19.52 to 19.77 dB
+     - 19.02 dB
+     - ss_hot, 500 ohm, 10 pF
+     - transmit bench
+   * - Output from VREF, 8 mismatch samples
+     - at most 50 mV
+     - 
+     - 33.8 mV
+     - tt, 1 kohm, 20 pF, sample 2
+     - transmit bench
+   * - HD2, 8 mismatch samples
+     - at most -32 dBc
+     - 
+     - -39.5 dBc
+     - tt, 1 kohm, 20 pF, sample 8
+     - hd2 bench
+   * - Sequencer testbench failures
+     - 0
+     - 0
+     - 0
+     - 
+     - Icarus, sequencer bench
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     - 0
+     - 
+     - Icarus, sequencer bench
+   * - Sequencer routing and DRC violations
+     - 0
+     - 0
+     - 0
+     - 
+     - OpenROAD flow, flow bench
+   * - Sequencer worst slack, slow corner, 5% derate
+     - at least 0 ns
+     - 
+     - 0.817 ns
+     - hold, sync_en to bias_en
+     - OpenSTA on the routed block, flow bench
+   * - Sequencer worst slack, fast corner, 5% derate
+     - at least 0 ns
+     - 
+     - 0.194 ns
+     - hold, sync_en to bias_en
+     - OpenSTA on the routed block, flow bench
+   * - HD2 at tt (stretch, gates nothing)
+     - at most -40 dBc
+     - -42.5 to -39.8 dBc
+     - -39.8 dBc, missed
+     - tt, 500 ohm, 30 pF
+     - hd2 bench
+   * - 3 Vpp bandwidth on 5.5 V at tt (stretch)
+     - at least 3 MHz
+     - 5.83 to 7.23 MHz
+     - 5.83 MHz
+     - tt, 500 ohm, 10 pF
+     - bandwidth_3vpp bench
+   * - Core loop phase margin (signoff/core.toml)
+     - at least 45 deg
+     - 54.3 to 76.6 deg
+     - 48.8 deg
+     - ff_hot, 1.5 kohm, 30 pF
+     - extracted core, loop bench
+
+The project's own rows hold as well. The bias settles within 0.47 us of BIAS_EN (ss_hot) and within 0.26 us of both rails rising with BIAS_EN high, the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.37 V under VDD (ss_cold) and 0.95 V over VSS (ff_hot). The lowest phase margin, 48.8 deg, is short of the 52 deg that the core was meant to hold when it was drawn. That target is listed in signoff/pending.
+
+Curves
+------
+
+.. figure:: response.png
+
+   Closed-loop response at 2 Vpp on OUT, every corner and load, extracted core. Made by `make response-picture` from the bandwidth runs of `make signoff`. The dashed line is 17 dB, 3 dB under the gain of 10.
+
+.. figure:: transmit_tt.png
+
+   The whole circuit at tt, 1 kohm and 20 pF, extracted core, sequencer through d_cosim: asleep, a 30 ns EN-low pulse in the first count, the wake sequence, a 2 MHz Gaussian burst and sleep again. Made by `make transmit`.
+
+.. figure:: model_hd2.png
+
+   HD2 of a 2 Vpp Gaussian burst against its frequency, model and extracted core, tt, 1 kohm and 20 pF. Made by `make model-sweeps`.
+
+.. figure:: model_bursts.png
+
+   Spectra on OUT of 2 MHz bursts at 2 Vpp under three envelopes, on the model at tt. Made by `make model-sweeps`.
+
+The layout of the core is shown under Layout.
+
+Changes from the BCD-SOI original
+---------------------------------
+
+The design follows chapter 3 of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology*, whose prototype drives 90 Vpp into 100 ohm parallel to 150 pF from +-50 V and +-3 V rails (summary of measured performances, Figure 4.8). Sievra drives 2 Vpp into 1 kohm parallel to 20 pF from 5 V and 1.8 V, so its figures are set by SKY130's devices and by the patch's power budget rather than by the original's voltage range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Original (thesis, Figure 4.8 and chapter 3)
+     - Sievra (tt unless noted)
+   * - Supplies
+     - +-50 V and +-2.5 to +-3.5 V
+     - 5 V and 1.8 V
+   * - Load
+     - 100 ohm parallel to 150 pF
+     - 1 kohm parallel to 20 pF
+   * - Output swing in use
+     - up to 90 Vpp
+     - 2 Vpp (3 Vpp on 5.5 V in the stretch row)
+   * - Closed-loop gain
+     - 40.9 dB at 80 Vpp
+     - 19.5 to 19.8 dB
+   * - -3 dB bandwidth
+     - 6.5 MHz at 80 Vpp, 5.5 MHz at 1 V peak (chapter 4, Figure 4.3)
+     - 7.07 MHz at 2 Vpp, 4.25 MHz at worst
+   * - HD2
+     - better than -35 dB at 90 Vpp
+     - -40.9 dBc at 2 Vpp, -37.7 dBc at worst
+   * - Quiescent power
+     - 37 mW
+     - 1.64 mW
+   * - Transconductor
+     - 60 mS at 4.5 mA (section 3.1)
+     - 1.29 mS at a 120 uA tail
+   * - Node-X capacitance
+     - 10.5 pF at 1 V out (section 3.1.2)
+     - 1.98 pF (model bench)
+
+Three changes were made.
+
+The input pair is an nfet_01v8_lvt MOS pair, in place of the pMOS-npn composite pair that stands in for the pnp the original process lacks (section 3.1). The composite has a pole near 10 MHz at the base of the npn, which the original compensates off chip. The MOS pair has no such pole (its gm has one pole near 50 MHz in the model fit), so the loop is compensated by the small on-chip lead capacitor alone. The cost is gm per current: at gm/ID of about 22 in weak inversion the pair needs a 120 uA tail for 1.29 mS, and it is 300 um wide at L = 1 um to keep its offset low, which puts 0.8 pF of gate capacitance on each summing node for a differential signal.
+
+The transimpedance stage and the follower use 5 V MOS devices (pfet_g5v0d10v5, nfet_g5v0d10v5 and the native nfet_05v0_nvt) in place of the 50 V DMOS devices. The 5 V rail bounds the swing to a few volts and the element's reference sits at its middle, so the driver is sized for 2 mA peaks rather than the original's 700 mA. The devices are slow at the standing current (the mirror path has a 6.4 ns time constant), but node X carries only 2 pF, so the gain-bandwidth still exceeds what the loop needs. The native pull-up has body effect, which unbalances the follower's halves and adds to HD2. Its pull-down pfet sits in its own well on OUT to avoid the same.
+
+The feedback resistors and lead capacitors are on chip (res_high_po and cap_mim_m3_1), in place of the original's external network. This removes the patch's discrete parts and the pins for them, and the four resistors match as one array. The cost is the resistor's spread and temperature coefficient, which move the loop's crossover over the corners, and the network's own capacitance. The fitted lead capacitance is 186 fF against 0.24 pF drawn, and the lowest phase margin is 48.8 deg at ff_hot. The network also sleeps through switches at its VREF and OUT ends, which an external network would not need.

@@ -141,3 +141,24 @@ Gated clock in the flow's hold repair
 -------------------------------------
 
 The first run of the OpenROAD flow timed EN from the rising edge of CLK, arriving 10 ns after it, as the outputs are timed. OpenSTA infers a clock gating check on the and2 that gates CLK with EN, and an AND gate lets its enable change only while the clock is low. EN arriving in the high phase failed the hold side of that check by 15 ns, and the flow's hold repair after clock tree synthesis stopped with RSZ-3009 when it tried to buffer the input port. The SDC now times the inputs from the falling edge of CLK, so EN arrives at 35 ns in the cycle. The gating check then passes by 10 ns on the hold side and by 14.5 ns on the setup side at both corners.
+
+Servo of the model's core block
+-------------------------------
+
+The core block of the model bench drives node A with a current and holds OUT on VREF on average with a slow integrating servo. With the servo's node carrying 1 V per ampere, the operating point came out with X 0.12 V low and the servo exactly at 1 uA, because the node's voltage tolerance alone is a microampere at A. The fits then gave cx 1.66 pF and a follower gain above unity, and the model's bandwidth agreed with the core within 0.8% only by chance. The servo's node now carries the current in microamperes, and a leak of 20 kohm keeps its DC loop gain near 10^4, where the operating point converges (X within 3 mV of a fixed-current sweep).
+
+Model bandwidth against the extracted core
+------------------------------------------
+
+The model's 2 Vpp bandwidth at tt, 1 kohm, 20 pF against the extracted core's 7.07 MHz (signoff sim model) took three recorded attempts.
+
+1. Lumped network (R1, R2, CF fitted to V(VIN)/V(OUT), stray at the summing node), servo fixed: 6.58 MHz, 7.0% low.
+2. R1 and R2 as RC lines of two and four sections with a body capacitance fitted to both the feedback and the forward transfer of the network. The network then agreed with the core within 1% to 120 MHz, but the model fell to 6.34 MHz, 10.4% low, and the change was taken back.
+3. The lumped network of attempt 1 with the open clamp loading XMID and OUT in the core blocks, as it does in the driver: 6.52 MHz, 7.8% low. This is the present model.
+
+The model's forward path (OUT over V(VIP) - V(VIN)) agrees with the closed-loop transistors within 4% and 1 degree up to 16 MHz, compared in AC runs of both with the loop closed. What differs is the error voltage at the summing nodes, 633 mV at 20 deg in the core against 556 mV at 33 deg in the model at 7 MHz, so the closed-loop core peaks more than its blocks predict. The cause was not found.
+
+HD2 of the model against frequency
+----------------------------------
+
+The node-X asymmetry fitted to the second harmonic of X alone gave the model -58 dBc at 2 MHz in closed loop against the core's -40.9 dBc, because most of the measured harmonic lies in quadrature with a static nonlinearity, and the first fit projected it on the wrong phase (the unit harmonic of the asymmetry was computed on a ramping record). With that fixed, and with the follower's own second harmonic taken into the fit at OUT, the model gives -41.5 dBc at 2 MHz. `make model-sweeps` shows that the model's HD2 rises more slowly with frequency than the core's (12 dB against 22 dB from 1 to 4 MHz).
