@@ -35,8 +35,8 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
    * - DR5
      - medium
      - The HD2 budget took the loop gain at 2 MHz, but the harmonic is at 4 MHz.
-     - Follower sized for equal gain at the mean output. The loop's suppression is to be taken from the model's own loop.
-     - hd2 at every corner. The open-loop comparison and the model's HD2 against frequency come with the Verilog-A model (pending).
+     - Follower sized for equal gain at the mean output. The model computes the suppression from its own loop.
+     - hd2 at every corner. The model bench prints the open-loop HD2 of node X (-37.6 dBc at tt) beside the closed-loop HD2 of the core and the model at 2 MHz, and `make model-sweeps` records the model's HD2 from 0.5 to 5 MHz with the core at 1, 2 and 4 MHz (doc/model_hd2.csv).
    * - DR6
      - medium
      - ss_hot. The resistor reference falls about 26% and gm with it.
