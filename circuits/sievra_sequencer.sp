@@ -6,18 +6,21 @@
 * contain capitals. A deck can hold one instance of this view only, because
 * a second Icarus instance in the same ngspice process crashes it.
 
+* The digital ports follow the module's port order, inputs first (clk, en,
+* por_n), then outputs (bias_en, clamp, ready).
+
 * Every digital delay is given explicitly because XSPICE defaults to 1 ns.
 * The input bridges have a single threshold at vdd/2, because a level between
 * two thresholds reaches the flops as x, and Verilog counts both 0->x and x->1
 * as rising clock edges.
 
-.subckt sievra_sequencer EN CLK BIAS_EN CLAMP READY VDD VSS
+.subckt sievra_sequencer EN CLK POR_N BIAS_EN CLAMP READY VDD VSS
 
-ain [%vd(CLK VSS) %vd(EN VSS)] [clk_d en_d] seq_in
+ain [%vd(CLK VSS) %vd(EN VSS) %vd(POR_N VSS)] [clk_d en_d por_d] seq_in
 .model seq_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5}
 + rise_delay=10p fall_delay=10p
 
-acore [clk_d en_d] [bias_d clamp_d ready_d] seq_core
+acore [clk_d en_d por_d] [bias_d clamp_d ready_d] seq_core
 .model seq_core d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/sequencer/sequencer.vvp"] delay=100p
 

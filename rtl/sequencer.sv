@@ -3,6 +3,7 @@
 module sievra_sequencer (
   input  logic clk,
   input  logic en,
+  input  logic por_n,
   output logic bias_en,
   output logic clamp,
   output logic ready
@@ -18,14 +19,17 @@ module sievra_sequencer (
   logic [4:0] count;
   logic       reset_n;
 
-  // always_comb runs once at time zero, so an en that starts low still
-  // gives the flops a reset edge in simulation
-  always_comb reset_n = en;
+  // por_n releases the flops exactly as en does, so a release by either one
+  // meets the same runt-edge rule below. always_comb runs once at time zero,
+  // so an en or por_n that starts low still gives the flops a reset edge in
+  // simulation.
+  always_comb reset_n = en & por_n;
 
-  // clock stopped while asleep
-  sky130_fd_sc_hd__and2_1 clock_enable (
+  // clock stopped while asleep or in power-on reset
+  sky130_fd_sc_hd__and3_1 clock_enable (
     .A(clk),
     .B(en),
+    .C(por_n),
     .X(clk_awake)
   );
 
@@ -37,8 +41,8 @@ module sievra_sequencer (
   );
 
   // en synchroniser
-  // The first clock edge after en rises can be a runt cut from clk by the
-  // and2, at the instant the reset is released. Only sync_meta samples a
+  // The first clock edge after en or por_n rises can be a runt cut from clk by
+  // the and3, at the instant the reset is released. Only sync_meta samples a
   // changing input on that edge, and every other flop then holds its reset value.
   always_ff @(posedge clk_run or negedge reset_n)
     if (!reset_n) begin
@@ -51,8 +55,7 @@ module sievra_sequencer (
 
   // wake sequence
   // The outputs themselves hold the state, and ready can only rise from a
-  // state with clamp low. En must be held low until both supplies are valid,
-  // because no flop has a power-on reset.
+  // state with clamp low.
   logic start;
   logic clamp_done;
   logic settle_done;

@@ -4,6 +4,7 @@ module reset_tb;
 
   logic clk = 1'b0;
   logic en  = 1'b0;
+  logic por_n = 1'b0;
   wire  bias_en;
   wire  clamp;
   wire  ready;
@@ -11,6 +12,7 @@ module reset_tb;
   sievra_sequencer dut (
     .clk    (clk),
     .en     (en),
+    .por_n  (por_n),
     .bias_en(bias_en),
     .clamp  (clamp),
     .ready  (ready)
@@ -31,14 +33,17 @@ module reset_tb;
     if ((^{bias_en, clamp, ready}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 10)
-        $display("unknown at %0t ps: en=%b bias_en=%b clamp=%b ready=%b", $time, en, bias_en, clamp, ready);
+        $display("unknown at %0t ps: en=%b por_n=%b bias_en=%b clamp=%b ready=%b", $time, en, por_n, bias_en, clamp, ready);
     end
     if (ready === 1'b1)
       ready_seen = 1'b1;
   end
 
+  // power-on reset released before en rises
   initial begin
-    #1010;
+    #505;
+    por_n = 1'b1;
+    #505;
     en = 1'b1;
     #3000;
     if (!ready_seen && unknown_outputs == 0)

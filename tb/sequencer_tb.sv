@@ -10,9 +10,11 @@ module sequencer_tb;
   localparam int MinRunts    = 100;
   localparam int MinCuts     = 100;
   localparam int ReportLimit = 10;
+  localparam int PowerUps    = 64;
 
   logic clk = 1'b0;
   logic en  = 1'b0;
+  logic por_n = 1'b1;
   wire  bias_en;
   wire  clamp;
   wire  ready;
@@ -20,6 +22,7 @@ module sequencer_tb;
   sievra_sequencer dut (
     .clk    (clk),
     .en     (en),
+    .por_n  (por_n),
     .bias_en(bias_en),
     .clamp  (clamp),
     .ready  (ready)
@@ -29,35 +32,83 @@ module sequencer_tb;
   always #25 clk = ~clk;
 
   // reference model
-  // Edges of the gated clock are counted from the rise of en, including a
-  // runt edge when en rises with clk high.
-  wire clk_awake = clk & en;
+  // Edges of the gated clock are counted from the rise of en and por_n
+  // together, including a runt edge when the later one rises with clk high.
+  wire awake     = en & por_n;
+  wire clk_awake = clk & awake;
   int  edges;
 
-  always @(posedge clk_awake or negedge en)
-    if (!en)
+  always @(posedge clk_awake or negedge awake)
+    if (!awake)
       edges <= 0;
     else if (edges < ReadyStart)
       edges <= edges + 1;
 
-  wire expect_bias  = en && edges >= ClampStart;
-  wire expect_clamp = en && edges >= ClampStart && edges < ClampEnd;
-  wire expect_ready = en && edges >= ReadyStart;
+  wire expect_bias  = awake && edges >= ClampStart;
+  wire expect_clamp = awake && edges >= ClampStart && edges < ClampEnd;
+  wire expect_ready = awake && edges >= ReadyStart;
 
   // compare half a nanosecond after every event, when both have settled
+  // Comparison stops while the flops hold the random states of a power-up,
+  // before the power-on reset is asserted.
   int failures = 0;
   int checks   = 0;
+  bit judged   = 1'b1;
 
-  always @(clk or en) begin
+  always @(clk or en or por_n) begin
     #0.5;
-    checks++;
-    if (bias_en !== expect_bias || clamp !== expect_clamp || ready !== expect_ready) begin
-      failures++;
-      if (failures <= ReportLimit)
-        $display("mismatch at %0t ps: en=%b edges=%0d bias_en=%b/%b clamp=%b/%b ready=%b/%b",
-                 $time, en, edges, bias_en, expect_bias, clamp, expect_clamp, ready, expect_ready);
+    if (judged) begin
+      checks++;
+      if (ready === 1'b1 && (bias_en !== 1'b1 || clamp !== 1'b0)) begin
+        failures++;
+        if (failures <= ReportLimit)
+          $display("ready at %0t ps with bias_en=%b clamp=%b", $time, bias_en, clamp);
+      end else if (bias_en !== expect_bias || clamp !== expect_clamp || ready !== expect_ready) begin
+        failures++;
+        if (failures <= ReportLimit)
+          $display("mismatch at %0t ps: en=%b por_n=%b edges=%0d bias_en=%b/%b clamp=%b/%b ready=%b/%b",
+                   $time, en, por_n, edges, bias_en, expect_bias, clamp, expect_clamp, ready, expect_ready);
+      end
     end
   end
+
+  // power-up
+  // Every flop starts from a state drawn from its seed, with en already high,
+  // as when both rails rise with EN tied high. Among them is ready high with
+  // the clock gate closed, which only a reset can leave. The power-on reset
+  // is then asserted and released at a random clock phase, and the normal
+  // wake must follow.
+  int unsigned power_seed;
+  int unsigned state;
+  int          power_readies = 0;
+
+  task automatic power_up(int unsigned seed);
+    power_seed = seed;
+    state = $urandom(power_seed);
+    judged = 1'b0;
+    por_n = 1'b1;
+    en = 1'b1;
+    dut.sync_meta = state[0];
+    dut.sync_en   = state[1];
+    dut.bias_en   = state[2];
+    dut.clamp     = state[3];
+    dut.ready     = state[4];
+    dut.count     = state[9:5];
+    #1;
+    #(1 + $urandom % 100);
+    por_n = 1'b0;
+    #1;
+    judged = 1'b1;
+    #($urandom % 400);
+    if ($time % 50 == 25)
+      #1;
+    por_n = 1'b1;
+    #(50 * (ReadyStart + 4));
+    if (ready === 1'b1)
+      power_readies++;
+    en = 1'b0;
+    #(100 + $urandom % 100);
+  endtask
 
   // en stimulus
   int unsigned seed = 32'd5381;
@@ -75,6 +126,13 @@ module sequencer_tb;
 
   initial begin
     hold(333);
+    for (int number = 0; number < PowerUps; number++)
+      power_up(32'd7919 * (number + 1));
+    if (power_readies != PowerUps) begin
+      failures++;
+      $display("power-up: ready reached after %0d of %0d releases", power_readies, PowerUps);
+    end
+
     for (int burst = 0; burst < Bursts; burst++) begin
       int unsigned high_time;
       int unsigned low_time;
@@ -120,8 +178,8 @@ module sequencer_tb;
       failures++;
       $display("coverage: en rose %0d times with clk high, expected at least %0d", cuts, MinCuts);
     end
-    $display("checked %0d points, %0d bursts reached ready, %0d runt pulses, %0d runt clocks",
-             checks, readies, runts, cuts);
+    $display("checked %0d points, %0d power-ups, %0d bursts reached ready, %0d runt pulses, %0d runt clocks",
+             checks, PowerUps, readies, runts, cuts);
     $display("failures = %0d", failures);
     $finish;
   end
