@@ -16,6 +16,7 @@ BURST_SPAN = 6e-6
 SETTLE_TOLERANCE = 0.01
 BIAS_TOLERANCE = 0.01
 BIAS_TRACES = ("unit", "unit_h", "v(vcasn)")
+POWERUP_BIAS = ("unit", "unit_h", "v(xdut.xana.vcasn)")
 RAIL_VALID = 0.999
 STARTED_UA = 5.0
 
@@ -161,13 +162,108 @@ def startup(folder):
         print(f"{name} = {value:.4f}")
 
 
+POR_COPIES = 8
+POWER_UPS = {"together_fast": 0, "vdd_first_fast": 1, "vddh_first_fast": 2,
+             "together_slow": 3, "vdd_first_slow": 4, "vddh_first_slow": 5}
+
+
+def por_figures(data):
+    """Thresholds and releases of the power-on reset, from the copies of benches/por.sp."""
+    time = data["time"]
+    trace = {name: [data[f"v({name}{copy})"] for copy in range(POR_COPIES)]
+             for name in ("vdd", "vddh", "por_n")}
+    figures = {}
+    for case, copy in POWER_UPS.items():
+        up = measure.power_up(time, trace["vdd"][copy], trace["vddh"][copy], trace["por_n"][copy])
+        figures[f"releases_{case}"] = up["releases"]
+        figures[f"release_vdd_v_{case}"] = up["vdd"]
+        figures[f"release_vddh_v_{case}"] = up["vddh"]
+
+    # each threshold from the copy in which only that rail moves slowly
+    figures["vdd_rise_v"] = figures["release_vdd_v_vddh_first_slow"]
+    figures["vddh_rise_v"] = figures["release_vddh_v_vdd_first_slow"]
+    figures["vdd_fall_v"] = measure.power_down(time, trace["vdd"][6], trace["vdd"][6], trace["por_n"][6])
+    figures["vddh_fall_v"] = measure.power_down(time, trace["vddh"][7], trace["vdd"][7], trace["por_n"][7])
+    return figures
+
+
+def por(folder):
+    names = [f"v({name}{copy})" for copy in range(POR_COPIES) for name in ("vdd", "vddh", "por_n")]
+    figures = por_figures(measure.read_wrdata(folder / "por.txt", names))
+
+    # signoff judges every value printed under a name, so each case prints
+    # under the row's name once
+    for name in ("releases", "release_vdd_v", "release_vddh_v"):
+        for case in POWER_UPS:
+            value = figures[f"{name}_{case}"]
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for name in ("vdd_rise_v", "vddh_rise_v", "vdd_fall_v", "vddh_fall_v"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+POWERUP_TRACES = ("v(vdd)", "v(vddh)", "v(clk)", "v(xdut.por_n)", "v(xdut.bias_en)", "v(xdut.clamp)",
+                  "v(ready)", *POWERUP_BIAS)
+
+
+def powerup_figures(data):
+    """The wake that follows the power-on reset with EN high, counted in bench clock edges."""
+    time = data["time"]
+    half = data["v(vdd)"] / 2
+    vdd_final = data["v(vdd)"][-1]
+
+    # clock and logic levels are judged against the rising rail
+    def rises(name, start):
+        return crossing(time, data[name] - half, 0.0, start, True)
+
+    def falls(name, start):
+        return crossing(time, data[name] - half, 0.0, start, False)
+
+    valid = time[data["v(vdd)"] >= measure.VALID_VDD][0]
+    release = rises("v(xdut.por_n)", valid)
+    bias_rise = rises("v(xdut.bias_en)", release)
+    clamp_rise = rises("v(xdut.clamp)", release)
+    clamp_fall = falls("v(xdut.clamp)", clamp_rise)
+    ready_rise = rises("v(ready)", release)
+    clock = data["v(clk)"] - half
+    edges = lambda start, stop: measure.rising_edges(time, clock, 0.0, start, stop).size  # noqa: E731
+
+    judged = data["v(vdd)"] >= measure.VALID_VDD
+    violations = measure.violations(data["v(xdut.bias_en)"][judged], data["v(xdut.clamp)"][judged],
+                                    data["v(ready)"][judged], half[judged])
+
+    # bias at READY against its operating point in the last 0.1 us
+    tail = time >= time[-1] - 0.1e-6
+    if ready_rise > time[-1] - 0.2e-6:
+        raise SystemExit("error: the record ends within 0.2 us of READY")
+    error = max(abs(np.interp(ready_rise, time, data[name]) / data[name][tail].mean() - 1)
+                for name in POWERUP_BIAS)
+
+    rails = max(crossing(time, data[rail], RAIL_VALID * data[rail][-1], time[0], True)
+                for rail in ("v(vdd)", "v(vddh)"))
+    return {"ready_violations": violations,
+            "release_clocks": edges(release, bias_rise),
+            "clamp_start_clocks": edges(release, clamp_rise),
+            "clamp_clocks": edges(clamp_rise, clamp_fall),
+            "settle_clocks": edges(clamp_fall, ready_rise),
+            "bias_error_pct": error * 100,
+            "ready_after_rails_us": (ready_rise - rails) * 1e6,
+            "vdd_final_v": vdd_final}
+
+
+def powerup(folder):
+    figures = powerup_figures(measure.read_wrdata(folder / "powerup.txt", POWERUP_TRACES))
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}}")
     BENCHES[sys.argv[1]](run_dir())
 
 
-BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit, "startup": startup}
+BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit, "startup": startup,
+           "por": por, "powerup": powerup}
 
 if __name__ == "__main__":
     main()

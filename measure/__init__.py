@@ -1,4 +1,5 @@
 from .spectrum import f3db_hz, gain_db, hd2_dbc
+from .supply import VALID_VDD, power_down, power_up, release_edges, released, rising_edges, violations
 from .records import netlist_views, read_figures, sample_statistics
 from .sequence import PHASES, crossing_times, wake_phases
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
@@ -22,4 +23,11 @@ __all__ = [
     "netlist_views",
     "sample_statistics",
     "gaussian_burst",
+    "VALID_VDD",
+    "released",
+    "release_edges",
+    "power_up",
+    "power_down",
+    "rising_edges",
+    "violations",
 ]
