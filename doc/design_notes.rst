@@ -136,3 +136,17 @@ Offset at the low supply on the fast corner
 -------------------------------------------
 
 `make crossings` found OUT settled 39 mV below VREF at ff, 85 C, 1.62 V and 4.5 V, and 44 mV of excursion in the transmit bench there, against a few millivolts at the four corners of the rows. A sweep of the replica's gate on the schematic showed that node A was not the cause. With VDD at 1.62 V the stacked diodes of the sinking mirror held G6 at 1.30 V, which left the copy XM6 only 0.32 V, and the mirror's two outputs parted. The cascodes of the sinking mirror are now 100/0.5 instead of 25/1, which lowers G6 by about 0.15 V at the same gate area. The offset there is -11 mV and the excursion 14 mV. Wider mirror devices under the cascodes did as well for the offset, but their slower gates made the sinking side outlast the sourcing side at sleep entry, and the sleep-entry step over 30 mismatch samples at tt reached 60 mV.
+
+Power-on reset
+--------------
+
+The figures of this note are from ngspice runs of the block alone on the schematic, at the four corners, and from `signoff sim signoff/sievra.toml por` for the last version.
+
+The first comparator took its sink from a reference of long lvt pfets into a diode of sixteen wide fingers, and the logic after it used pfet_01v8. The narrow pfet_01v8 has a threshold near 1 V, so while VDD was between 0.6 and 1.1 V the first Schmitt trigger could not pull its output up and POR_N came out high (at 0.63 V at tt). The logic pfets became pfet_01v8_lvt and the inputs of the first Schmitt trigger 5 V nfets, which cannot turn on under about 0.8 V of VDD. The lvt pfets of 0.35 um then leaked 0.4 uA each at ff_hot, and at 1 um they leak 2 to 5 nA.
+
+Reference currents taken from stacks of diode-connected devices spread from 0.05 nA at ss_cold to 1.4 uA at ff_hot, because the stack's current is exponential in the sum of its thresholds, and were dropped.
+
+With VDD rising first, POR_N was released while VDDH was still at 0 V. The reference lags VDD by a few microseconds, its sink on SENSEH was not yet running, and SENSEH floated up to 0.5 V through the cascode's gate. XTH then held OKHN low. A 5 V pfet gated by VDDH now holds OKHN high while VDDH is low, and draws nothing once VDDH is up.
+
+A cap_mim_m3_1 of 5 by 5 um on OKV held it up for tens of microseconds after VDD fell, so POR_N stayed high down to 0.4 V. It is now 2 by 2 um. The falling thresholds still need a fall of about a millisecond, because the long pfets of the reference store their channel charge (see the datasheet).
+

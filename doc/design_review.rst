@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
    * - R2
      - medium
      - Rails rising with EN already high. No flop is reset, so READY can start high over an unbiased driver.
-     - EN must be held low until both rails are valid (datasheet). The outputs are the sequencer's state, so READY can rise only after CLAMP has fallen. A power-on reset is not built (pending).
-     - tb/reset_tb.sv checks the outputs after reset. The random power-up case has no test yet.
+     - A power-on reset (circuits/sievra_por.sp) holds POR_N low until both rails pass their thresholds, and the sequencer's flops are reset while POR_N or EN is low. A state that looks legal can come out of power-up too, so the reset, not a check of legal states, removes the case. The outputs are the sequencer's state, so READY can rise only after CLAMP has fallen.
+     - tb/sequencer_tb.sv starts every flop from 64 seeded random states with EN high, then asserts and releases POR_N, and counts as failures READY high with BIAS_EN low or CLAMP high and any step off the counted wake. The por bench judges the thresholds, hysteresis, releases and current at every corner (rows por_*), and the powerup bench the whole driver with EN high while the rails rise (rows powerup_*).
    * - R3
      - high
      - ss_cold at quiescence. A replica of a 5 V nfet diode under a pfet_01v8_lvt diode put node A at 1.46 V, 0.16 V from VDD = 1.62 V, so the transconductor's sourcing output was in triode. That gave 65.6 mV of settled offset and HD2 of -25.7 dBc.
