@@ -1,7 +1,7 @@
 Sievra datasheet
 ================
 
-Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.9 dBc at tt and -37.7 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 0.085 uA, and it wakes to a settled, ready output in 2.12 us. Enabled and quiescent it takes 1.64 mW from both rails.
+Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.9 dBc at tt and -37.7 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 0.24 uA, and it wakes to a settled, ready output in 2.12 us. Enabled and quiescent it takes 1.64 mW from both rails.
 
 The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY.
 
@@ -97,9 +97,9 @@ Sequencer implementation
 
 `make flow` (flow/run.sh) takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd, from Yosys synthesis to the routed GDS, and checks the GDS with the platform's KLayout DRC deck. The two kit cells of the RTL (clock_enable and clock_gate) are kept as instantiated, the clock tree is built behind the clock gate, and setup and hold are repaired at a slow corner (ss_100C_1v60) and a fast corner (ff_n40C_1v95) with 0.2 ns of hold margin. The SDC, flow/sequencer.sdc, defines a 50 ns clock on CLK with 0.25 ns of setup and 0.1 ns of hold uncertainty, derates every delay by 5% (0.95 early, 1.05 late), and leaves a fifth of the period outside the block on every input and output.
 
-Because EN gates CLK in the and2, the SDC times the inputs from the falling edge of CLK, as if EN changed while CLK is low. In use EN stays asynchronous. A change while CLK is high gives one runt edge, which the synchroniser takes (see Wake-up sequence).
+Because EN gates CLK in the and3, the SDC times the inputs from the falling edge of CLK, as if EN changed while CLK is low. In use EN stays asynchronous. A change while CLK is high gives one runt edge, which the synchroniser takes (see Wake-up sequence).
 
-The final database is then timed once for each corner in its own OpenSTA session (flow/sta.tcl), with parasitics extracted by OpenRCX from the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast one, the same SDC and derate, and propagated clocks. The session stops unless every flop is clocked from CLK through the and2 and the clock gate. The bench flow of signoff/sievra.toml runs the script, and measure/flow.py reads its three figures from the flow's reports.
+The final database is then timed once for each corner in its own OpenSTA session (flow/sta.tcl), with parasitics extracted by OpenRCX from the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast one, the same SDC and derate, and propagated clocks. The session stops unless every flop is clocked from CLK through the and3 and the clock gate. The bench flow of signoff/sievra.toml runs the script, and measure/flow.py reads its three figures from the flow's reports.
 
 .. list-table::
    :header-rows: 1
@@ -114,14 +114,14 @@ The final database is then timed once for each corner in its own OpenSTA session
      - detailed routing and KLayout DRC of the final GDS
    * - Worst slack, slow corner
      - at least 0 ns
-     - 0.817 ns
-     - hold, sync_en to bias_en
+     - 0.832 ns
+     - hold
    * - Worst slack, fast corner
      - at least 0 ns
-     - 0.194 ns
-     - hold, sync_en to bias_en
+     - 0.191 ns
+     - hold
 
-The worst setup slack is 14.5 ns at both corners, on the gating check of EN at the and2. The block has 10 flops and 51 cells besides taps and fill (591 um2) on a die of 51.8 um square. These figures are from `signoff sim signoff/sievra.toml flow`, whose flow run took about a minute on two cores.
+The worst setup slack is 14.7 ns at both corners, on the gating check of EN at the and3. These figures are from `signoff sim signoff/sievra.toml flow`, whose flow run took about a minute on two cores.
 
 Power-on reset
 --------------
@@ -288,9 +288,9 @@ The table holds every row of the specification. Unless the source says otherwise
    * - Power-down current, both rails (ff_hot only)
      - at most 2 uA
      - 
-     - 0.085 uA
+     - 0.242 uA
      - ff_hot, 1 kohm, 20 pF, clock running
-     - powerdown bench, sequencer as kit cells on transistors
+     - powerdown bench, sequencer as kit cells on transistors, with the power-on reset (signoff sim)
    * - Model against the core, 2 Vpp bandwidth (tt only)
      - at most 10%
      - 7.8%
@@ -342,14 +342,14 @@ The table holds every row of the specification. Unless the source says otherwise
    * - Sequencer worst slack, slow corner, 5% derate
      - at least 0 ns
      - 
-     - 0.817 ns
-     - hold, sync_en to bias_en
+     - 0.832 ns
+     - hold
      - OpenSTA on the routed block, flow bench
    * - Sequencer worst slack, fast corner, 5% derate
      - at least 0 ns
      - 
-     - 0.194 ns
-     - hold, sync_en to bias_en
+     - 0.191 ns
+     - hold
      - OpenSTA on the routed block, flow bench
    * - HD2 at tt (stretch, gates nothing)
      - at most -40 dBc
@@ -370,7 +370,7 @@ The table holds every row of the specification. Unless the source says otherwise
      - ff_hot, 1.5 kohm, 30 pF
      - extracted core, loop bench
 
-The project's own rows hold as well. The bias settles within 0.47 us of BIAS_EN (ss_hot) and within 0.26 us of both rails rising with BIAS_EN high, the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.37 V under VDD (ss_cold) and 0.95 V over VSS (ff_hot). The lowest phase margin, 48.8 deg, is short of the 52 deg that the core was meant to hold when it was drawn. That target is listed in signoff/pending.
+The project's own rows hold as well, among them the power-on reset's rows of the por and powerup benches (see Power-on reset). The bias settles within 0.47 us of BIAS_EN (ss_hot) and within 0.26 us of both rails rising with BIAS_EN high, the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.37 V under VDD (ss_cold) and 0.95 V over VSS (ff_hot). The lowest phase margin, 48.8 deg, is short of the 52 deg that the core was meant to hold when it was drawn. That target is listed in signoff/pending.
 
 Curves
 ------
