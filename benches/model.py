@@ -22,6 +22,9 @@ from measure import model_fit  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 F0 = 2e6
 
+# AC amplitude of each input in the transconductor block
+GM_DRIVE = 0.5
+
 # the DAC's source resistance, each side
 DAC_SOURCE = 500.0
 
@@ -118,7 +121,7 @@ def transconductor(folder, tokens):
     current = -(diff[:, 1] + 1j * diff[:, 2])
     gm, tau_gm = model_fit.transconductance(freqs, current)
     cin, cdiff = model_fit.input_capacitance(freqs, diff[:, 3] + 1j * diff[:, 4],
-                                             common[:, 1] + 1j * common[:, 2])
+                                             common[:, 1] + 1j * common[:, 2], GM_DRIVE)
     curve = read_columns(folder / "gm_dc.txt", 2)
     imax = model_fit.output_limit(curve[:, 0], curve[:, 1], gm)
     return {"gm": gm, "tau_gm": tau_gm, "cin": cin, "cdiff": cdiff, "imax": imax}
@@ -129,8 +132,12 @@ def network(folder, tokens):
     r1 = echoed(log, "r1_ohm")
     r2 = echoed(log, "r2_ohm")
     beta = read_columns(folder / "network_beta.txt", 3)
-    cf, stray = model_fit.feedback_network(beta[:, 0], beta[:, 1] + 1j * beta[:, 2], r1 + DAC_SOURCE, r2)
-    return {"r1": r1, "r2": r2, "cf": cf, "stray": stray}
+    forward = read_columns(folder / "network_forward.txt", 3)
+    if not np.array_equal(beta[:, 0], forward[:, 0]):
+        raise SystemExit("error: the two network sweeps differ in frequency")
+    cf, cbody, stray = model_fit.feedback_network(beta[:, 0], beta[:, 1] + 1j * beta[:, 2],
+                                                  forward[:, 1] + 1j * forward[:, 2], r1, r2, DAC_SOURCE)
+    return {"r1": r1, "r2": r2, "cf": cf, "cbody": cbody, "stray": stray}
 
 
 def core(folder, tokens):
@@ -167,22 +174,25 @@ def core(folder, tokens):
 
     g1, vd = model_fit.follower_gain_curve(amplitudes, gains, g0)
 
-    # the asymmetries from the largest record, that of 2 Vpp on OUT: the part of the
-    # output's second harmonic in quadrature with its first goes to node X, whose
-    # rise and fall differ, and the part in phase to the follower's halves
+    # the asymmetries from the largest record, that of 2 Vpp on OUT: node X's own
+    # second harmonic gives dcx, and the follower model, driven by the recorded X,
+    # is fitted to the rest of the harmonic on OUT
     x1, x2, open_1, open_2 = records[-1]
-    ratio = model_fit.second_harmonic_ratio(open_1, open_2)
-    dcx = model_fit.capacitance_asymmetry(ratio, cx)
-    dg = model_fit.half_wave_imbalance(ratio, amplitudes[-1], g0, g1, vd)
+    dcx = model_fit.capacitance_asymmetry(model_fit.second_harmonic_ratio(x1, x2), cx)
+    last = measure.read_wrdata(folder / f"core_tran_{len(drives) - 1}", ["time", "v(xmid)", "v(out)", "v(vref)"])
+    window = last["time"] >= last["time"][-1] - (DRIVE_CYCLES + 1) / F0
+    dg, dro = model_fit.follower_asymmetry(last["time"][window], last["v(xmid)"][window],
+                                           (last["v(out)"] - last["v(vref)"])[window], F0, DRIVE_CYCLES,
+                                           g0, g1, vd, ro, RLOAD, CLOAD)
     hd2_x = 20 * math.log10(abs(x2) / abs(x1))
     return ({"rx": rx, "cx": cx, "dcx": dcx, "tau_mirror": tau_mirror,
-             "g0": g0, "g1": g1, "vd": vd, "dg": dg, "ro": ro},
+             "g0": g0, "g1": g1, "vd": vd, "dg": dg, "ro": ro, "dro": dro},
             {"open_loop_hd2_x_dbc": hd2_x, "df_gain_small": gains[0], "df_gain_2vpp": gains[-1]})
 
 
 def model_card(path, parameters):
-    names = ("r1", "r2", "cf", "cin", "cdiff", "gm", "imax", "tau_gm", "tau_mirror",
-             "rx", "cx", "dcx", "g0", "g1", "vd", "dg", "ro")
+    names = ("r1", "r2", "cf", "cbody", "cin", "cdiff", "gm", "imax", "tau_gm", "tau_mirror",
+             "rx", "cx", "dcx", "g0", "g1", "vd", "dg", "ro", "dro")
     fields = " ".join(f"{name}={parameters[name]:.6g}" for name in names)
     path.write_text(f"* written by benches/model.py\n.model sievra_model sievra_driver {fields}\n")
 
@@ -257,7 +267,7 @@ def main():
     parameters = {}
     parameters.update(transconductor(folder, tokens))
     feedback = network(folder, tokens)
-    parameters.update(r1=feedback["r1"], r2=feedback["r2"], cf=feedback["cf"])
+    parameters.update(r1=feedback["r1"], r2=feedback["r2"], cf=feedback["cf"], cbody=feedback["cbody"])
     parameters["cin"] += feedback["stray"]
     node, extra = core(folder, tokens)
     parameters.update(node)
@@ -277,6 +287,7 @@ def main():
         "r1_kohm": parameters["r1"] / 1e3,
         "r2_kohm": parameters["r2"] / 1e3,
         "cf_ff": parameters["cf"] * 1e15,
+        "r2_body_ff": parameters["cbody"] * parameters["r2"] * 1e15,
         "tau_mirror_ns": parameters["tau_mirror"] * 1e9,
         "rx_kohm": parameters["rx"] / 1e3,
         "cx_ff": parameters["cx"] * 1e15,
@@ -286,6 +297,7 @@ def main():
         "follower_vd_v": parameters["vd"],
         "follower_dg": parameters["dg"],
         "follower_ro_ohm": parameters["ro"],
+        "follower_dro": parameters["dro"],
         "df_gain_small": extra["df_gain_small"],
         "df_gain_2vpp": extra["df_gain_2vpp"],
         "open_loop_hd2_x_dbc": extra["open_loop_hd2_x_dbc"],

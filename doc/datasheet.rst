@@ -186,7 +186,7 @@ The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in 
 Verilog-A model
 ---------------
 
-model/sievra.va is a continuous-time model of the whole driver, compiled by OpenVAF and loaded by ngspice through OSDI. Its equations follow the signal path. The feedback network is R1 and R2 with the lead capacitor CF across R2 and a stray capacitance at each summing node. The transconductor is gm limited by a tanh to its largest output current, with one pole, and its inputs carry their capacitance to ground and between them. The common-gate devices and mirrors are one pole into node X. Node X has its resistance and a capacitance of cx + dcx/2 on a rising edge and cx - dcx/2 on a falling one, so the node's rise and fall differ as they do in the circuit, which is the main source of HD2. The follower is a curve of gain g0 through crossover and g1 beyond vd, with its halves unequal by dg, behind its output resistance ro into the load.
+model/sievra.va is a continuous-time model of the whole driver, compiled by OpenVAF and loaded by ngspice through OSDI. Its equations follow the signal path. R1 and R2 are RC lines of two and four sections with the resistors' body capacitance, with the lead capacitor CF across R2 and a stray capacitance at each summing node. The transconductor is gm limited by a tanh to its largest output current, with one pole, and its inputs carry their capacitance to ground and between them. The common-gate devices and mirrors are one pole into node X. Node X has its resistance and a capacitance of cx + dcx/2 on a rising edge and cx - dcx/2 on a falling one, so the node's rise and fall differ as they do in the circuit. The follower is a curve of gain g0 through crossover and g1 beyond vd, with its halves unequal by dg, behind an output resistance of ro (1 + dro/2) while the pull-up sources and ro (1 - dro/2) while the pull-down sinks. The asymmetries of node X and of the follower's output are the sources of HD2.
 
 The model bench of signoff/sievra.toml (benches/model.py) takes every parameter from block simulations at the corner of the run, through the same header and netlists as the other benches, so the core is simulated as extracted.
 
@@ -198,16 +198,16 @@ The model bench of signoff/sievra.toml (benches/model.py) takes every parameter 
      - tt value
    * - Transconductor on its own bias, A held at its quiescent level: AC with a differential and a common-mode drive, and the DC transfer
      - gm, tau_gm, imax, cin, cdiff
-     - 1.29 mS, 3.24 ns, 123 uA, 246 fF (with the network's stray), 304 fF
-   * - Feedback network of the core, OUT driven: DC and AC
-     - r1, r2, cf
-     - 9.51 kohm, 100 kohm, 186 fF
+     - 1.29 mS, 3.24 ns, 123 uA, 405 fF (with the network's stray), 609 fF
+   * - Feedback network of the core, OUT driven and then the DAC side driven: DC and AC
+     - r1, r2, cf, cbody
+     - 9.51 kohm, 100 kohm, 258 fF, 367 fF along each R2
    * - Core with a current into A and a slow servo that holds OUT on VREF: AC
      - rx, cx, tau_mirror, g0, ro
      - 739 kohm, 1.98 pF, 6.37 ns, 0.958, 112 ohm
    * - The same, driven by 2 MHz sines that swing X by 0.1 to 1.15 V
-     - g1, vd from the follower's describing function, dcx from the quadrature part and dg from the in-phase part of the second harmonic at OUT
-     - 1.018, 0.173 V, -341 fF, -0.014
+     - g1 and vd from the follower's describing function, dcx from the second harmonic of X, dg and dro from the follower model driven by the recorded X until it gives the second harmonic on OUT
+     - 1.018, 0.173 V, -223 fF, -0.034, -0.64
 
 The follower's describing-function gain (open circuit) rises from 0.974 at 0.1 V on X to 1.011 at 1.15 V, as the class-B follower's output resistance falls with its current. Open loop, X carries HD2 of -37.6 dBc at 2 Vpp on OUT. The bench then runs the model and the extracted core through the same 2 Vpp stepped-sine sweep and the same 2 MHz burst, at 1 kohm and 20 pF, and prints both.
 
@@ -219,14 +219,14 @@ The follower's describing-function gain (open circuit) rises from 0.974 at 0.1 V
      - Model
    * - 2 Vpp bandwidth
      - 7.07 MHz
-     - 6.52 MHz (7.8% low, limit 10%)
+     - 7.28 MHz (2.9% high, limit 10%)
    * - HD2, 2 MHz burst at 2 Vpp
      - -40.9 dBc
-     - -41.5 dBc
+     - -40.9 dBc
 
 These figures are from `signoff sim signoff/sievra.toml model --corner tt`. The model runs a sweep in 0.2 s, where the core takes 45 s.
 
-`make model-sweeps` runs the model bench at tt and then, on its fitted card, HD2 against burst frequency from 0.5 to 5 MHz with the extracted core at 1, 2 and 4 MHz beside it, and the spectra of 2 MHz bursts under Gaussian, Hann and Tukey envelopes (doc/model_hd2.csv, doc/model_bursts.csv and their plots below). The model agrees with the core at 2 MHz, where its asymmetries are fitted. Its HD2 rises by about 12 dB from 1 to 4 MHz where the core's rises by 22 dB (-52.6 to -30.7 dBc), so the model reads 5 dB high at 1 MHz and 5 dB low at 4 MHz. The second band of the three bursts is -41.7, -41.7 and -41.6 dBc on the model.
+`make model-sweeps` runs the model bench at tt and then, on its fitted card, HD2 against burst frequency from 0.5 to 5 MHz with the extracted core at 1, 2 and 4 MHz beside it, and the spectra of 2 MHz bursts under Gaussian, Hann and Tukey envelopes (doc/model_hd2.csv, doc/model_bursts.csv and their plots under Curves). The model agrees with the core at 2 MHz, where its asymmetries are fitted. Its HD2 rises by 17 dB from 1 to 4 MHz where the core's rises by 22 dB (-52.6 to -30.7 dBc), so the model reads 3.7 dB high at 1 MHz and 1.3 dB low at 4 MHz. The second band of the three bursts is -41.0 dBc on the model for each envelope.
 
 Layout
 ------
@@ -293,8 +293,8 @@ The table holds every row of the specification. Unless the source says otherwise
      - powerdown bench, sequencer as kit cells on transistors, with the power-on reset (signoff sim)
    * - Model against the core, 2 Vpp bandwidth (tt only)
      - at most 10%
-     - 7.8%
-     - 7.8%
+     - 2.9%
+     - 2.9%
      - tt, 1 kohm, 20 pF
      - model and extracted core, model bench
    * - Burst gain, typical corner
@@ -434,8 +434,8 @@ The design follows chapter 3 of the thesis *High Voltage Integrated Class-B Ampl
 
 Three changes were made.
 
-The input pair is an nfet_01v8_lvt MOS pair, in place of the pMOS-npn composite pair that stands in for the pnp the original process lacks (section 3.1). The composite has a pole near 10 MHz at the base of the npn, which the original compensates off chip. The MOS pair has no such pole (its gm has one pole near 50 MHz in the model fit), so the loop is compensated by the small on-chip lead capacitor alone. The cost is gm per current: at gm/ID of about 22 in weak inversion the pair needs a 120 uA tail for 1.29 mS, and it is 300 um wide at L = 1 um to keep its offset low, which puts 0.8 pF of gate capacitance on each summing node for a differential signal.
+The input pair is an nfet_01v8_lvt MOS pair, in place of the pMOS-npn composite pair that stands in for the pnp the original process lacks (section 3.1). The composite has a pole near 10 MHz at the base of the npn, which the original compensates off chip. The MOS pair has no such pole (its gm has one pole near 50 MHz in the model's fit), so the loop is compensated by the small on-chip lead capacitor alone. The cost is gm per current: at gm/ID of about 22 in weak inversion the pair needs a 120 uA tail for 1.29 mS, and it is 300 um wide at L = 1 um to keep its offset low, which puts 0.4 pF on each summing node to ground and 0.6 pF between them.
 
 The transimpedance stage and the follower use 5 V MOS devices (pfet_g5v0d10v5, nfet_g5v0d10v5 and the native nfet_05v0_nvt) in place of the 50 V DMOS devices. The 5 V rail bounds the swing to a few volts and the element's reference sits at its middle, so the driver is sized for 2 mA peaks rather than the original's 700 mA. The devices are slow at the standing current (the mirror path has a 6.4 ns time constant), but node X carries only 2 pF, so the gain-bandwidth still exceeds what the loop needs. The native pull-up has body effect, which unbalances the follower's halves and adds to HD2. Its pull-down pfet sits in its own well on OUT to avoid the same.
 
-The feedback resistors and lead capacitors are on chip (res_high_po and cap_mim_m3_1), in place of the original's external network. This removes the patch's discrete parts and the pins for them, and the four resistors match as one array. The cost is the resistor's spread and temperature coefficient, which move the loop's crossover over the corners, and the network's own capacitance. The fitted lead capacitance is 186 fF against 0.24 pF drawn, and the lowest phase margin is 48.8 deg at ff_hot. The network also sleeps through switches at its VREF and OUT ends, which an external network would not need.
+The feedback resistors and lead capacitors are on chip (res_high_po and cap_mim_m3_1), in place of the original's external network. This removes the patch's discrete parts and the pins for them, and the four resistors match as one array. The cost is the resistor's spread and temperature coefficient, which move the loop's crossover over the corners, and the network's own capacitance. Each R2 carries about 0.37 pF of body capacitance along its length beside the 0.26 pF lead capacitance (model fit), and the lowest phase margin is 48.8 deg at ff_hot. The network also sleeps through switches at its VREF and OUT ends, which an external network would not need.

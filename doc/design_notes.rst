@@ -150,18 +150,18 @@ The core block of the model bench drives node A with a current and holds OUT on 
 Model bandwidth against the extracted core
 ------------------------------------------
 
-The model's 2 Vpp bandwidth at tt, 1 kohm, 20 pF against the extracted core's 7.07 MHz (signoff sim model) took three recorded attempts.
+The model's 2 Vpp bandwidth at tt, 1 kohm, 20 pF is compared with the extracted core's 7.07 MHz (signoff sim model). The attempts, in order:
 
-1. Lumped network (R1, R2, CF fitted to V(VIN)/V(OUT), stray at the summing node), servo fixed: 6.58 MHz, 7.0% low.
-2. R1 and R2 as RC lines of two and four sections with a body capacitance fitted to both the feedback and the forward transfer of the network. The network then agreed with the core within 1% to 120 MHz, but the model fell to 6.34 MHz, 10.4% low, and the change was taken back.
-3. The lumped network of attempt 1 with the open clamp loading XMID and OUT in the core blocks, as it does in the driver: 6.52 MHz, 7.8% low. This is the present model.
-
-The model's forward path (OUT over V(VIP) - V(VIN)) agrees with the closed-loop transistors within 4% and 1 degree up to 16 MHz, compared in AC runs of both with the loop closed. What differs is the error voltage at the summing nodes, 633 mV at 20 deg in the core against 556 mV at 33 deg in the model at 7 MHz, so the closed-loop core peaks more than its blocks predict. The cause was not found.
+1. Lumped network (R1, R2, CF fitted to V(VIN)/V(OUT), stray at the summing node): 6.58 MHz, 7.0% low.
+2. R1 and R2 as RC lines of two and four sections with a body capacitance fitted to both the feedback and the forward transfer of the network. The network then agreed with the core within 1% to 120 MHz, but the model fell to 6.34 MHz, 10.4% low.
+3. The lumped network of attempt 1, with the open clamp loading XMID and OUT in the core blocks as it does in the driver: 6.52 MHz, 7.8% low.
+4. An AC run of the closed-loop core and of the model showed that the model's forward path (OUT over V(VIP) - V(VIN)) agreed within 4%, but that the lumped network, given the core's own OUT, put the error voltage at the summing nodes 11% to 40% off between 4 and 16 MHz. The transconductor's input capacitance had been read from a 0.5 V drive as if from 1 V, so the model carried half of it (198 and 304 fF instead of 405 and 609 fF). With that corrected, the lumped network gave 7.81 MHz (10.5% high), and the RC-line network of attempt 2 predicts the core's error voltage within 2.5% and gives 7.30 MHz, 3.3% high.
+5. The follower's output resistance made unequal for the two halves (dro, below): 7.28 MHz, 2.9% high. This is the present model.
 
 HD2 of the model against frequency
 ----------------------------------
 
-The node-X asymmetry fitted to the second harmonic of X alone gave the model -58 dBc at 2 MHz in closed loop against the core's -40.9 dBc, because most of the measured harmonic lies in quadrature with a static nonlinearity, and the first fit projected it on the wrong phase (the unit harmonic of the asymmetry was computed on a ramping record). With that fixed, and with the follower's own second harmonic taken into the fit at OUT, the model gives -41.5 dBc at 2 MHz. `make model-sweeps` shows that the model's HD2 rises more slowly with frequency than the core's (12 dB against 22 dB from 1 to 4 MHz).
+The node-X asymmetry fitted to the second harmonic of X alone first gave the model -58 dBc at 2 MHz in closed loop against the core's -40.9 dBc, because the unit harmonic of the asymmetry was computed on a record that ramped with the asymmetry's own mean, and its phase came out wrong. With that fixed, and with the follower's own second harmonic lumped into the node-X asymmetry, the model gave -41.5 dBc at 2 MHz, but its HD2 rose by only 12 dB from 1 to 4 MHz, where the core's rises by 22 dB. The follower's own harmonic lies almost in quadrature with its first, which a static curve cannot give. It now goes to an output resistance that differs between the sourcing and the sinking half (dro), fitted with dg by driving the follower model with the recorded X, while node X keeps its own asymmetry. The model then gives -40.9 dBc at 2 MHz and rises by 17 dB from 1 to 4 MHz (`make model-sweeps`).
 
 Power-on reset
 --------------

@@ -86,20 +86,21 @@ def transconductance(freqs, current, low=100e3, high=30e6):
     return gm, tau_ns * 1e-9
 
 
-def input_capacitance(freqs, current_diff, current_cm, low=100e3, high=10e6):
+def input_capacitance(freqs, current_diff, current_cm, drive, low=100e3, high=10e6):
     """Capacitance of each input to ground and between the inputs.
 
-    current_diff is the current into one input with the inputs driven +-1 V,
-    current_cm the same with both at +1 V; both in the source's sign, so a
-    capacitance draws -j w C.
+    current_diff is the current into one input with the inputs driven at +drive
+    and -drive, current_cm the same with both at +drive; both in the source's
+    sign, so a capacitance draws -j w C.
     """
     freqs, current_diff = _complex_trace(freqs, current_diff, "current_diff")
     current_cm = _complex_trace(freqs, current_cm, "current_cm")[1]
+    drive = as_number(drive, "drive", positive=True)
     band = _band(freqs, low, high)
     omega = 2 * np.pi * freqs[band]
-    to_ground = float(np.median(-current_cm[band].imag / omega))
+    to_ground = float(np.median(-current_cm[band].imag / omega)) / drive
     total = float(np.median(-current_diff[band].imag / omega))
-    between = (total - to_ground) / 2
+    between = (total - drive * to_ground) / (2 * drive)
     if to_ground <= 0 or between <= 0:
         raise ValueError(f"the inputs show {to_ground:.4g} F to ground and {between:.4g} F between them")
     return to_ground, between
@@ -126,27 +127,75 @@ def output_limit(vid, iout, gm):
     return float(result.x[0])
 
 
-def feedback_network(freqs, beta, r1, r2, low=300e3, high=120e6):
-    """Lead capacitance across R2 and stray capacitance at the summing node.
+R1_SECTIONS = 2
+R2_SECTIONS = 4
 
-    beta is V(VIN)/V(OUT) with the input end of R1 (r1 includes its source)
-    grounded and the summing node otherwise open.
+
+def network_response(freqs, r1, r2, lead, body, stray, source):
+    """Transfers of one half of the feedback network, with its resistors as RC lines.
+
+    Each resistor is cut into sections with its body capacitance (body farads
+    per ohm) shared between their ends, R2 carries the lead capacitor end to
+    end, and the summing node has stray capacitance. Returns V(sum)/V(out) with
+    the source end of R1 grounded through source, and V(sum)/V(source) with
+    OUT grounded.
+    """
+    freqs = as_axis(freqs, "freqs")
+    chain = [r1 / R1_SECTIONS] * R1_SECTIONS + [r2 / R2_SECTIONS] * R2_SECTIONS
+    size = len(chain)
+    summing = R1_SECTIONS
+    beta, forward = [], []
+    for f in freqs:
+        s = 2j * np.pi * f
+
+        # nodes 0 to size - 1 run from the source end of R1 to the last inner node of R2
+        matrix = np.zeros((size, size), dtype=complex)
+        to_out = np.zeros(size, dtype=complex)
+        to_source = np.zeros(size, dtype=complex)
+        matrix[0, 0] += 1 / source
+        to_source[0] = 1 / source
+        for index, resistance in enumerate(chain):
+            matrix[index, index] += 1 / resistance + s * body * resistance / 2
+            if index + 1 < size:
+                matrix[index + 1, index + 1] += 1 / resistance + s * body * resistance / 2
+                matrix[index, index + 1] -= 1 / resistance
+                matrix[index + 1, index] -= 1 / resistance
+            else:
+                to_out[index] += 1 / resistance
+        matrix[summing, summing] += s * (lead + stray)
+        to_out[summing] += s * lead
+        beta.append(np.linalg.solve(matrix, to_out)[summing])
+        forward.append(np.linalg.solve(matrix, to_source)[summing])
+    return np.array(beta), np.array(forward)
+
+
+def feedback_network(freqs, beta, forward, r1, r2, source, low=300e3, high=120e6):
+    """Lead capacitance across R2, body capacitance of the resistors and stray at the summing node.
+
+    beta is V(VIN)/V(OUT) with the source end of R1 grounded through source,
+    forward is V(VIN)/V(source) with OUT grounded; the summing node is
+    otherwise open.
     """
     freqs, beta = _complex_trace(freqs, beta, "beta")
-    r1 = as_number(r1, "r1", positive=True)
-    r2 = as_number(r2, "r2", positive=True)
+    forward = _complex_trace(freqs, forward, "forward")[1]
+    for name, value in (("r1", r1), ("r2", r2), ("source", source)):
+        as_number(value, name, positive=True)
     band = _band(freqs, low, high)
+    measured = np.concatenate([beta[band], forward[band]])
 
-    def response(parameters, f):
-        lead, stray = parameters[0] * 1e-12, parameters[1] * 1e-12
-        s = 2j * np.pi * f
-        across = 1 / r2 + s * lead
-        return across / (across + 1 / r1 + s * stray)
+    def residual(parameters):
+        lead, body, stray = parameters[0] * 1e-12, parameters[1] * 1e-18, parameters[2] * 1e-12
+        model = np.concatenate(network_response(freqs[band], r1, r2, lead, body, stray, source))
+        error = model / measured - 1
+        return np.concatenate([error.real, error.imag])
 
-    (lead, stray), _ = _relative_fit(response, [0.2, 0.05], freqs[band], beta[band])
-    if lead <= 0 or stray < 0:
-        raise ValueError(f"the fit gave {lead:.4g} pF across R2 and {stray:.4g} pF at the node")
-    return lead * 1e-12, stray * 1e-12
+    result = least_squares(residual, [0.2, 1.0, 0.05], bounds=([0, 0, 0], [10, 1e3, 10]), x_scale="jac")
+    if not result.success:
+        raise ValueError(f"the fit did not converge: {result.message}")
+    lead, body, stray = result.x
+    if lead <= 0:
+        raise ValueError(f"the fit gave {lead:.4g} pF across R2")
+    return lead * 1e-12, body * 1e-18, stray * 1e-12
 
 
 def node_x(freqs, impedance, low=100e3, high=30e6):
@@ -274,3 +323,67 @@ def half_wave_imbalance(ratio, amplitude, g0, g1, vd):
     unit = second_harmonic_ratio(first, second)
     share = (complex(ratio) * unit.conjugate()).real / abs(unit) ** 2
     return float(share * trial)
+
+
+EDGE_VOLTAGE = 5e-3
+FOLLOWER_STEPS = 4
+
+
+def follower_output(t, x, g0, g1, vd, dg, ro, dro, rload, cload):
+    """OUT of the follower model driven by node X, both from their quiescent levels.
+
+    The output resistance is ro (1 + dro/2) while the follower sources current
+    and ro (1 - dro/2) while it sinks, blended over EDGE_VOLTAGE.
+    """
+    from scipy.integrate import solve_ivp
+
+    t, x = as_trace(t, x, "x")
+    drive = follower_curve(x, g0, g1, vd, dg)
+
+    def slope(time, v):
+        open_voltage = np.interp(time, t, drive)
+        across = open_voltage - v[0]
+        resistance = ro * (1 + 0.5 * dro * np.tanh(across / EDGE_VOLTAGE))
+        return [(across / resistance - v[0] / rload) / cload]
+
+    start = drive[0] * rload / (rload + ro)
+    step = min(ro * rload / (ro + rload) * cload, np.min(np.diff(t)))
+    solution = solve_ivp(slope, (t[0], t[-1]), [start], t_eval=t, method="LSODA",
+                         rtol=1e-9, atol=1e-9, max_step=4 * step)
+    if not solution.success:
+        raise ValueError(f"the follower model did not integrate: {solution.message}")
+    return solution.y[0]
+
+
+def follower_asymmetry(t, x, out, f0, cycles, g0, g1, vd, ro, rload, cload):
+    """dg and dro of the follower model that give the measured second harmonic on OUT.
+
+    x and out are records of node X and OUT - VREF under a steady sine; the
+    model is driven by the measured X, so only the follower's own harmonic is
+    fitted, its part in phase by dg and its part in quadrature mostly by dro.
+    """
+    t, x = as_trace(t, x, "x")
+    out = as_trace(t, out, "out")[1]
+    x = x - x.mean()
+    measured = phasor(t, out, f0, 2, cycles)
+    trial = 0.02
+
+    def second(dg, dro):
+        return phasor(t, follower_output(t, x, g0, g1, vd, dg, ro, dro, rload, cload), f0, 2, cycles)
+
+    # Newton steps, because dro is not small
+    dg = dro = 0.0
+    for _ in range(FOLLOWER_STEPS):
+        base = second(dg, dro)
+        units = [(second(dg + trial, dro) - base) / trial, (second(dg, dro + trial) - base) / trial]
+        matrix = np.array([[unit.real for unit in units], [unit.imag for unit in units]])
+        if abs(np.linalg.det(matrix)) < 1e-30:
+            raise ValueError("dg and dro move the second harmonic in the same direction")
+        error = measured - base
+        step_dg, step_dro = np.linalg.solve(matrix, [error.real, error.imag])
+        dg, dro = dg + step_dg, dro + step_dro
+        if not -2 < dro < 2:
+            raise ValueError(f"the fit drove dro to {dro:.3g}, outside the model's range")
+    if abs(second(dg, dro) - measured) > 0.01 * abs(measured):
+        raise ValueError("the follower model does not reach the measured second harmonic")
+    return float(dg), float(dro)

@@ -7,11 +7,13 @@ module sievra_driver(inp, inn, vref, out);
   inout inp, inn, vref, out;
   electrical inp, inn, vref, out;
   electrical vip, vin, gmo, mir, x, slope, drv;
+  electrical p1, n1, p2, p3, p4, n2, n3, n4;
 
   // feedback network
   parameter real r1 = 9.5e3 from (0:inf);
   parameter real r2 = 99.75e3 from (0:inf);
   parameter real cf = 0.24e-12 from [0:inf);
+  parameter real cbody = 3.7e-18 from [0:inf);
   parameter real cin = 0.2e-12 from [0:inf);
   parameter real cdiff = 0.3e-12 from [0:inf);
 
@@ -34,6 +36,8 @@ module sievra_driver(inp, inn, vref, out);
   parameter real vd = 0.3 from (0:inf);
   parameter real dg = 0 from (-inf:inf);
   parameter real ro = 140 from (0:inf);
+  parameter real dro = 0 from (-2:2);
+  parameter real edge_voltage = 5e-3 from (0:inf);
 
   // internal states are currents carried as volts across rs
   parameter real rs = 1e4 from (0:inf);
@@ -43,11 +47,38 @@ module sievra_driver(inp, inn, vref, out);
   real i_gm, i_mirror, u, charge_rate, v_open;
 
   analog begin
-    // R1 from each input, R2 with its lead capacitor back to VREF and OUT
-    I(inp, vip) <+ V(inp, vip) / r1;
-    I(inn, vin) <+ V(inn, vin) / r1;
-    I(vip, vref) <+ V(vip, vref) / r2 + cf * ddt(V(vip, vref));
-    I(vin, out) <+ V(vin, out) / r2 + cf * ddt(V(vin, out));
+    // R1 in two sections and R2 in four, each resistor's body capacitance
+    // shared between the ends of its sections, the lead capacitor across R2
+    I(inp, p1) <+ V(inp, p1) / (r1 / 2);
+    I(p1, vip) <+ V(p1, vip) / (r1 / 2);
+    I(vip, p2) <+ V(vip, p2) / (r2 / 4);
+    I(p2, p3) <+ V(p2, p3) / (r2 / 4);
+    I(p3, p4) <+ V(p3, p4) / (r2 / 4);
+    I(p4, vref) <+ V(p4, vref) / (r2 / 4);
+    I(inn, n1) <+ V(inn, n1) / (r1 / 2);
+    I(n1, vin) <+ V(n1, vin) / (r1 / 2);
+    I(vin, n2) <+ V(vin, n2) / (r2 / 4);
+    I(n2, n3) <+ V(n2, n3) / (r2 / 4);
+    I(n3, n4) <+ V(n3, n4) / (r2 / 4);
+    I(n4, out) <+ V(n4, out) / (r2 / 4);
+    I(vip, vref) <+ cf * ddt(V(vip, vref));
+    I(vin, out) <+ cf * ddt(V(vin, out));
+
+    I(inp) <+ cbody * r1 / 4 * ddt(V(inp));
+    I(p1) <+ cbody * r1 / 2 * ddt(V(p1));
+    I(vip) <+ cbody * (r1 / 4 + r2 / 8) * ddt(V(vip));
+    I(p2) <+ cbody * r2 / 4 * ddt(V(p2));
+    I(p3) <+ cbody * r2 / 4 * ddt(V(p3));
+    I(p4) <+ cbody * r2 / 4 * ddt(V(p4));
+    I(vref) <+ cbody * r2 / 8 * ddt(V(vref));
+    I(inn) <+ cbody * r1 / 4 * ddt(V(inn));
+    I(n1) <+ cbody * r1 / 2 * ddt(V(n1));
+    I(vin) <+ cbody * (r1 / 4 + r2 / 8) * ddt(V(vin));
+    I(n2) <+ cbody * r2 / 4 * ddt(V(n2));
+    I(n3) <+ cbody * r2 / 4 * ddt(V(n3));
+    I(n4) <+ cbody * r2 / 4 * ddt(V(n4));
+    I(out) <+ cbody * r2 / 8 * ddt(V(out));
+
     I(vip) <+ cin * ddt(V(vip));
     I(vin) <+ cin * ddt(V(vin));
     I(vip, vin) <+ cdiff * ddt(V(vip, vin));
@@ -67,10 +98,11 @@ module sievra_driver(inp, inn, vref, out);
     I(x, vref) <+ -i_mirror + V(x, vref) / rx + cx * ddt(V(x, vref)) + 0.5 * dcx * charge_rate;
 
     // complementary follower: gain g0 through crossover, g1 beyond vd,
-    // and halves unequal by dg
+    // halves unequal by dg, and an output resistance of ro (1 + dro/2)
+    // while the pull-up sources and ro (1 - dro/2) while the pull-down sinks
     u = V(x, vref);
     v_open = g1 * u - (g1 - g0) * vd * tanh(u / vd) + dg * (sqrt(u * u + vd * vd) - vd);
     V(drv, vref) <+ v_open;
-    I(drv, out) <+ V(drv, out) / ro;
+    I(drv, out) <+ V(drv, out) / (ro * (1 + 0.5 * dro * tanh(V(drv, out) / edge_voltage)));
   end
 endmodule

@@ -56,14 +56,18 @@ def test_transconductance_fit():
 
 def test_input_capacitance_split():
     omega = 2 * np.pi * FREQS
-    to_ground, between = 0.2e-12, 0.3e-12
-    diff = -1j * omega * (to_ground + 2 * between)
-    common = -1j * omega * to_ground
-    assert mf.input_capacitance(FREQS, diff, common) == pytest.approx((to_ground, between), rel=1e-6)
+    to_ground, between, drive = 0.4e-12, 0.6e-12, 0.5
+    diff = -1j * omega * (to_ground * drive + between * 2 * drive)
+    common = -1j * omega * to_ground * drive
+    assert mf.input_capacitance(FREQS, diff, common, drive) == pytest.approx((to_ground, between), rel=1e-6)
+
+    # at twice the drive the same currents mean half the capacitance
+    assert mf.input_capacitance(FREQS, diff, common, 2 * drive) == pytest.approx((to_ground / 2, between / 2),
+                                                                                 rel=1e-6)
 
     # swapped records give a negative capacitance between the inputs
     with pytest.raises(ValueError, match="between them"):
-        mf.input_capacitance(FREQS, common, diff)
+        mf.input_capacitance(FREQS, common, diff, drive)
 
 
 def test_output_limit_either_sign():
@@ -76,11 +80,23 @@ def test_output_limit_either_sign():
 
 
 def test_feedback_network_fit():
-    r1, r2, lead, stray = 10e3, 100e3, 0.19e-12, 0.05e-12
-    across = 1 / r2 + s() * lead
-    beta = across / (across + 1 / r1 + s() * stray)
-    fitted = mf.feedback_network(FREQS, beta, r1, r2)
-    assert fitted == pytest.approx((lead, stray), rel=1e-3)
+    r1, r2, source = 9.5e3, 100e3, 500.0
+    lead, body, stray = 0.26e-12, 3.7e-18, 0.01e-12
+    beta, forward = mf.network_response(FREQS, r1, r2, lead, body, stray, source)
+    fitted = mf.feedback_network(FREQS, beta, forward, r1, r2, source)
+    assert fitted[0] == pytest.approx(lead, rel=1e-3)
+    assert fitted[1] == pytest.approx(body, rel=1e-3)
+    assert fitted[2] == pytest.approx(stray, rel=1e-2, abs=1e-16)
+
+
+def test_network_response_limits():
+    r1, r2, source = 9.5e3, 100e3, 500.0
+    beta, forward = mf.network_response([1.0, 1e9], r1, r2, 0.26e-12, 0.0, 0.0, source)
+
+    # resistive at low frequency, the lead capacitor alone at high frequency
+    assert beta[0] == pytest.approx((r1 + source) / (r1 + source + r2), rel=1e-6)
+    assert forward[0] == pytest.approx(r2 / (r1 + source + r2), rel=1e-6)
+    assert abs(beta[1]) == pytest.approx(1.0, abs=1e-2)
 
 
 def test_node_x_fit():
@@ -154,3 +170,34 @@ def test_capacitance_asymmetry_from_simulated_node():
     ratio = mf.second_harmonic_ratio(first, second)
     assert mf.capacitance_asymmetry(ratio, cx) == pytest.approx(dcx, rel=0.02)
     assert mf.capacitance_asymmetry(-ratio, cx) == pytest.approx(-dcx, rel=0.02)
+
+
+# follower output stage
+
+def sine_record(amplitude=1.0, cycles=5, points=400):
+    t = np.arange(cycles * points + 1) / (points * F0)
+    return t, amplitude * np.cos(2 * np.pi * F0 * t)
+
+
+def test_follower_output_linear_case():
+    t, x = sine_record(0.5)
+    out = mf.follower_output(t, x, 0.95, 0.95, 0.2, 0.0, 110.0, 0.0, 1000.0, 20e-12)
+    expected = 0.95 * 0.5 * mf.load_divider(F0, 110.0, 1000.0, 20e-12)
+    measured = mf.phasor(t, out, F0, 1, 4)
+    assert abs(measured) == pytest.approx(abs(expected), rel=2e-3)
+    assert np.angle(measured) == pytest.approx(np.angle(expected), abs=2e-3)
+    assert abs(mf.phasor(t, out, F0, 2, 4)) < 1e-5
+
+
+def test_follower_asymmetry_recovers_both_signs():
+    t, x = sine_record(1.1)
+    for dg, dro in ((-0.03, -0.6), (0.02, 0.4)):
+        out = mf.follower_output(t, x, 0.96, 1.02, 0.17, dg, 112.0, dro, 1000.0, 20e-12)
+        fitted = mf.follower_asymmetry(t, x, out, F0, 4, 0.96, 1.02, 0.17, 112.0, 1000.0, 20e-12)
+        assert fitted == pytest.approx((dg, dro), rel=0.02, abs=2e-4)
+
+
+def test_follower_asymmetry_rejects_garbled_record():
+    t, x = sine_record(1.1)
+    with pytest.raises(ValueError, match="points"):
+        mf.follower_asymmetry(t, x, x[:10], F0, 4, 0.96, 1.02, 0.17, 112.0, 1000.0, 20e-12)

@@ -17,7 +17,7 @@ XCLAMP VDDH 0 OUT VREF XMID CLAMP_H CLAMPB_H sievra_clamp
 * OUT 0.5 V above VREF, the DAC at its common mode through 500 ohm
 VOUT OUT 0 DC {vddh/2 + 0.5} AC 1
 VDP DP 0 {vdd/2}
-VDN DN 0 {vdd/2}
+VDN DN 0 DC {vdd/2} AC 0
 RDP DP INP 500
 RDN DN INN 500
 
@@ -31,7 +31,13 @@ let r1_ohm = (v(inn) - v(vin))/r1_current
 let r2_ohm = (v(vin) - v(out))/r1_current
 echo "r1_ohm = $&r1_ohm"
 echo "r2_ohm = $&r2_ohm"
+
+* from OUT, then from the DAC side with OUT held
 ac dec 20 100k 300meg
 wrdata network_beta.txt real(v(vin)) imag(v(vin))
+alter @vout[acmag] = 0
+alter @vdn[acmag] = 1
+ac dec 20 100k 300meg
+wrdata network_forward.txt real(v(vin)) imag(v(vin))
 .endc
 .end

@@ -43,7 +43,7 @@ Every figure below comes from `make signoff`, the run that CI makes: `signoff ru
 | HD2, 8 mismatch samples | at most -32 dBc | -39.5 dBc | tt, sample 8 | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | met |
-| Verilog-A model against the extracted core, 2 Vpp bandwidth | at most 10% | 7.8% (6.52 against 7.07 MHz) | tt, 1 kohm, 20 pF | met |
+| Verilog-A model against the extracted core, 2 Vpp bandwidth | at most 10% | 2.9% (7.28 against 7.07 MHz) | tt, 1 kohm, 20 pF | met |
 | Sequencer flow violations | 0 | 0 | detailed routing and KLayout DRC | met |
 | Sequencer slack, setup and hold, 5% derate | at least 0 ns | 0.191 ns | fast corner, hold | met |
 | HD2 at tt (stretch) | at most -40 dBc | -39.8 dBc | tt, 500 ohm, 30 pF | missed, gates nothing |
