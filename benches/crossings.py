@@ -17,10 +17,11 @@ OWN_ROWS = pathlib.Path("signoff/sievra.toml")
 RUNS = pathlib.Path("build/crossings")
 
 # startup for sievra_bias, gm for sievra_gm, quiescent for both in the driver,
-# loop and hd2 for sievra_core, transmit for sievra_clamp and sievra_levelshift
+# loop and hd2 for sievra_core, transmit for sievra_clamp and sievra_levelshift,
+# por for sievra_por
 CROSSINGS = ("ss_cold", "ff_hot_lowsupply", "ss_cold_rclow", "ff_hot_rchigh")
-BENCHES = ("startup", "gm", "quiescent", "loop", "hd2", "transmit")
-POST = ("startup", "hd2", "transmit")
+BENCHES = ("startup", "gm", "quiescent", "loop", "hd2", "transmit", "por")
+POST = ("startup", "hd2", "transmit", "por")
 
 # the DAC at 0 V while the driver sleeps, at the specification's own corners
 DAC_AT_GROUND = ("tt", "ss_cold", "ss_hot", "ff_hot")

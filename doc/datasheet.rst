@@ -3,7 +3,7 @@ Sievra datasheet
 
 Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.9 dBc at tt and -37.7 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 0.24 uA, and it wakes to a settled, ready output in 2.12 us. Enabled and quiescent it takes 1.64 mW from both rails.
 
-The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY.
+The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY, and a power-on reset holds the sequencer until both rails are valid.
 
 ::
 
@@ -17,7 +17,8 @@ The amplifier is a class-B transimpedance stage closed by an on-chip resistor ne
    INN ------/\/\---+---------------/\/\/\------------------------------------+
              R1                       R2, CF
 
-   EN, CLK --> sequencer --> BIAS_EN, CLAMP --> level shifters --> bias, clamp;  READY
+   EN, CLK, POR_N --> sequencer --> BIAS_EN, CLAMP --> level shifters --> bias, clamp;  READY
+   VDD, VDDH --> power-on reset --> POR_N
 
 Every figure in this datasheet names the run that made it and the netlist it ran on. In the sign-off runs sievra_core (transimpedance stage, follower and feedback network) is simulated as extracted from its layout, with capacitance, and the other blocks as schematics with estimated wire loads. Figures marked as model come from the Verilog-A model of the driver.
 

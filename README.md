@@ -2,7 +2,7 @@
 
 Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to a reference at half the 5 V rail, with second-harmonic distortion of at most -32 dBc for a 2 Vpp, 2 MHz Gaussian burst. It sleeps between frames with its output high-impedance and wakes within 3 us. On the extracted core it reaches -40.9 dBc at tt and -37.7 dBc at worst, a 2 Vpp bandwidth of 4.25 MHz at worst, 1.64 mW enabled and 0.24 uA asleep, and READY 2.12 us after EN.
 
-The amplifier is a class-B transimpedance driver after the BCD-SOI amplifier of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology* (chapter 3). A 1.8 V transconductor on an nfet_01v8_lvt pair pushes its error current into node A, where thin-oxide common-gate devices take it. A 5 V cascode shields the thin nfet, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A native nfet and pfet_g5v0d10v5 source follower, biased near threshold through level-shift diodes, drives the element. The feedback network is res_high_po on chip, with a cap_mim_m3_1 lead capacitor across each feedback resistor. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY.
+The amplifier is a class-B transimpedance driver after the BCD-SOI amplifier of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology* (chapter 3). A 1.8 V transconductor on an nfet_01v8_lvt pair pushes its error current into node A, where thin-oxide common-gate devices take it. A 5 V cascode shields the thin nfet, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A native nfet and pfet_g5v0d10v5 source follower, biased near threshold through level-shift diodes, drives the element. The feedback network is res_high_po on chip, with a cap_mim_m3_1 lead capacitor across each feedback resistor. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY, and a power-on reset holds it until both rails are valid. The Verilog-A model of the driver (model/sievra.va) is fitted to block simulations of the extracted core and runs the long sweeps. The [datasheet](doc/datasheet.rst) is the reference manual of the IP.
 
 ```
            R1                       R2 (CF)
