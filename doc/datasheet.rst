@@ -176,7 +176,7 @@ For rails that rise in some tens of microseconds or more, POR_N is released, and
 Design
 ------
 
-The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail at tt) with push-pull output mirrors into node A. Its load and output mirrors are pfet_01v8_lvt 50/1.5, and its sinking pair is a cascoded nfet_01v8_lvt mirror (25/2 under 25/1 cascodes), so that both output copies see their diodes' drain voltages. Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. Its lower diode is a thin nfet, so A sits near the gate of the sinking cascode, where the transconductor's two outputs see equal drains. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
+The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail at tt) with push-pull output mirrors into node A. Its load and output mirrors are pfet_01v8_lvt 50/1.5, and its sinking pair is a cascoded nfet_01v8_lvt mirror (25/2 under 100/0.5 cascodes), so that both output copies see their diodes' drain voltages. Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. Its lower diode is a thin nfet, so A sits near the gate of the sinking cascode, where the transconductor's two outputs see equal drains. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
 
 The power-on reset compares the current of six 5 V pfets in series (gates on VSS) with a copy of the current of sixteen lvt pfets, which overtakes it near 1.2 V of VDD, because the 5 V pfet's threshold is near 1 V. Both move together over the corners. VDDH is compared with two 5 V pfet and two 5 V nfet thresholds. A second sink unit in each comparator while in reset gives the hysteresis, and Schmitt triggers with 5 V nfet inputs hold POR_N low while VDD is too low for the comparators.
 
