@@ -52,7 +52,7 @@ Every figure below comes from `make signoff`, the run that CI makes: `signoff ru
 
 The project's own rows, in signoff/sievra.toml, hold as well, among them the power-on reset's (por and powerup benches, described in the datasheet): the bias settles within 0.47 us of BIAS_EN (ss_hot) and within 0.26 us of both rails rising with BIAS_EN high, the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.37 V under VDD (ss_cold) and 0.95 V over VSS (ff_hot). signoff/core.toml passes DRC and LVS on the drawn core (73,524 um2, 2.96 pF of extracted wiring capacitance).
 
-Two records are made outside CI on the same netlists. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot (1 kohm, 20 pF) into [doc/mismatch.csv](doc/mismatch.csv): every sample stays within 50 mV, with 49.3 mV at worst (ff_hot), and OUT - VREF at READY has a sigma of 11.1 mV at tt and 10.1 mV at ff_hot. `make crossings` ran each block's shortest bench at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there. Only the tt-only rows miss at those crossings (quiescent power is 1.92 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc).
+Two records are made outside CI on the same netlists. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot (1 kohm, 20 pF) into [doc/mismatch.csv](doc/mismatch.csv): every sample stays within 50 mV, with 49.3 mV at worst (ff_hot), and OUT - VREF at READY has a sigma of 11.1 mV at tt and 10.1 mV at ff_hot. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there. Only the tt-only rows miss at those crossings (quiescent power is 1.92 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc).
 
 Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. While rows stand in the pending list the run ends with SIGNOFF OPEN.
 
