@@ -231,5 +231,6 @@ def test_crossing_rows_without_load(tmp_path):
 
 def test_crossing_plan():
     names = [name for name, *_ in load_script("crossings").planned_runs()]
-    assert len(names) == len(set(names)) == 4 * 6 + 4
+    assert len(names) == len(set(names)) == 4 * 7 + 4
     assert "ff_hot_lowsupply:loop" in names and "tt:transmit:dac_at_ground" in names
+    assert "ss_cold_rclow:por" in names
