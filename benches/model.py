@@ -158,31 +158,24 @@ def core(folder, tokens):
     if echoed(log, "drives") != len(drives):
         raise SystemExit("error: core_drive.sp did not run every drive")
 
-    divider_1 = model_fit.load_divider(F0, ro, RLOAD, CLOAD)
-    divider_2 = model_fit.load_divider(2 * F0, ro, RLOAD, CLOAD)
-    amplitudes, gains, records = [], [], []
+    divider = model_fit.load_divider(F0, ro, RLOAD, CLOAD)
+    amplitudes, gains = [], []
     for index in range(len(drives)):
         record = measure.read_wrdata(folder / f"core_tran_{index}", ["time", "v(xmid)", "v(out)", "v(vref)"])
-        time = record["time"]
-        x1, x2 = (model_fit.phasor(time, record["v(xmid)"], F0, k, DRIVE_CYCLES) for k in (1, 2))
-        o1, o2 = (model_fit.phasor(time, record["v(out)"] - record["v(vref)"], F0, k, DRIVE_CYCLES)
-                  for k in (1, 2))
-        open_1, open_2 = o1 / divider_1, o2 / divider_2
+        time, x, out = record["time"], record["v(xmid)"], record["v(out)"] - record["v(vref)"]
+        x1 = model_fit.phasor(time, x, F0, 1, DRIVE_CYCLES)
         amplitudes.append(abs(x1))
-        gains.append(abs(open_1) / abs(x1))
-        records.append((x1, x2, open_1, open_2))
+        gains.append(abs(model_fit.phasor(time, out, F0, 1, DRIVE_CYCLES) / divider) / abs(x1))
 
     g1, vd = model_fit.follower_gain_curve(amplitudes, gains, g0)
 
     # the asymmetries from the largest record, that of 2 Vpp on OUT: node X's own
     # second harmonic gives dcx, and the follower model, driven by the recorded X,
     # is fitted to the rest of the harmonic on OUT
-    x1, x2, open_1, open_2 = records[-1]
+    x2 = model_fit.phasor(time, x, F0, 2, DRIVE_CYCLES)
     dcx = model_fit.capacitance_asymmetry(model_fit.second_harmonic_ratio(x1, x2), cx)
-    last = measure.read_wrdata(folder / f"core_tran_{len(drives) - 1}", ["time", "v(xmid)", "v(out)", "v(vref)"])
-    window = last["time"] >= last["time"][-1] - (DRIVE_CYCLES + 1) / F0
-    dg, dro = model_fit.follower_asymmetry(last["time"][window], last["v(xmid)"][window],
-                                           (last["v(out)"] - last["v(vref)"])[window], F0, DRIVE_CYCLES,
+    window = time >= time[-1] - (DRIVE_CYCLES + 1) / F0
+    dg, dro = model_fit.follower_asymmetry(time[window], x[window], out[window], F0, DRIVE_CYCLES,
                                            g0, g1, vd, ro, RLOAD, CLOAD)
     hd2_x = 20 * math.log10(abs(x2) / abs(x1))
     return ({"rx": rx, "cx": cx, "dcx": dcx, "tau_mirror": tau_mirror,
@@ -195,11 +188,6 @@ def model_card(path, parameters):
              "rx", "cx", "dcx", "g0", "g1", "vd", "dg", "ro", "dro")
     fields = " ".join(f"{name}={parameters[name]:.6g}" for name in names)
     path.write_text(f"* written by benches/model.py\n.model sievra_model sievra_driver {fields}\n")
-
-
-def burst_hd2(folder, name):
-    data = measure.read_wrdata(folder / name, ["time", "v(out)", "v(vref)"])
-    return measure.hd2_dbc(data["time"], data["v(out)"] - data["v(vref)"], F0)
 
 
 def transistor_runs(folder, tokens):
@@ -218,7 +206,7 @@ def transistor_runs(folder, tokens):
         path.write_text(text)
         runs[name] = (work, run_deck(work, path))
     f3db = sweep_f3db(runs["sweep"][0])
-    hd2 = burst_hd2(runs["burst"][0], "hd2.txt")
+    hd2 = post.burst_hd2(runs["burst"][0] / "hd2.txt")
     return f3db, hd2
 
 
@@ -241,7 +229,7 @@ def model_runs(folder, tokens):
     burst_tokens = dict(tokens, STIMULUS=ROOT / "tests" / "cases" / "burst_2mhz.inc",
                         DELAY="2u", STOP="10u", STEP="1n")
     run_deck(burst, write_deck(burst, "burst.sp", DECKS / "burst.sp", burst_tokens))
-    return f3db, burst_hd2(burst, "burst.txt")
+    return f3db, post.burst_hd2(burst / "burst.txt")
 
 
 def compile_model(folder):

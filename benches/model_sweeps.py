@@ -71,6 +71,16 @@ def transistor_driver(files):
             "XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP sievra_analog")
 
 
+def finish_plot(figure, axis, path, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def write_csv(path, header, rows, source):
     with open(path, "w", newline="") as stream:
         stream.write(f"# written by benches/model_sweeps.py from {source}\n")
@@ -88,6 +98,7 @@ def main():
     parser.add_argument("--source", default="make model-sweeps, model bench at tt")
     args = parser.parse_args()
     files = run_files(args.run.resolve())
+    args.out.mkdir(parents=True, exist_ok=True)
     model = bench.model_driver(files["sievra.osdi"], files["sievra_model.lib"])
     transistors = transistor_driver(files)
 
@@ -128,26 +139,16 @@ def main():
     axis.plot(SWEEP_MHZ, [model_hd2[mhz] for mhz in SWEEP_MHZ], "o-", label="Verilog-A model")
     axis.plot(sorted(core_hd2), [core_hd2[mhz] for mhz in sorted(core_hd2)], "s", label="extracted core")
     axis.axhline(-32, color="grey", linestyle="--", linewidth=0.8, label="limit at 2 MHz")
-    axis.set_xlabel("burst frequency (MHz)")
-    axis.set_ylabel("HD2 (dBc)")
-    axis.set_title("HD2 of a Gaussian burst at 2 Vpp, tt, 1 kohm, 20 pF", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.out / "model_hd2.png")
+    finish_plot(figure, axis, args.out / "model_hd2.png", "burst frequency (MHz)", "HD2 (dBc)",
+                "HD2 of a Gaussian burst at 2 Vpp, tt, 1 kohm, 20 pF")
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     for envelope, (freqs, level) in spectra.items():
         axis.plot(freqs / 1e6, level, linewidth=1, label=envelope)
     axis.set_xlim(0, SPECTRUM_MAX / 1e6)
     axis.set_ylim(-90, 3)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("OUT spectrum (dB)")
-    axis.set_title("2 MHz bursts at 2 Vpp on the model, tt, 1 kohm, 20 pF", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.out / "model_bursts.png")
+    finish_plot(figure, axis, args.out / "model_bursts.png", "frequency (MHz)", "OUT spectrum (dB)",
+                "2 MHz bursts at 2 Vpp on the model, tt, 1 kohm, 20 pF")
 
     for kind, mhz, value in sorted(results):
         print(f"{kind} {mhz:g} MHz: hd2 {value:.2f} dBc")

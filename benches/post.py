@@ -28,10 +28,14 @@ def run_dir():
     return pathlib.Path(folder)
 
 
+def burst_hd2(path):
+    """HD2 of the 2 MHz burst on OUT - VREF in one wrdata record."""
+    data = measure.read_wrdata(path, ["time", "v(out)", "v(vref)"])
+    return measure.hd2_dbc(data["time"], data["v(out)"] - data["v(vref)"], F0)
+
+
 def hd2(folder):
-    data = measure.read_wrdata(folder / "hd2.txt", ["time", "v(out)", "v(vref)"])
-    signal = data["v(out)"] - data["v(vref)"]
-    print(f"hd2_dbc = {measure.hd2_dbc(data['time'], signal, F0):.3f}")
+    print(f"hd2_dbc = {burst_hd2(folder / 'hd2.txt'):.3f}")
 
 
 def bandwidth_points(folder):

@@ -1,6 +1,7 @@
 import numbers
 
 import numpy as np
+from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares
 
 from .checks import as_axis, as_number, as_trace, as_vector
@@ -312,19 +313,6 @@ def capacitance_asymmetry(ratio, cx):
     return float(share * trial * cx)
 
 
-def half_wave_imbalance(ratio, amplitude, g0, g1, vd):
-    """dg of the follower curve that gives the follower's own measured second harmonic.
-
-    ratio is the second harmonic of the open-circuit output against its first,
-    in second_harmonic_ratio form, at the given amplitude of X.
-    """
-    trial = 0.05
-    first, second = describing_function(amplitude, g0, g1, vd, trial)
-    unit = second_harmonic_ratio(first, second)
-    share = (complex(ratio) * unit.conjugate()).real / abs(unit) ** 2
-    return float(share * trial)
-
-
 EDGE_VOLTAGE = 5e-3
 FOLLOWER_STEPS = 4
 
@@ -335,8 +323,6 @@ def follower_output(t, x, g0, g1, vd, dg, ro, dro, rload, cload):
     The output resistance is ro (1 + dro/2) while the follower sources current
     and ro (1 - dro/2) while it sinks, blended over EDGE_VOLTAGE.
     """
-    from scipy.integrate import solve_ivp
-
     t, x = as_trace(t, x, "x")
     drive = follower_curve(x, g0, g1, vd, dg)
 

@@ -144,16 +144,6 @@ def test_follower_gain_curve_recovers_parameters():
     assert vd == pytest.approx(0.17, rel=1e-2)
 
 
-def test_half_wave_imbalance_sign_and_size():
-    for dg in (0.02, -0.01):
-        first, second = mf.describing_function(1.1, 0.95, 1.02, 0.17, dg)
-        ratio = mf.second_harmonic_ratio(first, second)
-        assert mf.half_wave_imbalance(ratio, 1.1, 0.95, 1.02, 0.17) == pytest.approx(dg, rel=1e-6)
-
-    # a harmonic in quadrature owes nothing to the halves
-    assert mf.half_wave_imbalance(0.01j, 1.1, 0.95, 1.02, 0.17) == pytest.approx(0, abs=1e-9)
-
-
 # node X asymmetry
 
 def test_capacitance_asymmetry_from_simulated_node():
