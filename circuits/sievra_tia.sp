@@ -1,6 +1,6 @@
 * sievra_tia: common-gate pair at A, 5 V cascode, unity mirrors into the follower
 
-.subckt sievra_tia VDDH VSS A XUP XDN BD VBP VCASN
+.subckt sievra_tia VDDH VSS A XUP XDN BD VBP VCASN VGN VGP AREP CN
 
 * common-gate replica at half width and half current
 XRS VGN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
