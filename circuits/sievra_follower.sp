@@ -28,6 +28,10 @@ XPD4 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=11
 XPD5 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 XPD6 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 
+* node-X capacitors, equal on both gates, top plate on the node
+XCXU XUP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCXD XDN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
 * sleep pulls: the mirrors stop at once, then XDN reaches OUT about as fast as XUP
 * leaves it, so neither half drives OUT alone
 XSU XUP BIAS_ENB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
