@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture flow mismatch crossings model-sweeps response-picture clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture flow mismatch crossings model-sweeps response-picture loop-views clean
 
 all: sequencer
 
@@ -64,6 +64,7 @@ SAMPLES ?= 300
 JOBS ?= 2
 MISMATCH_CSV ?= doc/mismatch.csv
 CROSSINGS_CSV ?= doc/crossings.csv
+LOOP_VIEWS_CSV ?= doc/loop_views.csv
 ONLY ?=
 
 mismatch: sequencer layout $(PYTHON)
@@ -74,6 +75,13 @@ mismatch: sequencer layout $(PYTHON)
 
 crossings: sequencer layout $(PYTHON)
 	$(PYTHON) benches/crossings.py --jobs $(JOBS) --out $(CROSSINGS_CSV) $(if $(ONLY),--only $(ONLY))
+
+# the loop bench on the core's schematic and on its extracted layout, every corner and load
+loop-views: sequencer layout $(PYTHON)
+	rm -rf build/loop-views
+	-signoff sim signoff/sievra.toml loop --schematic -j $(JOBS) --out build/loop-views/schematic
+	-signoff sim signoff/sievra.toml loop -j $(JOBS) --out build/loop-views/extracted
+	$(PYTHON) benches/loop_views.py build/loop-views/schematic build/loop-views/extracted --out $(LOOP_VIEWS_CSV)
 
 # the model bench at tt, then the model's sweeps from its fitted card
 model-sweeps: sequencer layout $(PYTHON)

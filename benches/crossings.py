@@ -3,7 +3,6 @@
 import argparse
 import csv
 import pathlib
-import re
 import subprocess
 import sys
 import tomllib
@@ -66,28 +65,6 @@ def add_row_limits(limits, path):
         limits.setdefault(row["figure"], []).append((row["name"], text))
 
 
-def run_load(folder):
-    """Load of one run, from the parameters that signoff wrote into its deck."""
-    path = folder / "run.sp"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such deck") from None
-    values = {}
-    for name in ("rload", "cload"):
-        found = re.findall(rf"^\.param {name}=(\S+)$", text, re.MULTILINE)
-        if found:
-            values[name] = found[-1]
-
-    # a block bench such as gm drives no element at all
-    if not values:
-        return "no load"
-    for name in ("rload", "cload"):
-        if name not in values:
-            raise ValueError(f"{path}: no {name} parameter")
-    return f"rload={values['rload']} cload={values['cload']}"
-
-
 def collect(spec_folder, label, bench, limits):
     """Rows of the record for every run of one bench, and the netlists that they used."""
     folders = sorted(path for path in (spec_folder / bench).glob("*") if path.is_dir())
@@ -99,7 +76,7 @@ def collect(spec_folder, label, bench, limits):
         figures = measure.read_figures(*logs)
         if not figures:
             raise ValueError(f"{folder}: no figures")
-        load = run_load(folder)
+        load = measure.run_load(folder)
         for name, value in figures.items():
             matched = limits.get(f"{bench}.{name}", [])
             rows.append([label, bench, load, name, f"{value:.6g}",

@@ -59,9 +59,11 @@ XSPP 2P_21 BIAS_ENB_H VREF VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=
 XSNN 2N_21 BIAS_EN_H OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 XSNP 2N_21 BIAS_ENB_H OUT VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
 
-* lead capacitors across R2, 0.24 pF: a larger one puts the R2 CF pole under 6 MHz
-* and costs bandwidth at ss_cold, a smaller one leaves ff_hot short of phase margin
-XCFP VIP VREF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCFN VIN OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* lead capacitors across R2, 0.2 pF
+* R2 CF is also the closed-loop pole, so a lead capacitor buys phase dearly: 0.24 pF took
+* 15% of the bandwidth at ss_hot, 500 ohm, 10 pF for 3.5 degrees at ff_hot, which the
+* node-X network of the follower gives for less
+XCFP VIP VREF sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCFN VIN OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends sievra_feedback

@@ -2,12 +2,15 @@
 
 .subckt sievra_follower VDDH VSS XUP XMID XDN OUT BIAS_EN_H BIAS_ENB_H
 
-* level-shift diodes, a third of the output devices, carry the 20 uA standing current
+* level-shift diodes carry the 20 uA standing current
+* At 85% of a pull unit they set 3.5 times their current in the pulls (180 uA at tt), which
+* puts the follower's pole at 30 pF out of the loop's band and raises its gain into
+* 500 ohm, and so the crossover at ss_hot; 80% would take quiescent power over 1.8 mW
 * the pfet diode shares the pull-down well on OUT, so asleep its drain junction cannot pull XDN low
-XDU1 XUP XUP XMID VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
-XDU2 XUP XUP XMID VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=29 as=29 pd=206 ps=206
-XDD1 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
-XDD2 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+XDU1 XUP XUP XMID VSS sky130_fd_pr__nfet_05v0_nvt w=85 l=0.9 nf=5 ad=24.65 as=24.65 pd=176 ps=176
+XDU2 XUP XUP XMID VSS sky130_fd_pr__nfet_05v0_nvt w=85 l=0.9 nf=5 ad=24.65 as=24.65 pd=176 ps=176
+XDD1 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=340 l=0.5 nf=20 ad=98.6 as=98.6 pd=692 ps=692
+XDD2 XDN XDN XMID OUT sky130_fd_pr__pfet_g5v0d10v5 w=340 l=0.5 nf=20 ad=98.6 as=98.6 pd=692 ps=692
 
 * native pull-up, 600 um in 100 um units for 2 mA peak
 * body on VSS, so V_GS(2 mA) reaches 0.74 V with OUT at 3.25 V (hd2 bench, ss_cold, 500 ohm)
@@ -28,9 +31,21 @@ XPD4 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=11
 XPD5 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 XPD6 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 
-* node-X capacitors, equal on both gates, top plate on the node
-XCXU XUP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCXD XDN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* node-X compensation, equal on both gates: 0.3 pF through 19 kohm to VSS
+* The capacitance sets the crossover with the devices' own, chosen against ff_hot,
+* 1.5 kohm, 30 pF and an element of C0 30 pF; the resistor's zero near 28 MHz returns
+* some phase at the crossover, which lets the capacitor be smaller and keeps loop gain
+* at 4 MHz for HD2 (loop and hd2 benches, schematic)
+XRXU1 XUP CXU1 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXU2 CXU1 CXU2 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXU3 CXU2 CXU3 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXU4 CXU3 CXU4 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXD1 XDN CXD1 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXD2 CXD1 CXD2 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXD3 CXD2 CXD3 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXD4 CXD3 CXD4 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XCXU CXU4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCXD CXD4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * sleep pulls: the mirrors stop at once, then XDN reaches OUT about as fast as XUP
 * leaves it, so neither half drives OUT alone

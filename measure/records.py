@@ -71,3 +71,25 @@ def netlist_views(*folders):
     if schematic:
         parts.append(" ".join(sorted(schematic)) + " as schematics")
     return ", ".join(parts)
+
+
+def run_load(folder):
+    """Load of one run, from the parameters that signoff wrote into its deck."""
+    path = Path(folder) / "run.sp"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such deck") from None
+    values = {}
+    for name in ("rload", "cload"):
+        found = re.findall(rf"^\.param {name}=(\S+)$", text, re.MULTILINE)
+        if found:
+            values[name] = found[-1]
+
+    # a block bench such as gm drives no element at all
+    if not values:
+        return "no load"
+    for name in ("rload", "cload"):
+        if name not in values:
+            raise ValueError(f"{path}: no {name} parameter")
+    return f"rload={values['rload']} cload={values['cload']}"

@@ -234,3 +234,20 @@ def test_crossing_plan():
     assert len(names) == len(set(names)) == 4 * 7 + 4
     assert "ff_hot_lowsupply:loop" in names and "tt:transmit:dac_at_ground" in names
     assert "ss_cold_rclow:por" in names
+
+
+# run_load
+
+def test_run_load_reads_the_last_parameters(tmp_path):
+    (tmp_path / "run.sp").write_text(".param rload=1000\n.param cload=20p\n.param rload=500.0\n")
+    assert measure.run_load(tmp_path) == "rload=500.0 cload=20p"
+    (tmp_path / "run.sp").write_text(".param vdd=1.8\n")
+    assert measure.run_load(tmp_path) == "no load"
+
+
+def test_run_load_rejects(tmp_path):
+    with pytest.raises(ValueError, match="no such deck"):
+        measure.run_load(tmp_path)
+    (tmp_path / "run.sp").write_text(".param cload=20p\n")
+    with pytest.raises(ValueError, match="no rload parameter"):
+        measure.run_load(tmp_path)
