@@ -1,36 +1,39 @@
 #!/usr/bin/env python3
 import argparse
+from collections import namedtuple
 from pathlib import Path
 
 import gdstk
 
-# device groups: finger width, length and fingers of one unit (sievra_tia, sievra_follower, sievra_feedback)
-SIZES = {
-    "pull_down": (20, 0.5, 20),      # XPD1 to XPD6, pfet_g5v0d10v5 in the well on OUT
+# finger width, length and fingers of one drawn unit (sievra_tia, sievra_follower, sievra_feedback)
+DEVICES = {
+    "pull_down": (20, 0.5, 20),        # XPD1 to XPD6, pfet_g5v0d10v5 in the well on OUT
     "pull_down_diode": (20, 0.5, 20),  # XDD1, XDD2
-    "pull_up": (20, 0.9, 5),         # XPU1 to XPU6, nfet_05v0_nvt
-    "pull_up_diode": (20, 0.9, 5),   # XDU1, XDU2
-    "sleep_down": (4, 1, 1),         # XSD
-    "sleep_mid": (4, 1, 1),          # XSM
-    "sleep_up": (0.42, 20, 1),       # XSU
-    "top_mirror": (10, 2, 5),        # XTD, XTO: fingers per side in each of two rows
-    "bottom_mirror": (10, 2, 5),     # XBD, XBO
-    "replica_source": (10, 4, 1),    # XRS
-    "replica_n": (10, 0.5, 1),       # XRN
-    "replica_p": (10, 0.5, 2),       # XRP
-    "replica_diode": (3, 1, 1),      # XRB
-    "common_gate_n": (10, 0.5, 2),   # XCGN
-    "common_gate_p": (10, 0.5, 4),   # XCGP
-    "cascode": (10, 1, 2),           # XCAS
-    "switch_n": (10, 0.5, 2),        # XSPN, XSNN
-    "switch_p": (10, 0.5, 4),        # XSPP, XSNP
+    "pull_up": (20, 0.9, 5),           # XPU1 to XPU6, nfet_05v0_nvt
+    "pull_up_diode": (20, 0.9, 5),     # XDU1, XDU2
+    "sleep_down": (4, 1, 1),           # XSD
+    "sleep_mid": (4, 1, 1),            # XSM
+    "sleep_up": (0.42, 20, 1),         # XSU
+    "top_mirror": (10, 2, 5),          # XTD, XTO: fingers of each side in each of two rows
+    "bottom_mirror": (10, 2, 5),       # XBD, XBO
+    "replica_source": (10, 4, 1),      # XRS
+    "replica_n": (10, 0.5, 1),         # XRN
+    "replica_p": (10, 0.5, 2),         # XRP
+    "replica_diode": (3, 1, 1),        # XRB
+    "common_gate_n": (10, 0.5, 2),     # XCGN
+    "common_gate_p": (10, 0.5, 4),     # XCGP
+    "cascode": (10, 1, 2),             # XCAS
+    "switch_n": (10, 0.5, 2),          # XSPN, XSNN
+    "switch_p": (10, 0.5, 4),          # XSPP, XSNP
 }
-PULL_UNITS = 6        # XPU and XPD units, with two diodes among each
-R1_UNITS = 2
-R2_UNITS = 21
-RES_W = 2.85
-RES_L = 40.5
-CAP_SIDE = 11.0
+PULL_UNITS = 6           # XPU and XPD units of each follower half
+DIODE_UNITS = 2          # XDU and XDD units, spread among the pulls
+R1_UNITS = 2             # res_high_po units of R1 on each side
+R2_UNITS = 21            # and of R2
+RESISTOR = (2.85, 40.5)  # unit body width and length
+LEAD_CAP = 11.0          # XCFP, XCFN side
+NODE_CAP = (12.0, 1)     # XCXU, XCXD: side, and units on each node
+RAIL_BAND = 3.0          # height of the follower's OUT, VSS and VDDH bands
 
 GRID = 0.005
 
@@ -52,12 +55,25 @@ KINDS = {
     "nfet_05v0_nvt": dict(p=False, hv=True, lvtn=True),
 }
 
+RAILS = ("OUT", "VSS", "VDDH")
+
 SD = 0.29          # source/drain diffusion between gates
 STRIP = 0.26       # metal1 on each source/drain
+TRUNK = 1.0        # metal1 that carries a unit's collected strips to their band
+BAND = 1.0
 BAND_GAP = 0.5
 GATE_BAND = 0.8
+SD_CLEAR = 1.3     # device top to its first band, room for the collector
+COLLECT = 0.8      # device top to the top of a collector
+GATE_CLEAR = 1.3   # device bottom to its first gate band
 RING_GAP = 1.0
+GUARD_GAP = 1.5    # between the rings of one group
+LEVEL_GAP = 1.0    # ring to a band outside it
 TAP = 0.29
+GROUP_GAP = 3.0
+TRACK_GAP = 0.6
+
+Unit = namedtuple("Unit", "name kind width length nets gate tie")
 
 
 def snap(value):
@@ -70,10 +86,14 @@ class Layout:
         self.cell = self.lib.new_cell(name)
         self.pieces = {}
         self.tracks = {}
+        self.mirror = None  # twice the axis of a group drawn upside down
+
+    def y(self, value):
+        return value if self.mirror is None else self.mirror - value
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        y0, y1 = sorted((snap(self.y(y0)), snap(self.y(y1))))
         if x1 - x0 <= 0 or y1 - y0 <= 0:
             raise ValueError(f"empty {layer} rectangle at {x0}, {y0}")
         layer, datatype = LAYERS[layer]
@@ -102,11 +122,46 @@ class Layout:
         self.cuts("via3", x0 + 0.09, y0 + 0.09, x1 - 0.09, y1 - 0.09, 0.2, 0.2)
 
     def piece(self, net, x0, y0, x1, y1):
-        # a met2 band that is carried to the net's track in the channel
-        self.pieces.setdefault(net, []).append((x0, y0, x1, y1))
+        # metal2 that the channel carries to the net's track
+        y0, y1 = sorted((snap(self.y(y0)), snap(self.y(y1))))
+        self.pieces.setdefault(net, []).append((snap(x0), y0, snap(x1), y1))
+
+    def band(self, net, x0, y0, x1, y1):
+        self.rect("met2", x0, y0, x1, y1)
+        self.piece(net, x0, y0, x1, y1)
 
 
-def diff_contacts(lay, xc, y0, y1, metal_top):
+def place(lay, draw, y, flip=False):
+    """Draw with its lowest edge at y, upside down if flip; returns the box and what draw returned."""
+    scratch = Layout("scratch")
+    box, _ = draw(scratch, 0.0)
+    shift = y - box[1]
+    if flip:
+        lay.mirror = snap(2 * y + box[3] - box[1])
+    box, found = draw(lay, shift)
+    lay.mirror = None
+    if flip:
+        box = (box[0], y, box[2], y + box[3] - box[1])
+    return box, found
+
+
+# devices
+
+def unit_width(unit):
+    fingers = len(unit.nets) - 1
+    return fingers * unit.length + (fingers + 1) * SD
+
+
+def unit_gap(a, b):
+    hv_n = [KINDS[u.kind]["hv"] and not KINDS[u.kind]["p"] for u in (a, b)]
+    return 1.2 if any(hv_n) else 0.6
+
+
+def strip_centres(unit, x):
+    return [x + SD / 2 + k * (unit.length + SD) for k in range(len(unit.nets))]
+
+
+def diff_contacts(lay, xc, y0, y1):
     count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
     first = snap((y0 + y1) / 2 - (count - 1) * 0.34 / 2 - 0.085)
     for k in range(count):
@@ -115,20 +170,14 @@ def diff_contacts(lay, xc, y0, y1, metal_top):
     ly1 = max(first + (count - 1) * 0.34 + 0.25, (y0 + y1) / 2 + 0.2)
     lay.rect("li", xc - 0.085, ly0, xc + 0.085, ly1)
     lay.cuts("mcon", xc - 0.085, max(ly0, y0 + 0.06), xc + 0.085, ly1, 0.17, 0.19)
-    lay.rect("met1", xc - STRIP / 2, y0, xc + STRIP / 2, metal_top)
 
 
-def unit_width(unit):
-    _, _, _, length, nets, _ = unit
-    fingers = len(nets) - 1
-    return fingers * length + (fingers + 1) * SD
-
-
-def draw_unit(lay, unit, x, y, height, bands):
-    name, kind, wf, length, nets, gate = unit
-    spec = KINDS[kind]
-    fingers = len(nets) - 1
+def draw_device(lay, unit, x, y, metal):
+    """Diffusion, gates and contacts; metal gives each strip's metal1 span and whether it meets the gate."""
+    spec = KINDS[unit.kind]
+    fingers = len(unit.nets) - 1
     width = unit_width(unit)
+    wf = unit.width
     lay.rect("diff", x, y, x + width, y + wf)
     if spec["hv"] and not spec["p"]:
         lay.rect("hvntm", x - 0.185, y - 0.185, x + width + 0.185, y + wf + 0.185)
@@ -137,155 +186,638 @@ def draw_unit(lay, unit, x, y, height, bands):
 
     # gates and the poly bar below them
     for k in range(fingers):
-        gx = x + SD + k * (length + SD)
-        lay.rect("poly", gx, y - 0.44, gx + length, y + wf + 0.25)
+        gx = x + SD + k * (unit.length + SD)
+        lay.rect("poly", gx, y - 0.44, gx + unit.length, y + wf + 0.25)
     lay.rect("poly", x + SD, y - 0.81, x + width - SD, y - 0.44)
     lay.rect("npc", x + SD, y - 0.81, x + width - SD, y - 0.44)
-    first = x + SD + length / 2
-    last = x + width - SD - length / 2
+    first = x + SD + unit.length / 2
+    last = x + width - SD - unit.length / 2
     for k in range(fingers):
-        gc = x + SD + k * (length + SD) + length / 2
+        gc = first + k * (unit.length + SD)
         lay.rect("licon", gc - 0.085, y - 0.71, gc + 0.085, y - 0.54)
         lay.rect("mcon", gc - 0.085, y - 0.71, gc + 0.085, y - 0.54)
     lay.rect("li", first - 0.165, y - 0.79, last + 0.165, y - 0.46)
-    lay.rect("met1", first - 0.145, y - 0.79, last + 0.145, y - 0.46)
 
-    # gate stub down to its band
-    gy0, gy1 = bands[("gate", gate)]
-    xm = x + width / 2
-    lay.rect("met1", xm - 0.25, gy0, xm + 0.25, y - 0.46)
-    lay.via1(xm - 0.25, gy0, xm + 0.25, gy1)
-
-    # source/drain strips up to their bands
-    for k, net in enumerate(nets):
-        xc = x + SD / 2 + k * (length + SD)
-        by0, by1 = bands[("sd", net)]
-        diff_contacts(lay, xc, y, y + wf, y + max(wf, height))
-        lay.via1(xc - STRIP / 2, by0, xc + STRIP / 2, by1)
+    # the gate's metal1 bar reaches every strip tied to the gate
+    bar0, bar1 = first - 0.145, last + 0.145
+    for xc, (m0, m1, tied) in zip(strip_centres(unit, x), metal):
+        diff_contacts(lay, xc, y, y + wf)
+        lay.rect("met1", xc - STRIP / 2, m0, xc + STRIP / 2, m1)
+        if tied:
+            bar0, bar1 = min(bar0, xc - STRIP / 2), max(bar1, xc + STRIP / 2)
+    lay.rect("met1", bar0, y - 0.79, bar1, y - 0.46)
 
 
-def unit_gap(a, b):
-    hv_n = [KINDS[u[1]]["hv"] and not KINDS[u[1]]["p"] for u in (a, b)]
-    return 1.2 if any(hv_n) else 0.6
+# rows: gate bands below the devices, source/drain bands above, each band
+# only as far right as its last unit, so that it extends left to the channel
+# without crossing any other net's metal
+
+class Row:
+    def __init__(self, units, x, outer=(), rail_band=BAND, hug=False):
+        self.units = units
+        self.xs = []
+        cursor = x
+        for i, unit in enumerate(units):
+            if i:
+                cursor += unit_gap(units[i - 1], unit)
+            self.xs.append(cursor)
+            cursor += unit_width(unit)
+        self.x0, self.x1 = x, cursor
+        self.wf = max(u.width for u in units)
+        self.kind = units[0].kind
+
+        # risers up to the source/drain bands, stubs down to the gate bands; a
+        # strip of a net that has a gate band here goes down to it where it
+        # clears its own unit's gate contact
+        self.up = []
+        self.down = []
+        self.collectors = []
+        self.falling = set()
+        gates = {u.gate for u in units if not u.tie}
+        for unit, ux in zip(units, self.xs):
+            centres = strip_centres(unit, ux)
+            xm = ux + unit_width(unit) / 2
+            keep = [(ux + SD + unit.length / 2 - 0.145 - 0.14, ux + unit_width(unit) - SD - unit.length / 2 + 0.145 + 0.14),
+                    (xm - 0.25 - 0.14, xm + 0.25 + 0.14)]
+            rising = []
+            for xc, net in zip(centres, unit.nets):
+                if not unit.tie and net == unit.gate:
+                    continue
+                clear = all(xc + STRIP / 2 < k0 or xc - STRIP / 2 > k1 for k0, k1 in keep)
+                if not unit.tie and net in gates and clear:
+                    self.down.append((net, xc - STRIP / 2, xc + STRIP / 2))
+                    self.falling.add(xc)
+                else:
+                    rising.append((xc, net))
+            if len({net for _, net in rising}) == 1 and len(rising) > 1:
+                half = min(TRUNK, unit_width(unit)) / 2
+                self.up.append((rising[0][1], xm - half, xm + half))
+                self.collectors.append((rising[0][0] - STRIP / 2, rising[-1][0] + STRIP / 2))
+            else:
+                self.up += [(net, xc - STRIP / 2, xc + STRIP / 2) for xc, net in rising]
+            if not unit.tie:
+                self.down.append((unit.gate, xm - 0.25, xm + 0.25))
+
+        def levels(risers, height, beyond):
+            reach = {}
+            for net, _, hi in risers:
+                reach[net] = max(reach.get(net, hi), hi)
+            order = sorted(reach, key=lambda n: (n not in RAILS, reach[n], n))
+            return ([(n, height(n), reach[n]) for n in order if not beyond(n)],
+                    [(n, height(n), reach[n]) for n in order if beyond(n)])
+
+        # a group that hugs its row keeps every source/drain band beyond its rings
+        self.sd_inner, self.sd_outer = levels(self.up, lambda n: rail_band if n in RAILS else BAND,
+                                              lambda n: hug or n in outer)
+        self.gate_inner, self.gate_outer = levels(self.down, lambda n: GATE_BAND, lambda n: n in outer)
+
+    @staticmethod
+    def depth(levels):
+        return sum(h for _, h, _ in levels) + BAND_GAP * max(0, len(levels) - 1)
+
+    def below(self):
+        return GATE_CLEAR + self.depth(self.gate_inner)
+
+    def above(self):
+        if not self.sd_inner:
+            return self.wf + COLLECT + 0.5
+        return self.wf + SD_CLEAR + self.depth(self.sd_inner)
+
+    def draw(self, lay, y, sd_outer_at=None, gate_outer_at=None):
+        """Devices with their diffusion from y; outer bands start at the given heights. Returns band boxes."""
+        bands = {}
+
+        def stack(levels, start, upward):
+            cursor = start
+            for net, height, reach in levels:
+                b0, b1 = (cursor, cursor + height) if upward else (cursor - height, cursor)
+                bands[(upward, net)] = (b0, b1, reach)
+                cursor = (b1 + BAND_GAP) if upward else (b0 - BAND_GAP)
+
+        stack(self.sd_inner, y + self.wf + SD_CLEAR, True)
+        stack(self.gate_inner, y - GATE_CLEAR, False)
+        if self.sd_outer:
+            stack(self.sd_outer, sd_outer_at, True)
+        if self.gate_outer:
+            stack(self.gate_outer, gate_outer_at, False)
+
+        collect0 = y + self.wf + COLLECT - 0.5
+        collect1 = y + self.wf + COLLECT
+        for unit, ux in zip(self.units, self.xs):
+            metal = []
+            for xc, net in zip(strip_centres(unit, ux), unit.nets):
+                low = y - 0.79 if net == unit.gate else y
+                if xc in self.falling:
+                    low, high = bands[(False, net)][0], y + unit.width
+                elif not unit.tie and net == unit.gate:
+                    high = y + unit.width
+                elif any(c0 <= xc <= c1 for c0, c1 in self.collectors):
+                    high = collect1
+                else:
+                    high = bands[(True, net)][1]
+                metal.append((low, high, net == unit.gate))
+            draw_device(lay, unit, ux, y, metal)
+        for c0, c1 in self.collectors:
+            lay.rect("met1", c0, collect0, c1, collect1)
+
+        for net, lo, hi in self.up:
+            b0, b1, _ = bands[(True, net)]
+            if hi - lo > STRIP + 0.01:
+                lay.rect("met1", lo, collect0, hi, b1)
+            lay.via1(lo, b0, hi, b1)
+        for net, lo, hi in self.down:
+            b0, b1, _ = bands[(False, net)]
+            if hi - lo > STRIP + 0.01:
+                lay.rect("met1", lo, b0, hi, y - 0.46)
+            lay.via1(lo, b0, hi, b1)
+
+        implant = "psdm" if KINDS[self.kind]["p"] else "nsdm"
+        lay.rect(implant, self.x0 - 0.125, y - 0.125, self.x1 + 0.125, y + self.wf + 0.125)
+        for (_, net), (b0, b1, reach) in bands.items():
+            lay.band(net, self.x0, b0, reach + 0.1, b1)
+        return bands
+
+    def crossings(self, upward):
+        """x-ranges of the metal1 that crosses the rings to the bands beyond them."""
+        risers, levels = (self.up, self.sd_outer) if upward else (self.down, self.gate_outer)
+        beyond = {net for net, _, _ in levels}
+        return [(lo, hi) for net, lo, hi in risers if net in beyond]
 
 
-def draw_row(lay, units, x, y, ring_net=None):
-    """Draw one row of units with its bands; returns the row's bounding box."""
-    height = max(u[2] for u in units)
-    sd_nets = []
-    gate_nets = []
-    for u in units:
-        for net in u[4]:
-            if net not in sd_nets:
-                sd_nets.append(net)
-        if u[5] not in gate_nets:
-            gate_nets.append(u[5])
-    if ring_net and ring_net not in sd_nets:
-        sd_nets.append(ring_net)
+# rings: "ntap" is an n+ tap in a well that fills the ring, "ptap" a p+ tap on
+# the substrate, "nwell" an n+ tap in a well of its own around the ring
 
-    bands = {}
-    count = len(sd_nets)
-    height = max(height, count * 0.6 + (count - 1) * BAND_GAP)
-    band = (height - (count - 1) * BAND_GAP) / count
-    for k, net in enumerate(sd_nets):
-        b0 = y + k * (band + BAND_GAP)
-        bands[("sd", net)] = (b0, b0 + band)
-    for k, net in enumerate(gate_nets):
-        b1 = y - 1.3 - k * (GATE_BAND + BAND_GAP)
-        bands[("gate", net)] = (b1 - GATE_BAND, b1)
-
-    cursor = x
-    for i, u in enumerate(units):
-        if i:
-            cursor += unit_gap(units[i - 1], u)
-        draw_unit(lay, u, cursor, y, height, bands)
-        cursor += unit_width(u)
-
-    implant = "psdm" if KINDS[units[0][1]]["p"] else "nsdm"
-    lay.rect(implant, x - 0.125, y - 0.125, cursor + 0.125, y + max(u[2] for u in units) + 0.125)
-
-    for (_, net), (b0, b1) in bands.items():
-        lay.rect("met2", x, b0, cursor, b1)
-        lay.piece(net, x, b0, cursor, b1)
-    bottom = min(b0 for b0, _ in bands.values())
-    return (x, bottom, cursor, y + height + 0.25)
+def well_margin(hv):
+    return 0.33 if hv else 0.18
 
 
-def draw_ring(lay, box, net, kind_p, hv, splits=()):
-    """Tap ring around box, with a tap across at each split; an n-tap ring sits in its own n-well."""
+def draw_ring(lay, box, net, kind, hv, splits=(), gaps=((), ())):
+    """Tap ring around box, with a tap across at each split; gaps are x-ranges where metal1 crosses the bottom and top."""
     x0, y0, x1, y1 = box
-    x0 -= RING_GAP + TAP
-    y0 -= RING_GAP + TAP
-    x1 += RING_GAP + TAP
-    y1 += RING_GAP + TAP
-    implant = "nsdm" if kind_p else "psdm"
-    sides = [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1),
-             (x0, y0 + TAP, x0 + TAP, y1 - TAP), (x1 - TAP, y0 + TAP, x1, y1 - TAP)]
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    bottom = (x0, y0, x1, y0 + TAP)
+    top = (x0, y1 - TAP, x1, y1)
+    sides = [(x0, y0 + TAP, x0 + TAP, y1 - TAP), (x1 - TAP, y0 + TAP, x1, y1 - TAP)]
     across = [(x0 + TAP, ys - TAP / 2, x1 - TAP, ys + TAP / 2) for ys in splits]
-    for k, (sx0, sy0, sx1, sy1) in enumerate(sides + across):
+    for k, (sx0, sy0, sx1, sy1) in enumerate([bottom, top] + sides + across):
         lay.rect("tap", sx0, sy0, sx1, sy1)
         lay.rect("li", sx0 - 0.02, sy0 - 0.02, sx1 + 0.02, sy1 + 0.02)
-        lay.rect("met1", sx0, sy0, sx1, sy1)
         # cuts stay clear of the corners, where the sides meet
         if k < 2:
-            sx0, sx1 = sx0 + 0.3, sx1 - 0.3
+            cx0, cx1, cy0, cy1 = sx0 + 0.3, sx1 - 0.3, sy0, sy1
         elif k < 4:
-            sy0, sy1 = sy0 + 0.3, sy1 - 0.3
+            cx0, cx1, cy0, cy1 = sx0, sx1, sy0 + 0.3, sy1 - 0.3
         else:
-            sx0, sx1 = sx0 + 0.5, sx1 - 0.5
-        lay.cuts("licon", sx0 + 0.06, sy0 + 0.06, sx1 - 0.06, sy1 - 0.06, 0.17, 0.17)
-        lay.cuts("mcon", sx0 + 0.06, sy0 + 0.06, sx1 - 0.06, sy1 - 0.06, 0.17, 0.19)
+            cx0, cx1, cy0, cy1 = sx0 + 0.5, sx1 - 0.5, sy0, sy1
+        lay.cuts("licon", cx0 + 0.06, cy0 + 0.06, cx1 - 0.06, cy1 - 0.06, 0.17, 0.17)
+        # metal1 in segments between the wires that cross the side
+        segments = [(sx0, sx1)]
+        if k < 2:
+            for g0, g1 in sorted(gaps[k]):
+                last0, last1 = segments.pop()
+                segments += [(last0, g0 - 0.14), (g1 + 0.14, last1)]
+        for m0, m1 in segments:
+            if k < 2 and m1 - m0 < 0.5:
+                continue
+            lay.rect("met1", m0, sy0, m1, sy1)
+            c0, c1 = max(m0, cx0), min(m1, cx1)
+            if c1 - c0 > 0.3:
+                lay.cuts("mcon", c0 + 0.06, cy0 + 0.06, c1 - 0.06, cy1 - 0.06, 0.17, 0.19)
     lay.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP + 0.125)
     lay.rect(implant, x0 - 0.125, y1 - TAP - 0.125, x1 + 0.125, y1 + 0.125)
     lay.rect(implant, x0 - 0.125, y0 + TAP + 0.125, x0 + TAP + 0.125, y1 - TAP - 0.125)
     lay.rect(implant, x1 - TAP - 0.125, y0 + TAP + 0.125, x1 + 0.125, y1 - TAP - 0.125)
     for ax0, ay0, ax1, ay1 in across:
         lay.rect(implant, ax0, ay0 - 0.125, ax1, ay1 + 0.125)
-    outer = 0.33 if hv else 0.18
-    if kind_p:
+
+    outer = well_margin(hv)
+    if kind == "ntap":
         lay.rect("nwell", x0 - outer, y0 - outer, x1 + outer, y1 + outer)
-    if hv:
-        lay.rect("hvi", x0 - outer, y0 - outer, x1 + outer, y1 + outer)
+    elif kind == "nwell":
+        lay.rect("nwell", x0 - outer, y0 - outer, x1 + outer, y0 + TAP + outer)
+        lay.rect("nwell", x0 - outer, y1 - TAP - outer, x1 + outer, y1 + outer)
+        lay.rect("nwell", x0 - outer, y0 + TAP + outer, x0 + TAP + outer, y1 - TAP - outer)
+        lay.rect("nwell", x1 - TAP - outer, y0 + TAP + outer, x1 + outer, y1 - TAP - outer)
 
-    # tie the ring to its band where the band crosses the left side
+    # tie the ring to a band of its net where the band crosses the left side
+    tied = False
     for px0, py0, px1, py1 in lay.pieces.get(net, []):
-        if py0 >= y0 and py1 <= y1:
-            lay.via1(x0, py0, x0 + TAP, py1)
-    return (x0 - outer, y0 - outer, x1 + outer, y1 + outer)
+        ly0, ly1 = sorted((lay.y(py0), lay.y(py1)))
+        if ly0 >= y0 + TAP and ly1 <= y1 - TAP and px0 > x0:
+            lay.via1(x0, ly0, x0 + TAP, ly1)
+            tied = True
+    return tied
 
 
-def draw_group(lay, rows, x, y, ring_net, kind_p, hv):
-    """Stack rows inside one ring; returns the outer box."""
-    boxes = []
+def ring_outline(box, kind, hv):
+    margin = well_margin(hv) if kind in ("ntap", "nwell") else 0.125
+    x0, y0, x1, y1 = box
+    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def draw_group(lay, rows, x, y, rings, outer=(), rail_band=BAND, hug=False):
+    """Rows stacked inside rings (innermost first); single-row groups may keep outer nets beyond the rings."""
+    hv = any(KINDS[u.kind]["hv"] for units in rows for u in units)
+    plans = [Row(units, x, outer, rail_band, hug) for units in rows]
+    if (outer or hug) and len(plans) > 1:
+        raise ValueError("outer bands need a group of one row")
+    first, last = plans[0], plans[-1]
+
+    ring_depth = RING_GAP + TAP + (len(rings) - 1) * (GUARD_GAP + TAP)
+    outline = ring_outline((0, 0, 0, 0), rings[-1][1], hv)[2]
+    gate_outer = Row.depth(first.gate_outer)
+    reach = ring_depth + outline + (LEVEL_GAP + gate_outer if first.gate_outer else 0)
+
+    # rows from the bottom, a tap across between them
+    cursor = y + reach
     splits = []
-    cursor = y
-    for units in rows:
-        if boxes:
+    found = {}
+    spans = []
+    for k, plan in enumerate(plans):
+        if k:
             splits.append(cursor + RING_GAP + TAP / 2)
             cursor += 2 * RING_GAP + TAP
-        gate_nets = {u[5] for u in units}
-        depth = 1.3 + len(gate_nets) * (GATE_BAND + BAND_GAP)
-        box = draw_row(lay, units, x, cursor + depth, ring_net)
+        yd = cursor + plan.below()
+        top = yd + plan.above()
+        spans.append((cursor, top, yd))
+        cursor = top
+
+    inner = (x, spans[0][0], max(p.x1 for p in plans), cursor)
+    boxes = []
+    box = inner
+    for k, (net, kind) in enumerate(rings):
+        gap = RING_GAP if k == 0 else GUARD_GAP
+        box = (box[0] - gap - TAP, box[1] - gap - TAP, box[2] + gap + TAP, box[3] + gap + TAP)
         boxes.append(box)
-        cursor = box[3]
-    inner = (min(b[0] for b in boxes), min(b[1] for b in boxes),
-             max(b[2] for b in boxes), max(b[3] for b in boxes))
-    return draw_ring(lay, inner, ring_net, kind_p, hv, splits)
+    edge = ring_outline(boxes[-1], rings[-1][1], hv)
+
+    for k, (plan, (_, _, yd)) in enumerate(zip(plans, spans)):
+        for (upward, net), band in plan.draw(lay, yd, edge[3] + LEVEL_GAP, edge[1] - LEVEL_GAP).items():
+            found[(k, upward, net)] = band
+
+    gaps = (first.crossings(False), last.crossings(True))
+    for k, ((net, kind), ring) in enumerate(zip(rings, boxes)):
+        tied = draw_ring(lay, ring, net, kind, hv, splits if k == 0 else (), gaps)
+        if not tied:
+            # a short band of the ring's net beside the first row's devices
+            yd = spans[0][2] + 0.5 + 1.5 * k
+            lay.band(net, ring[0] - 0.2, yd, ring[0] + TAP + 0.2, yd + 1.0)
+            lay.via1(ring[0], yd, ring[0] + TAP, yd + 1.0)
+    if hv:
+        lay.rect("hvi", *edge)
+
+    top = max(edge[3], max(b1 for b0, b1, _ in found.values()))
+    bottom = min(edge[1], min(b0 for b0, b1, _ in found.values()))
+    box = (edge[0], bottom, max(edge[2], max(r for _, _, r in found.values())), top)
+    return box, found
 
 
-def draw_channel(lay, x_right, wide=()):
-    """One met3 track per net, left of every group; bands reach it in met2."""
-    nets = sorted(lay.pieces)
+# follower and mirrors
+
+def unit(name, kind, size, source, drain, gate):
+    width, length, fingers = DEVICES[size]
+    nets = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+    return Unit(name, kind, width, length, nets, gate, False)
+
+
+def dummy(kind, size, net):
+    width, length, _ = DEVICES[size]
+    return Unit("dummy", kind, width, length, [net, net], net, True)
+
+
+def spread(count, slots):
+    """Slots for count units among slots, symmetric about the middle."""
+    chosen = set()
+    for i in range(count // 2):
+        k = int((i + 0.5) * slots / count)
+        chosen |= {k, slots - 1 - k}
+    if count % 2:
+        if slots % 2 == 0:
+            raise ValueError(f"{count} units cannot share a centroid in {slots} slots")
+        chosen.add(slots // 2)
+    if len(chosen) != count:
+        raise ValueError(f"cannot spread {count} units in {slots} slots")
+    return sorted(chosen)
+
+
+def follower_row(prefix, diode_prefix, kind, size, diode_size, source, drain, diode_source, gate):
+    """Pull units with the diodes spread among them on one centroid, a dummy at each end."""
+    slots = PULL_UNITS + DIODE_UNITS
+    diodes = spread(DIODE_UNITS, slots)
+    units = [dummy(kind, size, source)]
+    pulls = diode_count = 0
+    for k in range(slots):
+        if k in diodes:
+            diode_count += 1
+            units.append(unit(f"{diode_prefix}{diode_count}", kind, diode_size, diode_source, gate, gate))
+        else:
+            pulls += 1
+            units.append(unit(f"{prefix}{pulls}", kind, size, source, drain, gate))
+    units.append(dummy(kind, size, source))
+    return units
+
+
+def mirror_rows(kind, size, rail, diode, output):
+    """Two rows of half-width fingers, ABBA in each and swapped between them, with dummies."""
+    width, length, fingers = DEVICES[size]
+    rows = []
+    for first, second in ((diode, output), (output, diode)):
+        nets = []
+        for k in range(fingers):
+            nets += [first if k % 2 == 0 else second, rail]
+        nets.append(first if fingers % 2 == 0 else second)
+        mirror = Unit("mirror", kind, width, length, nets, diode, False)
+        rows.append([dummy(kind, size, rail), mirror, dummy(kind, size, rail)])
+    return rows
+
+
+# node-X capacitors: one row of units for each node beside the gate band of
+# its follower half, so that every unit's feed is the same
+
+MIM_OVER = 0.2     # metal3 around the top plate
+MIM_GAP = 2.0      # between units
+FEED = 2.0         # width of a top plate's metal4 feed
+ISLAND = 1.6       # metal3 under the feed between the plate and the band
+
+
+def node_caps(lay, net, x, y):
+    """A row of units from y up, fed from the net's gate band on top of it; drawn upside down for a band below."""
+    side, count = NODE_CAP
+    pitch = side + 2 * MIM_OVER + MIM_GAP
+    right = x + count * pitch - MIM_GAP
+    plate1 = y + 2.0 + side
+    band0 = plate1 + 0.5 + ISLAND
+    lay.rect("met3", x - 3.0, y, right, plate1)
+    for k in range(count):
+        cx = x + MIM_OVER + k * pitch
+        cy = y + 1.0
+        lay.rect("capm", cx, cy, cx + side, cy + side)
+        lay.cuts("via3", cx + 0.4, cy + 0.4, cx + side - 0.4, cy + side - 0.4, 0.2, 0.2)
+        lay.rect("met4", cx + 0.195, cy + 0.195, cx + side - 0.195, cy + side - 0.195)
+
+        # feed across the plate's edge to an island under the band
+        fx = cx + side / 2
+        lay.rect("met4", fx - FEED / 2, cy + side - 0.5, fx + FEED / 2, band0 - 0.1)
+        lay.rect("met3", fx - FEED / 2, plate1 + 0.5, fx + FEED / 2, band0 + GATE_BAND)
+        lay.via3(fx - FEED / 2, plate1 + 0.5, fx + FEED / 2, band0 - 0.1)
+        lay.via2(fx - FEED / 2, band0, fx + FEED / 2, band0 + GATE_BAND)
+    lay.rect("met2", x - 3.0, band0, right, band0 + GATE_BAND)
+
+    # bottom plates to VSS on the left
+    mid = (y + plate1) / 2
+    lay.via2(x - 3.0, mid - 0.5, x - 1.0, mid + 0.5)
+    lay.band("VSS", x - 3.0, mid - 0.5, x - 1.0, mid + 0.5)
+    return (x - 3.0, y, right, band0), None
+
+
+# feedback network
+
+RES_HEAD = 2.08      # contact end of a res_high_po unit
+RES_GAP = 1.2
+RES_CONTACT = 0.19   # width of a contact slot
+RES_PITCH = 0.71     # of the slots across the unit
+LANE = 0.4          # metal2 lane over the heads, room for a via2
+LANE_GAP = 0.2
+
+
+def res_unit(lay, x, y, reach=(0.0, 0.0), marked=True):
+    """One unit from y; its head metal reaches out beyond the poly by reach (bottom, top) for the lanes."""
+    width, length = RESISTOR
+    top = y + 2 * RES_HEAD + length
+    lay.rect("poly", x, y, x + width, top)
+    lay.rect("npc", x - 0.095, y - 0.095, x + width + 0.095, top + 0.095)
+    if marked:
+        lay.rect("polyres", x, y + RES_HEAD, x + width, top - RES_HEAD)
+    slots = max(1, int((width - 2 * 0.265 - RES_CONTACT) / RES_PITCH + 1e-9) + 1)
+    first = x + (width - (slots - 1) * RES_PITCH - RES_CONTACT) / 2
+    for y0, y1 in ((y + 0.08, y + RES_HEAD), (top - RES_HEAD, top - 0.08)):
+        for k in range(slots):
+            lay.rect("licon", first + k * RES_PITCH, y0, first + k * RES_PITCH + RES_CONTACT, y1)
+    for (y0, y1), out in zip(((y, y + RES_HEAD + 0.08), (top - RES_HEAD - 0.08, top)), ((-reach[0], 0), (0, reach[1]))):
+        lay.rect("li", x, y0, x + width, y1)
+        lay.cuts("mcon", x + 0.08, y0 + 0.1, x + width - 0.08, y1 - 0.1, 0.17, 0.19)
+        lay.rect("met1", x + 0.02, y0 + 0.04 + out[0], x + width - 0.02, y1 - 0.04 + out[1])
+    return top
+
+
+def abba(count, start=0):
+    return [start if k % 4 in (0, 3) else 1 - start for k in range(count)]
+
+
+def array_order():
+    """Slots of the array: R1 of both sides ABBA at the centre, R2 ABBA on either side, swapped between them.
+
+    Each slot is (side, stage) with side 0 for the P chain and stage 1 or 2.
+    """
+    middle = [(side, 1) for side in abba(2 * R1_UNITS)]
+    best = None
+    # R2 per side, from the centre outwards, with its odd unit anywhere
+    for start in (0, 1):
+        for at in range(R2_UNITS + 1):
+            run = abba(R2_UNITS - R2_UNITS % 2, start)
+            right = run[:at] + [start] * (R2_UNITS % 2) + run[at:]
+            if sum(1 for s in right if s == 0) + sum(1 for s in right if s == 1) != R2_UNITS:
+                continue
+            left = [1 - s for s in right]
+            slots = [(s, 2) for s in reversed(left)] + middle + [(s, 2) for s in right]
+            if sum(1 for s in slots if s == (0, 2)) != R2_UNITS:
+                continue
+            centre = (len(slots) - 1) / 2
+            error = 0.0
+            for side in (0, 1):
+                for stage in (1, 2):
+                    where = [k - centre for k, s in enumerate(slots) if s == (side, stage)]
+                    error += abs(sum(where) / len(where))
+            if best is None or error < best[0] - 1e-9:
+                best = (error, slots)
+    return best[1]
+
+
+def chain_paths(slots):
+    """Unit slots of each chain in series order: R1 from left to right, then R2 outwards and back."""
+    centre = (len(slots) - 1) / 2
+    paths = []
+    for side in (0, 1):
+        first = [k for k, s in enumerate(slots) if s == (side, 1)]
+        second = [k for k, s in enumerate(slots) if s == (side, 2)]
+        if side == 1:
+            first = first[::-1]
+        end = first[-1]
+        away = 1 if end > centre else -1
+        near = sorted((k for k in second if (k - centre) * away > 0), key=lambda k: abs(k - centre))
+        far = sorted((k for k in second if (k - centre) * away < 0), key=lambda k: -abs(k - centre))
+        paths.append(first + near + far)
+    return paths
+
+
+def lanes(intervals):
+    """Greedy lanes for (x0, x1, key) intervals; returns key -> lane and the lane count."""
+    ends = []
+    found = {}
+    for x0, x1, key in sorted(intervals):
+        for k, end in enumerate(ends):
+            if end < x0 - 0.3:
+                ends[k] = x1
+                found[key] = k
+                break
+        else:
+            found[key] = len(ends)
+            ends.append(x1)
+    return found, len(ends)
+
+
+def res_array(lay, x, y, chains):
+    """Both chains in one array with a dummy at each end; chains name the nodes of each side, one more than its units."""
+    width, length = RESISTOR
+    slots = array_order()
+    paths = chain_paths(slots)
+    pitch = width + RES_GAP
+    x_first = x + pitch
+    count = len(slots)
+
+    # each node is a set of heads, at the bottom (0) or top (1) of its units
+    nodes = []
+    for side, (path, names) in enumerate(zip(paths, chains)):
+        for j, name in enumerate(names):
+            heads = []
+            if j > 0:
+                heads.append((path[j - 1], (j - 1) % 2 == 0))
+            if j < len(path):
+                heads.append((path[j], j % 2 == 1))
+            nodes.append((side, j, name, heads))
+    lane_of = {}
+    lane_count = {}
+    for at_top in (False, True):
+        spans = []
+        for side, j, _, heads in nodes:
+            if heads[0][1] != at_top:
+                continue
+            xs = [x_first + k * pitch for k, _ in heads]
+            spans.append((min(xs), max(xs) + width, (side, j)))
+        found, used = lanes(spans)
+        lane_of.update(found)
+        lane_count[at_top] = used
+    # lanes over each head, the head metal reaching out as far as they need
+    reach = [max(0.0, 0.3 + n * LANE + (n - 1) * LANE_GAP - RES_HEAD) for n in (lane_count[False], lane_count[True])]
+
+    taps = [(name, heads[0]) for _, _, name, heads in nodes if name is not None]
+    below = sorted((t for t in taps if not t[1][1]), key=lambda t: t[1][0])
+    above = sorted((t for t in taps if t[1][1]), key=lambda t: t[1][0])
+    step = 1.5
+    res_y = y + len(below) * step + 1.0 + reach[0]
+    top = res_y + 2 * RES_HEAD + length
+    for k in range(count):
+        res_unit(lay, x_first + k * pitch, res_y, reach)
+    res_unit(lay, x, res_y, reach, marked=False)
+    res_unit(lay, x_first + count * pitch, res_y, reach, marked=False)
+    array_width = (count + 2) * pitch - RES_GAP
+    lay.rect("rpm", x - 0.2, res_y - 0.2, x + array_width + 0.2, top + 0.2)
+
+    def lane(key, at_top):
+        base = (top + reach[1]) if at_top else (res_y - reach[0])
+        if at_top:
+            l1 = base - 0.15 - lane_of[key] * (LANE + LANE_GAP)
+            return l1 - LANE, l1
+        l0 = base + 0.15 + lane_of[key] * (LANE + LANE_GAP)
+        return l0, l0 + LANE
+
+    for side, j, name, heads in nodes:
+        at_top = heads[0][1]
+        l0, l1 = lane((side, j), at_top)
+        xs = [x_first + k * pitch for k, _ in heads]
+        lay.rect("met2", min(xs), l0, max(xs) + width, l1)
+        for hx in xs:
+            lay.via1(hx + 0.2, l0, hx + width - 0.2, l1)
+
+    # chain ends and taps reach their bands in metal3; the band nearest the
+    # array serves the leftmost tap, so that no band passes under another riser
+    tap_lane = {(name, heads[0]): (side, j) for side, j, name, heads in nodes if name is not None}
+    for group, sign in ((below, -1), (above, 1)):
+        for i, (net, (k, at_top)) in enumerate(group):
+            l0, l1 = lane(tap_lane[(net, (k, at_top))], at_top)
+            if sign < 0:
+                b1 = res_y - reach[0] - 1.0 - i * step
+                b0 = b1 - 1.0
+            else:
+                b0 = top + reach[1] + 1.0 + i * step
+                b1 = b0 + 1.0
+            xm = x_first + k * pitch + width / 2
+            lay.via2(xm - 0.5, l0, xm + 0.5, l1)
+            lay.rect("met3", xm - 0.5, min(l0, b0), xm + 0.5, max(l1, b1))
+            lay.via2(xm - 0.5, b0, xm + 0.5, b1)
+            lay.band(net, x, b0, xm + 0.5, b1)
+    box = (x, y, x + array_width, top + reach[1] + 1.0 + len(above) * step)
+    lay.rect("psdm", box[0] - RING_GAP, box[1] - RING_GAP, box[2] + RING_GAP, box[3] + RING_GAP)
+    return box
+
+
+# lead capacitors, each over its own two tracks at the top of the channel,
+# mirror images about the line between the VIP and VIN tracks
+
+def lead_cap(lay, top_net, bottom_net, y, toward):
+    side = LEAD_CAP
+    bx0, _, bx1, _ = lay.tracks[bottom_net]
+    tx0, _, tx1, _ = lay.tracks[top_net]
+    plate = side + 2 * MIM_OVER
+    if toward > 0:
+        px1 = bx1 - 0.6
+        px0 = px1 - plate
+    else:
+        px0 = bx0 + 0.6
+        px1 = px0 + plate
+    cy = y + 1.0
+    lay.rect("met3", px0, y, px1, y + plate + 1.0)
+    lay.rect("met3", bx0, y - 1.0, bx1, y + 0.5)
+    cx = px0 + MIM_OVER
+    lay.rect("capm", cx, cy, cx + side, cy + side)
+    lay.cuts("via3", cx + 0.4, cy + 0.4, cx + side - 0.4, cy + side - 0.4, 0.2, 0.2)
+    lay.rect("met4", cx + 0.195, cy + 0.195, cx + side - 0.195, cy + side - 0.195)
+
+    # top plate across to the end of its own track
+    fy0, fy1 = cy + side / 2 - FEED / 2, cy + side / 2 + FEED / 2
+    if toward > 0:
+        lay.rect("met4", cx + side - 0.5, fy0, tx1, fy1)
+    else:
+        lay.rect("met4", tx0, fy0, cx + 0.5, fy1)
+    lay.rect("met3", tx0, y - 1.0, tx1, fy1)
+    lay.via3(tx0, fy0, tx1, fy1)
+    return (min(px0, tx0), y, max(px1, tx1), y + plate + 1.0)
+
+
+# channel
+
+TRACK_CLASSES = [
+    ("INP", "INN"),
+    ("VREF", "VIP", "VIN", "OUT"),
+    ("VSS", "VDDH"),
+    ("VBP", "VCASN", "BIAS_EN_H", "BIAS_ENB_H", "AREP", "VGP", "VGN", "A", "CN", "TD", "BD"),
+    ("XMID", "XUP", "XDN"),
+]
+WIDE = ("OUT", "VSS", "VDDH", "VREF")
+
+
+def track_order(nets):
+    """Tracks from left to right by net class; nets of no class go with the feedback network."""
+    rank = {}
+    for k, group in enumerate(TRACK_CLASSES):
+        for i, net in enumerate(group):
+            rank[net] = (k, i)
+    return sorted(nets, key=lambda n: (*rank.get(n, (0, len(rank))), n))
+
+
+def draw_channel(lay, x_right, reach=None):
+    """One metal3 track per net left of every group; bands reach it in metal2."""
     x = x_right
-    for net in reversed(nets):
-        width = 3.0 if net in wide else 1.0
-        x -= width + 0.6
+    for net in reversed(track_order(lay.pieces)):
+        width = 3.0 if net in WIDE else 1.0
+        x -= width + TRACK_GAP
         ys = [p[1] for p in lay.pieces[net]] + [p[3] for p in lay.pieces[net]]
-        lay.rect("met3", x, min(ys), x + width, max(ys))
+        y1 = max(ys) if reach is None or net not in reach else reach[net]
+        lay.rect("met3", x, min(ys), x + width, y1)
         for px0, py0, px1, py1 in lay.pieces[net]:
-            lay.rect("met2", x, py0, px0, py1)
+            lay.rect("met2", x, py0, px0 + 0.1, py1)
             lay.via2(x, py0, x + width, py1)
-        lay.tracks[net] = (x, min(ys), x + width, max(ys))
+        lay.tracks[net] = (x, min(ys), x + width, y1)
     return x
 
 
@@ -296,118 +828,6 @@ def label(lay, net, box):
     lay.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=texttype))
 
 
-RES_HEAD = 2.08
-RES_GAP = 1.2
-
-
-def res_unit(lay, x, y, marked=True):
-    top = y + 2 * RES_HEAD + RES_L
-    lay.rect("poly", x, y, x + RES_W, top)
-    lay.rect("npc", x - 0.095, y - 0.095, x + RES_W + 0.095, top + 0.095)
-    if marked:
-        lay.rect("polyres", x, y + RES_HEAD, x + RES_W, top - RES_HEAD)
-    for y0, y1 in ((y + 0.08, y + RES_HEAD), (top - RES_HEAD, top - 0.08)):
-        for offset in (0.265, 0.975, 1.685, 2.395):
-            lay.rect("licon", x + offset, y0, x + offset + 0.19, y1)
-    for y0, y1 in ((y, y + RES_HEAD + 0.08), (top - RES_HEAD - 0.08, top)):
-        lay.rect("li", x, y0, x + RES_W, y1)
-        lay.cuts("mcon", x + 0.08, y0 + 0.1, x + RES_W - 0.08, y1 - 0.1, 0.17, 0.19)
-        lay.rect("met1", x + 0.02, y0 + 0.04, x + RES_W - 0.02, y1 - 0.04)
-    return top
-
-
-def res_array(lay, x, y, chains, dummies=True):
-    """Interleave the chains (ABBA); each chain is a list of node names, one more than its units."""
-    count = sum(len(c) - 1 for c in chains)
-    order = []
-    for k in range(count):
-        order.append(0 if k % 4 in (0, 3) else 1)
-    pitch = RES_W + RES_GAP
-    x_first = x + (pitch if dummies else 0)
-    # bands below and above carry the chain ends
-    lanes = {0: (0.3, 0.9), 1: (1.2, 1.8)}
-    below_count = sum(1 for c in chains for j, net in enumerate(c)
-                      if net is not None and (j == 0 or (j - 1) % 2 == 1))
-    res_y = y + below_count * 1.5 + 1.0
-    top = res_y + 2 * RES_HEAD + RES_L
-    units = [[k for k, c in enumerate(order) if c == side] for side in (0, 1)]
-    for k in range(count):
-        res_unit(lay, x_first + k * pitch, res_y)
-    if dummies:
-        res_unit(lay, x, res_y, marked=False)
-        res_unit(lay, x_first + count * pitch, res_y, marked=False)
-    width = (count + (2 if dummies else 0)) * pitch - RES_GAP
-    lay.rect("rpm", x - 0.2, res_y - 0.2, x + width + 0.2, top + 0.2)
-
-    def head(k, at_top, side):
-        ux = x_first + k * pitch
-        l0, l1 = lanes[side]
-        hy = (top - RES_HEAD - 0.08) if at_top else res_y
-        return ux, hy + l0, ux + RES_W, hy + l1
-
-    def node_at(side, j):
-        """Heads that meet at node j of a chain: (unit, at_top) pairs."""
-        found = []
-        if j > 0:
-            found.append((units[side][j - 1], (j - 1) % 2 == 0))
-        if j < len(units[side]):
-            found.append((units[side][j], j % 2 == 1))
-        return found
-
-    taps = []
-    for side, chain in enumerate(chains):
-        for j, net in enumerate(chain):
-            heads = [head(k, t, side) for k, t in node_at(side, j)]
-            for hx0, hy0, hx1, hy1 in heads:
-                lay.rect("met2", hx0, hy0, hx1, hy1)
-                lay.via1(hx0 + 0.2, hy0, hx1 - 0.2, hy1)
-            if len(heads) == 2:
-                (ax0, ay0, _, ay1), (bx0, _, bx1, _) = heads
-                lay.rect("met2", min(ax0, bx0), ay0, max(ax0, bx0) + RES_W, ay1)
-            if net is not None:
-                taps.append((net, heads[0]))
-    # chain ends and taps reach their bands in metal3
-    below = [t for t in taps if t[1][1] < res_y + RES_HEAD]
-    above = [t for t in taps if t[1][1] >= res_y + RES_HEAD]
-    for group, base, step in ((below, y, 1.5), (above, top + 2.0, 1.5)):
-        for i, (net, (hx0, hy0, hx1, hy1)) in enumerate(group):
-            b0 = base + i * step
-            xm = (hx0 + hx1) / 2
-            lay.via2(xm - 0.5, hy0, xm + 0.5, hy1)
-            lay.rect("met3", xm - 0.5, min(hy0, b0), xm + 0.5, max(hy1, b0 + 1.0))
-            lay.via2(xm - 0.5, b0, xm + 0.5, b0 + 1.0)
-            lay.rect("met2", x, b0, xm + 0.5, b0 + 1.0)
-            lay.piece(net, x, b0, xm + 0.5, b0 + 1.0)
-    box = (x, y, x + width, top + 2.0 + len(above) * 1.5)
-    lay.rect("psdm", box[0] - RING_GAP, box[1] - RING_GAP, box[2] + RING_GAP, box[3] + RING_GAP)
-    return box
-
-
-def mim(lay, x, y, top_net, bottom_net, top_band, bottom_band):
-    """cap_mim_m3_1 with its bottom plate reached on the right, its top plate on the left."""
-    side = CAP_SIDE
-    lay.rect("capm", x, y, x + side, y + side)
-    lay.rect("met3", x - 0.2, y - 0.2, x + side + 2.2, y + side + 0.2)
-    lay.cuts("via3", x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, 0.2, 0.2)
-    lay.rect("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
-
-    # top plate out to a metal3 island on the left
-    i0, i1 = top_band
-    lay.rect("met4", x - 3.0, y + i0, x + 0.5, y + i1)
-    lay.rect("met3", x - 3.0, y + i0, x - 1.5, y + i1)
-    lay.via3(x - 3.0, y + i0, x - 1.5, y + i1)
-    lay.via2(x - 3.0, y + i0, x - 1.5, y + i1)
-    lay.rect("met2", x - 3.0, y + i0, x - 1.5, y + i1)
-    lay.piece(top_net, x - 3.0, y + i0, x - 1.5, y + i1)
-
-    # bottom plate on the right
-    b0, b1 = bottom_band
-    lay.via2(x + side + 0.6, y + b0, x + side + 2.2, y + b1)
-    lay.rect("met2", x + side + 0.6, y + b0, x + side + 2.2, y + b1)
-    lay.piece(bottom_net, x + side + 0.6, y + b0, x + side + 2.2, y + b1)
-    return (x - 3.0, y - 0.2, x + side + 2.2, y + side + 0.2)
-
-
 PORTS = ["VDDH", "VSS", "A", "VBP", "VCASN", "INP", "INN", "VIP", "VIN", "OUT", "VREF", "XMID",
          "BIAS_EN_H", "BIAS_ENB_H"]
 N5 = "nfet_g5v0d10v5"
@@ -415,106 +835,80 @@ P5 = "pfet_g5v0d10v5"
 NVT = "nfet_05v0_nvt"
 NLVT = "nfet_01v8_lvt"
 PLVT = "pfet_01v8_lvt"
-GROUP_GAP = 3.0
-
-
-def alternate(first, second, fingers):
-    return [first if k % 2 == 0 else second for k in range(fingers + 1)]
-
-
-def unit(name, kind, size, source, drain, gate):
-    width, length, fingers = SIZES[size]
-    return (name, kind, width, length, alternate(source, drain, fingers), gate)
-
-
-def mirror_rows(kind, size, rail, diode, output):
-    """Two rows of half-width fingers, ABBA in each and swapped between them, with dummies."""
-    width, length, fingers = SIZES[size]
-    rows = []
-    for first, second in ((diode, output), (output, diode)):
-        nets = []
-        for k in range(fingers):
-            nets += [first if k % 2 == 0 else second, rail]
-        nets.append(first if fingers % 2 == 0 else second)
-        dummy = ("dummy", kind, width, length, [rail, rail], rail)
-        rows.append([dummy, ("mirror", kind, width, length, nets, diode), dummy])
-    return rows
-
-
-def interleave(prefix, diode_prefix, kind, size, diode_size, source, drain, diode_source, diode_drain, gate):
-    # two diodes at the thirds: units 1 2 D 3 4 D 5 6 share one centroid
-    units = []
-    pull = iter(range(1, PULL_UNITS + 1))
-    diodes = iter((1, 2))
-    slots = PULL_UNITS + 2
-    for k in range(slots):
-        if k in (slots // 4, slots - 1 - slots // 4):
-            units.append(unit(f"{diode_prefix}{next(diodes)}", kind, diode_size, diode_source, diode_drain, gate))
-        else:
-            units.append(unit(f"{prefix}{next(pull)}", kind, size, source, drain, gate))
-    return units
 
 
 def build_core(path):
     lay = Layout("sievra_core")
     x = 0.0
     y = 0.0
-    boxes = []
 
-    def group(rows, ring, p_type, hv):
+    def group(rows, rings, flip=False, outer=(), rail_band=BAND, hug=False):
         nonlocal y
-        box = draw_group(lay, rows, x, y + RING_GAP + TAP + 0.5, ring, p_type, hv)
-        if box[1] < y - 1e-6:
-            raise RuntimeError("group drawn below its origin")
-        boxes.append(box)
+        box, bands = place(lay, lambda target, at: draw_group(target, rows, x, at, rings, outer, rail_band, hug), y, flip)
         y = box[3] + GROUP_GAP
+        return box, bands
 
-    # follower: pull-down with its diodes in the well on OUT, then the native pull-up
-    pull_down = interleave("XPD", "XDD", P5, "pull_down", "pull_down_diode", "OUT", "VSS", "XMID", "XDN", "XDN")
-    pull_down += [unit("XSD", P5, "sleep_down", "OUT", "XDN", "BIAS_EN_H"),
-                  unit("XSM", P5, "sleep_mid", "OUT", "XMID", "BIAS_EN_H")]
-    group([pull_down], "OUT", True, True)
-    pull_up = interleave("XPU", "XDU", NVT, "pull_up", "pull_up_diode", "OUT", "VDDH", "XMID", "XUP", "XUP")
-    pull_up.append(unit("XSU", N5, "sleep_up", "VSS", "XUP", "BIAS_ENB_H"))
-    group([pull_up], "VSS", False, True)
+    # bottom mirror, then the follower between the node-X capacitors: the pull-down
+    # in its own well on OUT with its gates facing XCXD, the pull-up upside down
+    # with its gates facing XCXU, and XMID between the two halves
+    group(mirror_rows(N5, "bottom_mirror", "VSS", "BD", "XDN"), [("VSS", "ptap")])
 
-    # transimpedance stage: 5 V mirrors, cascode, feedback switches
+    def caps(net, flip):
+        nonlocal y
+        box, _ = place(lay, lambda target, at: node_caps(target, net, x + 4.0, at), y, flip)
+        y = box[3]
+
+    node = ("XUP", "XDN", "XMID")
+    caps("XDN", False)
+    pull_down = [unit("XSD", P5, "sleep_down", "OUT", "XDN", "BIAS_EN_H"),
+                 unit("XSM", P5, "sleep_mid", "OUT", "XMID", "BIAS_EN_H")]
+    pull_down += follower_row("XPD", "XDD", P5, "pull_down", "pull_down_diode", "OUT", "VSS", "XMID", "XDN")
+    group([pull_down], [("OUT", "ntap"), ("VSS", "ptap")], False, node, RAIL_BAND, True)
+    pull_up = [unit("XSU", N5, "sleep_up", "VSS", "XUP", "BIAS_ENB_H")]
+    pull_up += follower_row("XPU", "XDU", NVT, "pull_up", "pull_up_diode", "OUT", "VDDH", "XMID", "XUP")
+    group([pull_up], [("VSS", "ptap"), ("VDDH", "nwell")], True, node, RAIL_BAND, True)
+    y -= GROUP_GAP
+    caps("XUP", True)
+    y += GROUP_GAP
+
+    # top mirror and the replica source
     top = mirror_rows(P5, "top_mirror", "VDDH", "TD", "XUP")
-    top.append([unit("XRS", P5, "replica_source", "VDDH", "VGN", "VBP"),
-                unit("XSPP", P5, "switch_p", "VREF", "2P_21", "BIAS_ENB_H"),
-                unit("XSNP", P5, "switch_p", "OUT", "2N_21", "BIAS_ENB_H")])
-    group(top, "VDDH", True, True)
-    bottom = mirror_rows(N5, "bottom_mirror", "VSS", "BD", "XDN")
-    bottom.append([unit("XCAS", N5, "cascode", "CN", "TD", "VCASN"),
-                   unit("XSPN", N5, "switch_n", "VREF", "2P_21", "BIAS_EN_H"),
-                   unit("XSNN", N5, "switch_n", "OUT", "2N_21", "BIAS_EN_H")])
-    group(bottom, "VSS", False, True)
+    top.append([unit("XRS", P5, "replica_source", "VDDH", "VGN", "VBP")])
+    group(top, [("VDDH", "ntap")])
 
-    # thin-oxide common-gate pair and replica, each pfet in its own well
+    # cascode, then the thin-oxide common-gate pair and replica, each pfet in its own well
+    group([[unit("XCAS", N5, "cascode", "CN", "TD", "VCASN")]], [("VSS", "ptap")])
     group([[unit("XRN", NLVT, "replica_n", "AREP", "VGN", "VGN"),
             unit("XRB", NLVT, "replica_diode", "VSS", "VGP", "VGP"),
-            unit("XCGN", NLVT, "common_gate_n", "A", "CN", "VGN")]], "VSS", False, False)
-    group([[unit("XCGP", PLVT, "common_gate_p", "A", "BD", "VGP")]], "A", True, False)
-    group([[unit("XRP", PLVT, "replica_p", "AREP", "VGP", "VGP")]], "AREP", True, False)
+            unit("XCGN", NLVT, "common_gate_n", "A", "CN", "VGN")]], [("VSS", "ptap")])
+    group([[unit("XCGP", PLVT, "common_gate_p", "A", "BD", "VGP")]], [("A", "ntap")])
+    group([[unit("XRP", PLVT, "replica_p", "AREP", "VGP", "VGP")]], [("AREP", "ntap")])
 
-    # feedback network: both chains in one array, lead capacitors side by side
+    # sleep switches at the ends of R2
+    group([[unit("XSPN", N5, "switch_n", "VREF", "2P_21", "BIAS_EN_H"),
+            unit("XSNN", N5, "switch_n", "OUT", "2N_21", "BIAS_EN_H")]], [("VSS", "ptap")])
+    group([[unit("XSPP", P5, "switch_p", "VREF", "2P_21", "BIAS_ENB_H"),
+            unit("XSNP", P5, "switch_p", "OUT", "2N_21", "BIAS_ENB_H")]], [("VDDH", "ntap")])
+
+    # feedback network
     chains = []
     for side in ("P", "N"):
         nodes = ["IN" + side] + [None] * (R1_UNITS - 1) + ["VI" + side] + [None] * (R2_UNITS - 1) + [f"2{side}_{R2_UNITS}"]
         chains.append(nodes)
     y += RING_GAP + TAP + 0.5
     array = res_array(lay, x, y + 1.5, chains)
-    lay.piece("VSS", x, y, x + 5.0, y + 1.0)
-    lay.rect("met2", x, y, x + 5.0, y + 1.0)
-    ring = draw_ring(lay, (array[0], y, array[2], array[3]), "VSS", False, False)
-    if ring[1] < boxes[-1][3] + GROUP_GAP - 1e-6:
-        raise RuntimeError("resistor ring overlaps the group below")
-    y = ring[3] + GROUP_GAP
-    left = mim(lay, x + 3.0, y + 0.2, "VIP", "VREF", (0.5, 1.5), (9.5, 10.5))
-    mim(lay, left[2] + 6.0, y + 0.2, "VIN", "OUT", (3.0, 4.0), (6.5, 7.5))
+    lay.band("VSS", x, y, x + 5.0, y + 1.0)
+    draw_ring(lay, (array[0] - RING_GAP - TAP, y - RING_GAP - TAP, array[2] + RING_GAP + TAP, array[3] + RING_GAP + TAP),
+              "VSS", "ptap", False)
+    y = array[3] + RING_GAP + TAP + GROUP_GAP
 
-    channel = min(b[0] for b in boxes + [ring]) - GROUP_GAP
-    draw_channel(lay, channel, wide=("OUT", "VSS", "VDDH"))
+    # channel, then the lead capacitors on the tops of their tracks
+    lead = ("VREF", "VIP", "VIN", "OUT")
+    reach = {net: y + 1.0 for net in lead}
+    channel = -GROUP_GAP - 1.0
+    draw_channel(lay, channel, reach)
+    lead_cap(lay, "VIP", "VREF", y, 1)
+    lead_cap(lay, "VIN", "OUT", y, -1)
     for net in PORTS:
         label(lay, net, lay.tracks[net])
 
