@@ -409,10 +409,9 @@ def draw_ring(lay, box, net, kind, hv, splits=(), gaps=((), ())):
     return tied
 
 
-def ring_outline(box, kind, hv):
-    margin = well_margin(hv) if kind in ("ntap", "nwell") else 0.125
-    x0, y0, x1, y1 = box
-    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+def ring_margin(kind, hv):
+    """How far a ring's well or implant reaches beyond its tap."""
+    return well_margin(hv) if kind in ("ntap", "nwell") else 0.125
 
 
 def draw_group(lay, rows, x, y, rings, outer=(), rail_band=BAND, hug=False):
@@ -423,10 +422,9 @@ def draw_group(lay, rows, x, y, rings, outer=(), rail_band=BAND, hug=False):
         raise ValueError("outer bands need a group of one row")
     first, last = plans[0], plans[-1]
 
+    margin = ring_margin(rings[-1][1], hv)
     ring_depth = RING_GAP + TAP + (len(rings) - 1) * (GUARD_GAP + TAP)
-    outline = ring_outline((0, 0, 0, 0), rings[-1][1], hv)[2]
-    gate_outer = Row.depth(first.gate_outer)
-    reach = ring_depth + outline + (LEVEL_GAP + gate_outer if first.gate_outer else 0)
+    reach = ring_depth + margin + (LEVEL_GAP + Row.depth(first.gate_outer) if first.gate_outer else 0)
 
     # rows from the bottom, a tap across between them
     cursor = y + reach
@@ -449,7 +447,7 @@ def draw_group(lay, rows, x, y, rings, outer=(), rail_band=BAND, hug=False):
         gap = RING_GAP if k == 0 else GUARD_GAP
         box = (box[0] - gap - TAP, box[1] - gap - TAP, box[2] + gap + TAP, box[3] + gap + TAP)
         boxes.append(box)
-    edge = ring_outline(boxes[-1], rings[-1][1], hv)
+    edge = (boxes[-1][0] - margin, boxes[-1][1] - margin, boxes[-1][2] + margin, boxes[-1][3] + margin)
 
     for k, (plan, (_, _, yd)) in enumerate(zip(plans, spans)):
         for (upward, net), band in plan.draw(lay, yd, edge[3] + LEVEL_GAP, edge[1] - LEVEL_GAP).items():
@@ -540,8 +538,8 @@ FEED = 2.0         # width of a top plate's metal4 feed
 ISLAND = 1.6       # metal3 under the feed between the plate and the band
 
 
-def node_caps(lay, net, x, y):
-    """A row of units from y up, fed from the net's gate band on top of it; drawn upside down for a band below."""
+def node_caps(lay, x, y):
+    """A row of units from y up, fed from the gate band on top of it; drawn upside down for a band below."""
     side, count = NODE_CAP
     pitch = side + 2 * MIM_OVER + MIM_GAP
     right = x + count * pitch - MIM_GAP
@@ -578,6 +576,7 @@ RES_CONTACT = 0.19   # width of a contact slot
 RES_PITCH = 0.71     # of the slots across the unit
 LANE = 0.4          # metal2 lane over the heads, room for a via2
 LANE_GAP = 0.2
+SHIELDED = ("VIP", "VIN")
 
 
 def res_unit(lay, x, y, reach=(0.0, 0.0), marked=True):
@@ -607,27 +606,23 @@ def abba(count, start=0):
 def array_order():
     """Slots of the array: R1 of both sides ABBA at the centre, R2 ABBA on either side, swapped between them.
 
-    Each slot is (side, stage) with side 0 for the P chain and stage 1 or 2.
+    Each slot is (side, stage), side 0 for the P chain and stage 1 or 2. The odd R2
+    unit goes where each side's R2 centroid falls nearest its R1 centroid.
     """
     middle = [(side, 1) for side in abba(2 * R1_UNITS)]
     best = None
-    # R2 per side, from the centre outwards, with its odd unit anywhere
     for start in (0, 1):
         for at in range(R2_UNITS + 1):
             run = abba(R2_UNITS - R2_UNITS % 2, start)
             right = run[:at] + [start] * (R2_UNITS % 2) + run[at:]
-            if sum(1 for s in right if s == 0) + sum(1 for s in right if s == 1) != R2_UNITS:
-                continue
-            left = [1 - s for s in right]
-            slots = [(s, 2) for s in reversed(left)] + middle + [(s, 2) for s in right]
+            slots = [(1 - s, 2) for s in reversed(right)] + middle + [(s, 2) for s in right]
             if sum(1 for s in slots if s == (0, 2)) != R2_UNITS:
                 continue
-            centre = (len(slots) - 1) / 2
-            error = 0.0
-            for side in (0, 1):
-                for stage in (1, 2):
-                    where = [k - centre for k, s in enumerate(slots) if s == (side, stage)]
-                    error += abs(sum(where) / len(where))
+            centroid = {}
+            for key in set(slots):
+                where = [k for k, s in enumerate(slots) if s == key]
+                centroid[key] = sum(where) / len(where)
+            error = sum(abs(centroid[(side, 2)] - centroid[(side, 1)]) for side in (0, 1))
             if best is None or error < best[0] - 1e-9:
                 best = (error, slots)
     return best[1]
@@ -700,9 +695,20 @@ def res_array(lay, x, y, chains):
     # lanes over each head, the head metal reaching out as far as they need
     reach = [max(0.0, 0.3 + n * LANE + (n - 1) * LANE_GAP - RES_HEAD) for n in (lane_count[False], lane_count[True])]
 
+    # bands of the taps, nearest first for the leftmost tap so that no band
+    # passes under another riser; VIP and VIN get VSS on both sides
     taps = [(name, heads[0]) for _, _, name, heads in nodes if name is not None]
-    below = sorted((t for t in taps if not t[1][1]), key=lambda t: t[1][0])
-    above = sorted((t for t in taps if t[1][1]), key=lambda t: t[1][0])
+    stacks = []
+    for at_top in (False, True):
+        levels = []
+        for net, head in sorted((t for t in taps if t[1][1] == at_top), key=lambda t: t[1][0]):
+            if net in SHIELDED and (not levels or levels[-1][0] is not None):
+                levels.append((None, None))
+            levels.append((net, head))
+            if net in SHIELDED:
+                levels.append((None, None))
+        stacks.append(levels)
+    below, above = stacks
     step = 1.5
     res_y = y + len(below) * step + 1.0 + reach[0]
     top = res_y + 2 * RES_HEAD + length
@@ -729,18 +735,24 @@ def res_array(lay, x, y, chains):
         for hx in xs:
             lay.via1(hx + 0.2, l0, hx + width - 0.2, l1)
 
-    # chain ends and taps reach their bands in metal3; the band nearest the
-    # array serves the leftmost tap, so that no band passes under another riser
+    # taps reach their bands in metal3; a shield reaches as far as the next riser allows
     tap_lane = {(name, heads[0]): (side, j) for side, j, name, heads in nodes if name is not None}
     for group, sign in ((below, -1), (above, 1)):
-        for i, (net, (k, at_top)) in enumerate(group):
-            l0, l1 = lane(tap_lane[(net, (k, at_top))], at_top)
+        risers = [x_first + head[0] * pitch + width / 2 for net, head in group if net is not None]
+        for i, (net, head) in enumerate(group):
             if sign < 0:
                 b1 = res_y - reach[0] - 1.0 - i * step
                 b0 = b1 - 1.0
             else:
                 b0 = top + reach[1] + 1.0 + i * step
                 b1 = b0 + 1.0
+            if net is None:
+                farther = [x_first + h[0] * pitch + width / 2 for n, h in group[i + 1:] if n is not None]
+                end = min(farther) - 0.8 if farther else max(risers) + 0.5
+                lay.band("VSS", x, b0, end, b1)
+                continue
+            k, at_top = head
+            l0, l1 = lane(tap_lane[(net, head)], at_top)
             xm = x_first + k * pitch + width / 2
             lay.via2(xm - 0.5, l0, xm + 0.5, l1)
             lay.rect("met3", xm - 0.5, min(l0, b0), xm + 0.5, max(l1, b1))
@@ -767,7 +779,6 @@ def lead_cap(lay, top_net, bottom_net, y, toward):
         px1 = px0 + plate
     cy = y + 1.0
     lay.rect("met3", px0, y, px1, y + plate + 1.0)
-    lay.rect("met3", bx0, y - 1.0, bx1, y + 0.5)
     cx = px0 + MIM_OVER
     lay.rect("capm", cx, cy, cx + side, cy + side)
     lay.cuts("via3", cx + 0.4, cy + 0.4, cx + side - 0.4, cy + side - 0.4, 0.2, 0.2)
@@ -779,7 +790,7 @@ def lead_cap(lay, top_net, bottom_net, y, toward):
         lay.rect("met4", cx + side - 0.5, fy0, tx1, fy1)
     else:
         lay.rect("met4", tx0, fy0, cx + 0.5, fy1)
-    lay.rect("met3", tx0, y - 1.0, tx1, fy1)
+    lay.rect("met3", tx0, y, tx1, fy1)
     lay.via3(tx0, fy0, tx1, fy1)
     return (min(px0, tx0), y, max(px1, tx1), y + plate + 1.0)
 
@@ -844,22 +855,21 @@ def build_core(path):
 
     def group(rows, rings, flip=False, outer=(), rail_band=BAND, hug=False):
         nonlocal y
-        box, bands = place(lay, lambda target, at: draw_group(target, rows, x, at, rings, outer, rail_band, hug), y, flip)
+        box, _ = place(lay, lambda target, at: draw_group(target, rows, x, at, rings, outer, rail_band, hug), y, flip)
         y = box[3] + GROUP_GAP
-        return box, bands
 
     # bottom mirror, then the follower between the node-X capacitors: the pull-down
     # in its own well on OUT with its gates facing XCXD, the pull-up upside down
     # with its gates facing XCXU, and XMID between the two halves
     group(mirror_rows(N5, "bottom_mirror", "VSS", "BD", "XDN"), [("VSS", "ptap")])
 
-    def caps(net, flip):
+    def caps(flip):
         nonlocal y
-        box, _ = place(lay, lambda target, at: node_caps(target, net, x + 4.0, at), y, flip)
+        box, _ = place(lay, lambda target, at: node_caps(target, x + 4.0, at), y, flip)
         y = box[3]
 
     node = ("XUP", "XDN", "XMID")
-    caps("XDN", False)
+    caps(False)
     pull_down = [unit("XSD", P5, "sleep_down", "OUT", "XDN", "BIAS_EN_H"),
                  unit("XSM", P5, "sleep_mid", "OUT", "XMID", "BIAS_EN_H")]
     pull_down += follower_row("XPD", "XDD", P5, "pull_down", "pull_down_diode", "OUT", "VSS", "XMID", "XDN")
@@ -868,7 +878,7 @@ def build_core(path):
     pull_up += follower_row("XPU", "XDU", NVT, "pull_up", "pull_up_diode", "OUT", "VDDH", "XMID", "XUP")
     group([pull_up], [("VSS", "ptap"), ("VDDH", "nwell")], True, node, RAIL_BAND, True)
     y -= GROUP_GAP
-    caps("XUP", True)
+    caps(True)
     y += GROUP_GAP
 
     # top mirror and the replica source
@@ -885,16 +895,16 @@ def build_core(path):
     group([[unit("XRP", PLVT, "replica_p", "AREP", "VGP", "VGP")]], [("AREP", "ntap")])
 
     # sleep switches at the ends of R2
-    group([[unit("XSPN", N5, "switch_n", "VREF", "2P_21", "BIAS_EN_H"),
-            unit("XSNN", N5, "switch_n", "OUT", "2N_21", "BIAS_EN_H")]], [("VSS", "ptap")])
-    group([[unit("XSPP", P5, "switch_p", "VREF", "2P_21", "BIAS_ENB_H"),
-            unit("XSNP", P5, "switch_p", "OUT", "2N_21", "BIAS_ENB_H")]], [("VDDH", "ntap")])
+    ends = [f"2{side}_{R2_UNITS}" for side in "PN"]
+    group([[unit("XSPN", N5, "switch_n", "VREF", ends[0], "BIAS_EN_H"),
+            unit("XSNN", N5, "switch_n", "OUT", ends[1], "BIAS_EN_H")]], [("VSS", "ptap")])
+    group([[unit("XSPP", P5, "switch_p", "VREF", ends[0], "BIAS_ENB_H"),
+            unit("XSNP", P5, "switch_p", "OUT", ends[1], "BIAS_ENB_H")]], [("VDDH", "ntap")])
 
     # feedback network
     chains = []
-    for side in ("P", "N"):
-        nodes = ["IN" + side] + [None] * (R1_UNITS - 1) + ["VI" + side] + [None] * (R2_UNITS - 1) + [f"2{side}_{R2_UNITS}"]
-        chains.append(nodes)
+    for side, end in zip("PN", ends):
+        chains.append(["IN" + side] + [None] * (R1_UNITS - 1) + ["VI" + side] + [None] * (R2_UNITS - 1) + [end])
     y += RING_GAP + TAP + 0.5
     array = res_array(lay, x, y + 1.5, chains)
     lay.band("VSS", x, y, x + 5.0, y + 1.0)
