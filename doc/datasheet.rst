@@ -232,7 +232,105 @@ These figures are from `signoff sim signoff/sievra.toml model --corner tt`. The 
 Layout
 ------
 
-The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The mirrors are common-centroid with dummies, each follower half interleaves its output units with its level-shift diodes, the four feedback resistors form one array of the unit with dummies at both ends, and guard rings separate the thin-oxide devices, the 5 V devices and the well on OUT.
+The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 248 by 444 um (109,852 um2) and carries 2.76 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
+
+Each group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, and each band reaches from the channel only as far as the last unit that uses it, so no band lies over a device. Where a unit sends a single net upwards (the level-shift diodes' XMID, the dummies), its strips are joined above the diffusion and leave in one trunk. The channel on the left holds one metal3 track for each net, ordered by net class: feedback inputs and R2 ends, the lead capacitors' nets, supplies, bias and control, and the node-X nets nearest the groups. Every size comes from the table at the top of the script (finger width, length and count of each group, follower and resistor unit counts, resistor and capacitor sides), and the drawing, the interleaves and the resistor contacts follow from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group, bottom to top
+     - Devices
+     - Arrangement
+     - Rings
+   * - Bottom mirror
+     - XBD, XBO
+     - two rows of 10 um fingers, ABBA and swapped between the rows, a dummy at each end
+     - p+ on VSS
+   * - Node-X capacitor on XDN
+     - XCXD
+     - a row of units under the pull-down's gate band
+     -
+   * - Pull-down
+     - XPD1 to XPD6, XDD1, XDD2, XSD, XSM
+     - XSD XSM, then dummy XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6 dummy, pulls and diodes on one centroid
+     - n+ on OUT in the pull-down's own n-well, grounded p+ around the well
+   * - Pull-up, upside down
+     - XPU1 to XPU6, XDU1, XDU2, XSU
+     - XSU, then as the pull-down
+     - p+ on VSS, n-well ring on VDDH around it
+   * - Node-X capacitor on XUP
+     - XCXU
+     - mirror image of XCXD
+     -
+   * - Top mirror
+     - XTD, XTO, XRS
+     - as the bottom mirror, XRS in a third row
+     - n+ on VDDH, n-well on VDDH
+   * - Cascode
+     - XCAS
+     - one row
+     - p+ on VSS
+   * - Thin nfets
+     - XRN, XRB, XCGN
+     - one row
+     - p+ on VSS
+   * - Thin pfets
+     - XCGP, XRP
+     - each in its own n-well
+     - n+ on A, n+ on AREP
+   * - Network switches
+     - XSPN, XSNN and XSPP, XSNP
+     - nfets in one row, pfets in another
+     - p+ on VSS; n+ on VDDH in an n-well
+   * - Feedback network
+     - R1 and R2 of both sides, 46 res_high_po units
+     - R2 ABBA, R1P R1N R1N R1P, R2 ABBA, an unmarked dummy strip at each end
+     - p+ on VSS
+   * - Lead capacitors
+     - XCFP, XCFN
+     - at the top of the channel, each on the ends of its own two tracks, mirror images
+     -
+
+The follower halves face each other across XMID, with their gates outwards towards the node-X capacitors and the mirrors that drive them. Each row of capacitor units sits against the gate band of its half and is fed by a metal4 strap across its plate's edge, and the two rows are mirror images, so XCXU and XCXD have the same feed at any side or unit count. The follower's bands lie outside its rings and its metal1 strips cross the rings' sides over their local interconnect, so no band of XUP, XDN or XMID crosses the well on OUT, and every diffusion stays within 15 um of its tap. The grounded p+ ring around the well on OUT and the n-well ring on VDDH around the pull-up collect what the well and the pull-up's n+ sources on OUT inject when the element drives OUT beyond a rail. A dummy on OUT at each end of each follower row gives the end units and the diodes the same neighbours. The mirrors are drawn in 10 um fingers where the schematic gives 20 um (nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers.
+
+The table gives the extracted capacitance of the node-X nets (`signoff run signoff/core.toml`, capacitors of the extracted netlist, in fF; the node-X capacitors themselves are devices and not included). Most of it belongs to the devices: contact-to-gate coupling of about 35 fF on XDN in each pull-down unit and about 60 fF in each pfet diode unit, most of the latter to XMID, and 18 fF beside each MIM device from its top plate. Routing adds about 40 fF to each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - VSS
+     - VDDH
+     - OUT
+     - XMID
+     - Others
+     - Total
+   * - XUP
+     - 47.7
+     - 52.1
+     - 33.2
+     - 23.2
+     - 10.5
+     - 166.7
+   * - XDN
+     - 137.6
+     - 0
+     - 136.8
+     - 105.6
+     - 9.4
+     - 389.4
+   * - XMID
+     - 15.4
+     - 4.3
+     - 36.9
+     -
+     - 129.3
+     - 185.9
+
+XUP and XDN have no capacitance between them. XMID's others are almost all its coupling to XUP (23.2 fF) and XDN (105.6 fF).
+
+The feedback network's 46 units form one array. R1 of both sides sits at its centre as R1P R1N R1N R1P, and R2 is ABBA on either side, swapped between the sides, with the odd unit placed so that each side's R2 centroid lies within 0.48 um of its R1 centroid, so the gain R2/R1 does not follow a sheet gradient. Each chain runs from R1 out along one side and back along the other, and its connections run in metal2 lanes over the units' contact heads, as many lanes as the order needs. The taps reach bands under and over the array in metal3, and the bands of VIP and VIN have VSS on both sides. The lead capacitors' feeds are mirror images, and beside the capacitors the extracted netlist gives 16.2 fF from VIP to VREF and 16.3 fF from VIN to OUT, with 27.6 fF from VIP and 25.3 fF from VIN to VSS.
 
 .. image:: sievra_core_layout.png
 

@@ -176,3 +176,33 @@ With VDD rising first, POR_N was released while VDDH was still at 0 V. The refer
 
 A cap_mim_m3_1 of 5 by 5 um on OKV held it up for tens of microseconds after VDD fell, so POR_N stayed high down to 0.4 V. It is now 2 by 2 um. The falling thresholds still need a fall of about a millisecond, because the long pfets of the reference store their channel charge (see the datasheet).
 
+
+Node-X capacitance of the drawn core
+------------------------------------
+
+In the first drawing each band ran the whole length of its row over the devices, so every source/drain strip of the row crossed every band, and the follower's bands lay over the well on OUT. Extraction gave 236 fF on XUP, 581 fF on XDN and 345 fF on XMID that no schematic had chosen (`signoff extract signoff/core.toml sievra_core`, schematic without the node-X capacitors). Bands now lie beside their rows and stop at the last unit that uses them, the follower halves face each other across XMID with their gates towards the node-X capacitors, and the follower's bands lie outside its rings. With XCXU and XCXD drawn, the extracted core has 167 fF on XUP, 389 fF on XDN and 186 fF on XMID (`signoff run signoff/core.toml`). Most of what is left belongs to the devices: one pull-down unit extracted on its own has about 35 fF of contact-to-gate coupling on XDN, one pfet diode unit about 60 fF, most of it to XMID, and each capacitor's top plate 18 fF beside the MIM device. Narrower metal1 strips did not change these figures. At ff_hot, 1.5 kohm, 30 pF the loop's margin is 54.3 degrees at quiescence and 51.4 degrees over the swing on the extracted core, against 51.6 and 48.0 degrees on the schematic (signoff sim loop, with and without --schematic).
+
+Shorts in the redrawn follower
+------------------------------
+
+The first redraw shorted OUT, VSS and VDDH (`signoff extract`: "the ports VDDH and VSS are shorted"). XSD's drain and the pull-down's gates are both on XDN, and the drawing kept one band per net, so the drain's strip was drawn down to the gate band across both rings. Bands are now kept per side of the row. Once the follower's rails moved outside the rings, their strips crossed the rings' sides on the rings' own metal1, which was cut only where node-X wires crossed. Every wire that crosses a ring now has its own gap in the ring's metal1, and the ring's local interconnect carries the tap across it.
+
+Tap distance in the follower rows
+---------------------------------
+
+With the OUT and VSS bands between the 20 um fingers and their rings, the middle of each finger lay more than 15 um from a tap, and DRC gave 142 LU.3 markers on the pull-down and 41 LU.2 markers on the pull-up (`signoff run signoff/core.toml --only drc`). The follower's rings now sit 2.3 um above the diffusion and 3.1 um below it, with every band outside them, so no point of a finger is more than 12.7 um from a tap.
+
+MIM spacing to other metal3
+---------------------------
+
+A metal3 island under a node-X capacitor's feed lay 1.3 um from the top plate, and the VIP and VIN tracks 0.8 um from the lead capacitors' top plates. The kit's rules keep other metal3 1.2 um from the plate grown by 0.14 um (capm.2b_a, and capm.11 in Magic), so 1.34 um from the top plate, and 0.4 um from metal3 wider than 3 um. The islands now start 1.5 um from the top plate and 0.5 um from the bottom plate, and each lead capacitor's plate now ends 0.6 um inside its bottom-plate track, so that its top plate is 1.4 um from the neighbouring track.
+
+Lanes of the centred feedback array
+-----------------------------------
+
+With R1 at the centre and R2 on both sides, each chain runs out along one side and back along the other, and the return spans the array. On the units' bottom contacts the two chains' ordinary connections and both returns overlap, so they need four metal2 lanes, which do not fit in the 2.08 um contact head with room for a via2. The lanes are now assigned from the order, and the heads' metal1 reaches beyond the poly as far as the lanes need.
+
+VIP and VIN beside other bands
+------------------------------
+
+With the lead capacitors mirrored on their tracks, VIP to VREF and VIN to OUT came out equal (15.9 and 16.2 fF), but the taps' bands under the array gave VIP 14.6 fF to VSS against 8.6 fF on VIN, VIN 9.7 fF to INP and 8.7 fF to INN, and VIP 9.3 fF to INN (`signoff extract`), because VIN's band lay between the two input bands and VIP's on the edge of the stack. The bands of VIP and VIN now have VSS on both sides. VIP then has 27.6 fF to VSS and VIN 25.3 fF, and the coupling to the inputs is under 2 fF. The rest of the difference is VIP's band, which reaches two units further to its tap.
