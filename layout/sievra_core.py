@@ -8,14 +8,14 @@ import gdstk
 # finger width, length and fingers of one drawn unit (sievra_tia, sievra_follower, sievra_feedback)
 DEVICES = {
     "pull_down": (20, 0.5, 20),        # XPD1 to XPD6, pfet_g5v0d10v5 in the well on OUT
-    "pull_down_diode": (20, 0.5, 20),  # XDD1, XDD2
+    "pull_down_diode": (17, 0.5, 20),  # XDD1, XDD2
     "pull_up": (20, 0.9, 5),           # XPU1 to XPU6, nfet_05v0_nvt
-    "pull_up_diode": (20, 0.9, 5),     # XDU1, XDU2
+    "pull_up_diode": (17, 0.9, 5),     # XDU1, XDU2
     "sleep_down": (4, 1, 1),           # XSD
     "sleep_mid": (4, 1, 1),            # XSM
     "sleep_up": (0.42, 20, 1),         # XSU
-    "top_mirror": (10, 2, 5),          # XTD, XTO: fingers of each side in each of two rows
-    "bottom_mirror": (10, 2, 5),       # XBD, XBO
+    "top_mirror": (7, 1.4, 5),         # XTD, XTO: fingers of each side in each of two rows
+    "bottom_mirror": (7, 1.4, 5),      # XBD, XBO
     "replica_source": (10, 4, 1),      # XRS
     "replica_n": (10, 0.5, 1),         # XRN
     "replica_p": (10, 0.5, 2),         # XRP
@@ -31,8 +31,9 @@ DIODE_UNITS = 2          # XDU and XDD units, spread among the pulls
 R1_UNITS = 2             # res_high_po units of R1 on each side
 R2_UNITS = 21            # and of R2
 RESISTOR = (2.85, 40.5)  # unit body width and length
-LEAD_CAP = 11.0          # XCFP, XCFN side
-NODE_CAP = (12.0, 1)     # XCXU, XCXD: side, and units on each node
+LEAD_CAP = 10.0          # XCFP, XCFN side
+NODE_CAP = 12.0          # XCXU, XCXD side
+NODE_RES_UNITS = 4       # res_high_po units in series before each of them
 RAIL_BAND = 3.0          # height of the follower's OUT, VSS and VDDH bands
 
 GRID = 0.005
@@ -87,11 +88,14 @@ class Layout:
         self.pieces = {}
         self.tracks = {}
         self.mirror = None  # twice the axis of a group drawn upside down
+        self.turned = False  # x and y exchanged, for resistor strips across a row
 
     def y(self, value):
         return value if self.mirror is None else self.mirror - value
 
     def rect(self, layer, x0, y0, x1, y1):
+        if self.turned:
+            x0, y0, x1, y1 = y0, x0, y1, x1
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(self.y(y0)), snap(self.y(y1))))
         if x1 - x0 <= 0 or y1 - y0 <= 0:
@@ -529,45 +533,6 @@ def mirror_rows(kind, size, rail, diode, output):
     return rows
 
 
-# node-X capacitors: one row of units for each node beside the gate band of
-# its follower half, so that every unit's feed is the same
-
-MIM_OVER = 0.2     # metal3 around the top plate
-MIM_GAP = 2.0      # between units
-FEED = 2.0         # width of a top plate's metal4 feed
-ISLAND = 1.6       # metal3 under the feed between the plate and the band
-
-
-def node_caps(lay, x, y):
-    """A row of units from y up, fed from the gate band on top of it; drawn upside down for a band below."""
-    side, count = NODE_CAP
-    pitch = side + 2 * MIM_OVER + MIM_GAP
-    right = x + count * pitch - MIM_GAP
-    plate1 = y + 2.0 + side
-    band0 = plate1 + 0.5 + ISLAND
-    lay.rect("met3", x - 3.0, y, right, plate1)
-    for k in range(count):
-        cx = x + MIM_OVER + k * pitch
-        cy = y + 1.0
-        lay.rect("capm", cx, cy, cx + side, cy + side)
-        lay.cuts("via3", cx + 0.4, cy + 0.4, cx + side - 0.4, cy + side - 0.4, 0.2, 0.2)
-        lay.rect("met4", cx + 0.195, cy + 0.195, cx + side - 0.195, cy + side - 0.195)
-
-        # feed across the plate's edge to an island under the band
-        fx = cx + side / 2
-        lay.rect("met4", fx - FEED / 2, cy + side - 0.5, fx + FEED / 2, band0 - 0.1)
-        lay.rect("met3", fx - FEED / 2, plate1 + 0.5, fx + FEED / 2, band0 + GATE_BAND)
-        lay.via3(fx - FEED / 2, plate1 + 0.5, fx + FEED / 2, band0 - 0.1)
-        lay.via2(fx - FEED / 2, band0, fx + FEED / 2, band0 + GATE_BAND)
-    lay.rect("met2", x - 3.0, band0, right, band0 + GATE_BAND)
-
-    # bottom plates to VSS on the left
-    mid = (y + plate1) / 2
-    lay.via2(x - 3.0, mid - 0.5, x - 1.0, mid + 0.5)
-    lay.band("VSS", x - 3.0, mid - 0.5, x - 1.0, mid + 0.5)
-    return (x - 3.0, y, right, band0), None
-
-
 # feedback network
 
 RES_HEAD = 2.08      # contact end of a res_high_po unit
@@ -763,6 +728,82 @@ def res_array(lay, x, y, chains):
     return box
 
 
+# node-X networks: each capacitor beside its resistor chain, the chain's strips
+# across the row in a ring of their own, its first unit next to the node's band
+
+MIM_OVER = 0.2     # metal3 around the top plate
+FEED = 2.0         # width of a top plate's metal4 feed
+
+
+def node_network(lay, x, y):
+    """XCXD and its chain from y up, XDN's band on top; drawn upside down for XCXU."""
+    width, length = RESISTOR
+    span = length + 2 * RES_HEAD
+    pitch = width + RES_GAP
+    strips = NODE_RES_UNITS + 2
+    plate = NODE_CAP + 2 * MIM_OVER
+
+    ring = [x + 3.0 + plate + 1.0, y + 0.125]
+    ax = ring[0] + TAP + RING_GAP
+    ay = ring[1] + TAP + RING_GAP
+    ring += [ax + span + RING_GAP + TAP, ay + strips * pitch - RES_GAP + RING_GAP + TAP]
+    band0 = ring[3] + 0.125 + 0.5
+
+    # strips across, a dummy at each end, the first unit at the top
+    lay.turned = True
+    for k in range(strips):
+        res_unit(lay, ay + k * pitch, ax, marked=0 < k < strips - 1)
+    lay.turned = False
+    lay.rect("rpm", ax - 0.2, ay - 0.2, ax + span + 0.2, ay + strips * pitch - RES_GAP + 0.2)
+    lay.rect("psdm", ring[0] + TAP, ring[1] + TAP, ring[2] - TAP, ring[3] - TAP)
+
+    def strip(unit):
+        return ay + (strips - 1 - unit) * pitch
+
+    def head(unit, far):
+        # x-range of a unit's head metal, odd units starting on the left
+        left = (unit % 2 == 1) != far
+        return (ax + 0.04, ax + RES_HEAD + 0.04) if left else (ax + span - RES_HEAD - 0.04, ax + span - 0.04)
+
+    # units in series, each joined to the next on their shared side
+    for unit in range(1, NODE_RES_UNITS):
+        h0, h1 = head(unit, True)
+        lay.rect("met1", h0, strip(unit + 1) + 0.02, h1, strip(unit) + width - 0.02)
+
+    # the node on the first unit's near head
+    h0, h1 = head(1, False)
+    top = strip(1)
+    lay.via1(h0 + 0.3, top + 0.3, h1 - 0.3, top + width - 0.3)
+    lay.rect("met2", h0 + 0.3, top + 0.3, h1 - 0.3, band0 + GATE_BAND)
+
+    # capacitor beside the chain, its top plate fed in metal4 to the last unit's far head
+    cx = x + 3.0 + MIM_OVER
+    cy = ay
+    lay.rect("met3", x, cy - MIM_OVER, cx + NODE_CAP + MIM_OVER, cy + NODE_CAP + MIM_OVER)
+    lay.rect("capm", cx, cy, cx + NODE_CAP, cy + NODE_CAP)
+    lay.cuts("via3", cx + 0.4, cy + 0.4, cx + NODE_CAP - 0.4, cy + NODE_CAP - 0.4, 0.2, 0.2)
+    lay.rect("met4", cx + 0.195, cy + 0.195, cx + NODE_CAP - 0.195, cy + NODE_CAP - 0.195)
+    h0, h1 = head(NODE_RES_UNITS, True)
+    last = strip(NODE_RES_UNITS)
+    f0, f1 = last + width / 2 - FEED / 2, last + width / 2 + FEED / 2
+    if not cy + 0.5 < f0 < f1 < cy + NODE_CAP - 0.5:
+        raise ValueError("the last resistor unit lies beyond its capacitor's plate")
+    lay.via1(h0 + 0.1, f0, h1 - 0.1, f1)
+    lay.rect("met2", h0 + 0.1, f0, h1 - 0.1, f1)
+    lay.via2(h0 + 0.1, f0, h1 - 0.1, f1)
+    lay.rect("met3", h0 + 0.1, f0, h1 - 0.1, f1)
+    lay.via3(h0 + 0.1, f0, h1 - 0.1, f1)
+    lay.rect("met4", cx + NODE_CAP - 0.5, f0, h1 - 0.1, f1)
+
+    # bottom plate and ring on one VSS band, clear of the feed
+    tie = cy + NODE_CAP - 2.0
+    lay.via2(x, tie - 0.5, x + 2.0, tie + 0.5)
+    lay.band("VSS", ring[0] + 0.05, tie - 0.5, ring[0] + TAP + 0.2, tie + 0.5)
+    if not draw_ring(lay, tuple(ring), "VSS", "ptap", False):
+        raise ValueError("the node-X ring found no VSS band")
+    return (x, y, ring[2] + 0.125, band0), None
+
+
 # lead capacitors, each over its own two tracks at the top of the channel,
 # mirror images about the line between the VIP and VIN tracks
 
@@ -858,18 +899,18 @@ def build_core(path):
         box, _ = place(lay, lambda target, at: draw_group(target, rows, x, at, rings, outer, rail_band, hug), y, flip)
         y = box[3] + GROUP_GAP
 
-    # bottom mirror, then the follower between the node-X capacitors: the pull-down
-    # in its own well on OUT with its gates facing XCXD, the pull-up upside down
-    # with its gates facing XCXU, and XMID between the two halves
+    # bottom mirror, then the follower between the node-X networks: the pull-down
+    # in its own well on OUT with its gates facing XCXD's chain, the pull-up upside
+    # down with its gates facing XCXU's, and XMID between the two halves
     group(mirror_rows(N5, "bottom_mirror", "VSS", "BD", "XDN"), [("VSS", "ptap")])
 
-    def caps(flip):
+    def network(flip):
         nonlocal y
-        box, _ = place(lay, lambda target, at: node_caps(target, x + 4.0, at), y, flip)
+        box, _ = place(lay, lambda target, at: node_network(target, x + 1.0, at), y, flip)
         y = box[3]
 
     node = ("XUP", "XDN", "XMID")
-    caps(False)
+    network(False)
     pull_down = [unit("XSD", P5, "sleep_down", "OUT", "XDN", "BIAS_EN_H"),
                  unit("XSM", P5, "sleep_mid", "OUT", "XMID", "BIAS_EN_H")]
     pull_down += follower_row("XPD", "XDD", P5, "pull_down", "pull_down_diode", "OUT", "VSS", "XMID", "XDN")
@@ -878,7 +919,7 @@ def build_core(path):
     pull_up += follower_row("XPU", "XDU", NVT, "pull_up", "pull_up_diode", "OUT", "VDDH", "XMID", "XUP")
     group([pull_up], [("VSS", "ptap"), ("VDDH", "nwell")], True, node, RAIL_BAND, True)
     y -= GROUP_GAP
-    caps(True)
+    network(True)
     y += GROUP_GAP
 
     # top mirror and the replica source
