@@ -232,9 +232,9 @@ These figures are from `signoff sim signoff/sievra.toml model --corner tt`. The 
 Layout
 ------
 
-The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 248 by 444 um (109,852 um2) and carries 2.76 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
+The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 247 by 451 um (111,297 um2) and carries 2.71 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
 
-Each group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, and each band reaches from the channel only as far as the last unit that uses it, so no band lies over a device. Where a unit sends a single net upwards (the level-shift diodes' XMID, the dummies), its strips are joined above the diffusion and leave in one trunk. The channel on the left holds one metal3 track for each net, ordered by net class: feedback inputs and R2 ends, the lead capacitors' nets, supplies, bias and control, and the node-X nets nearest the groups. Every size comes from the table at the top of the script (finger width, length and count of each group, follower and resistor unit counts, resistor and capacitor sides), and the drawing, the interleaves and the resistor contacts follow from it.
+Each group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, and each band reaches from the channel only as far as the last unit that uses it, so no band lies over a device. Where a unit sends a single net upwards (the level-shift diodes' XMID, the dummies), its strips are joined above the diffusion and leave in one trunk. The channel on the left holds one metal3 track for each net, ordered by net class: feedback inputs and R2 ends, the lead capacitors' nets, supplies, bias and control, and the node-X nets nearest the groups. Every size comes from the table at the top of the script (finger width, length and count of each group, follower, resistor and node-X chain unit counts, resistor and capacitor sides), and the drawing, the interleaves and the resistor contacts follow from it.
 
 .. list-table::
    :header-rows: 1
@@ -245,24 +245,24 @@ Each group is a row of multi-finger units inside its tap rings. Gate bands run b
      - Rings
    * - Bottom mirror
      - XBD, XBO
-     - two rows of 10 um fingers, ABBA and swapped between the rows, a dummy at each end
+     - two rows of 7 um fingers at L = 1.4 um, five of each device in each row, ABBA and swapped between the rows, a dummy at each end
      - p+ on VSS
-   * - Node-X capacitor on XDN
-     - XCXD
-     - a row of units under the pull-down's gate band
-     -
+   * - Node-X network on XDN
+     - XRXD1 to XRXD4, XCXD
+     - four res_high_po strips across the row (w = 2.85 um, l = 40.5 um) with an unmarked dummy strip at each end, XRXD1 next to the pull-down's gate band, with XCXD (12 by 12 um) beside the chain
+     - p+ on VSS around the strips
    * - Pull-down
      - XPD1 to XPD6, XDD1, XDD2, XSD, XSM
-     - XSD XSM, then dummy XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6 dummy, pulls and diodes on one centroid
+     - XSD XSM, then dummy XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6 dummy, pulls and diodes on one centroid; 20 fingers a unit at L = 0.5 um, 20 um wide in the pulls and 17 um in the diodes
      - n+ on OUT in the pull-down's own n-well, grounded p+ around the well
    * - Pull-up, upside down
      - XPU1 to XPU6, XDU1, XDU2, XSU
-     - XSU, then as the pull-down
+     - XSU, then as the pull-down; 5 fingers a unit at L = 0.9 um, 20 um wide in the pulls and 17 um in the diodes
      - p+ on VSS, n-well ring on VDDH around it
-   * - Node-X capacitor on XUP
-     - XCXU
-     - mirror image of XCXD
-     -
+   * - Node-X network on XUP
+     - XRXU1 to XRXU4, XCXU
+     - mirror image of the network on XDN, XRXU1 next to the pull-up's gate band
+     - p+ on VSS around the strips
    * - Top mirror
      - XTD, XTO, XRS
      - as the bottom mirror, XRS in a third row
@@ -289,12 +289,12 @@ Each group is a row of multi-finger units inside its tap rings. Gate bands run b
      - p+ on VSS
    * - Lead capacitors
      - XCFP, XCFN
-     - at the top of the channel, each on the ends of its own two tracks, mirror images
+     - 10 by 10 um, at the top of the channel, each on the ends of its own two tracks, mirror images
      -
 
-The follower halves face each other across XMID, with their gates outwards towards the node-X capacitors and the mirrors that drive them. Each row of capacitor units sits against the gate band of its half and is fed by a metal4 strap across its plate's edge, and the two rows are mirror images, so XCXU and XCXD have the same feed at any side or unit count. The follower's bands lie outside its rings and its metal1 strips cross the rings' sides over their local interconnect, so no band of XUP, XDN or XMID crosses the well on OUT, and every diffusion stays within 15 um of its tap. The grounded p+ ring around the well on OUT and the n-well ring on VDDH around the pull-up collect what the well and the pull-up's n+ sources on OUT inject when the element drives OUT beyond a rail. A dummy on OUT at each end of each follower row gives the end units and the diodes the same neighbours. The mirrors are drawn in 10 um fingers where the schematic gives 20 um (nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers.
+The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them. Each network lies against the gate band of its half. Its chain runs across the row as strips joined end to end in metal1, and a metal2 riser of about 6 um, over the dummy strip and the ring, takes the node from the band to the near head of the first unit, so the node's own wire ends at that head. The other units, and the capacitor's top plate, fed in metal4 from the far head of the last unit, are isolated from the node by the first unit. Cut from its node, the chain takes 2.8 fF off XUP and off XDN (`signoff extract`), which is what the riser and the first head add. The two networks are mirror images, so the chains and capacitors of XUP and XDN are equal and equally fed. The follower's bands lie outside its rings and its metal1 strips cross the rings' sides over their local interconnect, so no band of XUP, XDN or XMID crosses the well on OUT, and every diffusion stays within 15 um of its tap. The grounded p+ ring around the well on OUT and the n-well ring on VDDH around the pull-up collect what the well and the pull-up's n+ sources on OUT inject when the element drives OUT beyond a rail. A dummy on OUT at each end of each follower row gives the end units and the diodes the same neighbours. The diodes' fingers are 17 um wide where the pulls keep 20 um, and start level with the pulls' on the gate side. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers.
 
-The table gives the extracted capacitance of the node-X nets (`signoff run signoff/core.toml`, capacitors of the extracted netlist, in fF; the node-X capacitors themselves are devices and not included). Most of it belongs to the devices: contact-to-gate coupling of about 35 fF on XDN in each pull-down unit and about 60 fF in each pfet diode unit, most of the latter to XMID, and 18 fF beside each MIM device from its top plate. Routing adds about 40 fF to each net.
+The table gives the extracted capacitance of the follower's nets (`signoff run signoff/core.toml`, capacitors of the extracted netlist, in fF; the node-X capacitors and resistors themselves are devices and not included). Most of it on XUP, XDN and XMID belongs to the devices, in the contact-to-gate coupling of the pull-down units on XDN and of the pfet diodes, most of the latter to XMID.
 
 .. list-table::
    :header-rows: 1
@@ -307,30 +307,37 @@ The table gives the extracted capacitance of the node-X nets (`signoff run signo
      - Others
      - Total
    * - XUP
-     - 47.7
-     - 52.1
-     - 33.2
-     - 23.2
-     - 10.5
-     - 166.7
-   * - XDN
-     - 137.6
-     - 0
-     - 136.8
-     - 105.6
+     - 34.0
+     - 48.8
+     - 33.0
+     - 19.6
      - 9.4
-     - 389.4
+     - 144.7
+   * - XDN
+     - 122.1
+     - 0
+     - 136.1
+     - 89.5
+     - 8.4
+     - 356.2
    * - XMID
-     - 15.4
-     - 4.3
-     - 36.9
+     - 16.7
+     - 4.2
+     - 38.8
      -
-     - 129.3
-     - 185.9
+     - 109.7
+     - 169.3
+   * - OUT
+     - 907.8
+     - 75.2
+     -
+     - 38.8
+     - 213.0
+     - 1234.8
 
-XUP and XDN have no capacitance between them. XMID's others are almost all its coupling to XUP (23.2 fF) and XDN (105.6 fF).
+XUP and XDN have no capacitance between them. XMID's others are almost all its coupling to XUP (19.6 fF) and XDN (89.5 fF), and OUT's are mostly its coupling to XDN (136.1 fF), XUP (33.0 fF) and VIN (14.5 fF).
 
-The feedback network's 46 units form one array. R1 of both sides sits at its centre as R1P R1N R1N R1P, and R2 is ABBA on either side, swapped between the sides, with the odd unit placed so that each side's R2 centroid lies within 0.48 um of its R1 centroid, so the gain R2/R1 does not follow a sheet gradient. Each chain runs from R1 out along one side and back along the other, and its connections run in metal2 lanes over the units' contact heads, as many lanes as the order needs. The taps reach bands under and over the array in metal3, and the bands of VIP and VIN have VSS on both sides. The lead capacitors' feeds are mirror images, and beside the capacitors the extracted netlist gives 16.2 fF from VIP to VREF and 16.3 fF from VIN to OUT, with 27.6 fF from VIP and 25.3 fF from VIN to VSS.
+The feedback network's 46 units form one array. R1 of both sides sits at its centre as R1P R1N R1N R1P, and R2 is ABBA on either side, swapped between the sides, with the odd unit placed so that each side's R2 centroid lies within 0.48 um of its R1 centroid, so the gain R2/R1 does not follow a sheet gradient. Each chain runs from R1 out along one side and back along the other, and its connections run in metal2 lanes over the units' contact heads, as many lanes as the order needs. The taps reach bands under and over the array in metal3, and the bands of VIP and VIN have VSS on both sides. The lead capacitors' feeds are mirror images, and beside the capacitors the extracted netlist gives 14.4 fF from VIP to VREF and 14.5 fF from VIN to OUT, with 27.5 fF from VIP and 25.2 fF from VIN to VSS.
 
 .. image:: sievra_core_layout.png
 

@@ -58,24 +58,24 @@ Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. While r
 
 ## Core layout
 
-sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make layout` (layout/sievra_core.py, gdstk) into build/gds/sievra_core.gds. Every device group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, beside the devices rather than over them, and each band reaches from the channel on the left only as far as the last unit that uses it. The channel holds one metal3 track for each net, ordered by net class: feedback inputs, the lead capacitors' nets, supplies, bias and control, then node X nearest the groups. The table at the top of the script holds every size (finger width, length and count of each group, follower and resistor unit counts, resistor and capacitor sides), and the drawing follows from it.
+sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make layout` (layout/sievra_core.py, gdstk) into build/gds/sievra_core.gds, 247 by 451 um. Every device group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, beside the devices rather than over them, and each band reaches from the channel on the left only as far as the last unit that uses it. The channel holds one metal3 track for each net, ordered by net class: feedback inputs, the lead capacitors' nets, supplies, bias and control, then node X nearest the groups. The table at the top of the script holds every size (finger width, length and count of each group, follower, resistor and node-X chain unit counts, resistor and capacitor sides), and the drawing follows from it.
 
 | Group, bottom to top | Devices | Arrangement |
 |---|---|---|
-| Bottom mirror | XBD, XBO | two rows of 10 um fingers, ABBA and swapped, a dummy at each end |
-| Node-X capacitor on XDN | XCXD | a row of units under the pull-down's gate band |
-| Pull-down, in its own n-well on OUT | XPD1 to XPD6, XDD1, XDD2, XSD, XSM | XSD XSM, then dummy XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6 dummy on one centroid; n+ ring on OUT, grounded p+ ring around the well |
+| Bottom mirror | XBD, XBO | two rows of 7 um fingers at L = 1.4 um, ABBA and swapped, a dummy at each end |
+| Node-X network on XDN | XRXD1 to XRXD4, XCXD | four res_high_po strips across the row with a dummy strip at each end, in a p+ ring on VSS, XRXD1 next to the pull-down's gate band, XCXD beside the chain |
+| Pull-down, in its own n-well on OUT | XPD1 to XPD6, XDD1, XDD2, XSD, XSM | XSD XSM, then dummy XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6 dummy on one centroid, pulls in 20 um fingers and diodes in 17 um; n+ ring on OUT, grounded p+ ring around the well |
 | Pull-up, upside down | XPU1 to XPU6, XDU1, XDU2, XSU | XSU, then as the pull-down; p+ ring on VSS, n-well ring on VDDH around it |
-| Node-X capacitor on XUP | XCXU | mirror image of XCXD |
+| Node-X network on XUP | XRXU1 to XRXU4, XCXU | mirror image of the network on XDN |
 | Top mirror, n-well on VDDH | XTD, XTO, XRS | as the bottom mirror, XRS in a third row |
 | Cascode | XCAS | one row |
 | Thin nfets | XRN, XRB, XCGN | one row |
 | Thin pfets | XCGP on A, XRP on AREP | each in its own n-well |
 | Network switches | XSPN, XSNN; XSPP, XSNP | nfets on VSS, pfets in an n-well on VDDH |
 | Feedback | R1 and R2 of both sides, 46 res_high_po units | R2 ABBA, R1P R1N R1N R1P, R2 ABBA, an unmarked dummy strip at each end |
-| Lead capacitors | XCFP, XCFN | at the top of the channel, each on the ends of its own two tracks, mirror images |
+| Lead capacitors | XCFP, XCFN | 10 by 10 um at the top of the channel, each on the ends of its own two tracks, mirror images |
 
-The follower halves face each other across XMID, with their gates outwards towards the node-X capacitors and the mirrors that drive them, so that both capacitors have the same feed. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 10 um fingers where the schematic gives 20 um (nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, and its two planted faults (a sleep switch's drain drawn on the wrong net, and a diode unit dropped from the follower's schematic) are caught by LVS.
+The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 57.6 deg (ff_hot, 1.5 kohm, 30 pF), and runs two planted faults. LVS catches the sleep switch's drain drawn on the wrong net. The other fault, a diode unit dropped from the follower's schematic, is written against the diodes' earlier sizes and no longer applies, so the run reports it as an error.
 
 ![sievra_core layout](doc/sievra_core_layout.png)
 
