@@ -206,3 +206,8 @@ VIP and VIN beside other bands
 ------------------------------
 
 With the lead capacitors mirrored on their tracks, VIP to VREF and VIN to OUT came out equal (15.9 and 16.2 fF), but the taps' bands under the array gave VIP 14.6 fF to VSS against 8.6 fF on VIN, VIN 9.7 fF to INP and 8.7 fF to INN, and VIP 9.3 fF to INN (`signoff extract`), because VIN's band lay between the two input bands and VIP's on the edge of the stack. The bands of VIP and VIN now have VSS on both sides. VIP then has 27.6 fF to VSS and VIN 25.3 fF, and the coupling to the inputs is under 2 fF. The rest of the difference is VIP's band, which reaches two units further to its tap.
+
+Planted diode fault after the diode resize
+------------------------------------------
+
+With the node-X chains drawn and the mirrors and level-shift diodes at their present sizes, `signoff run signoff/core.toml` passed DRC, extraction, LVS and the loop row (lowest phase margin 57.6 degrees at ff_hot, 1.5 kohm, 30 pF) and failed on its faults check alone. tests/faults/follower_short_diode.patch removes XDU2 and XDD2 as they were written before the resize (w = 100 and 400 um, under the diodes' earlier comment), so patch rejects its hunk and signoff reports the fault as an error rather than as caught. The patch must be regenerated against the present lines with the same meaning. With those two lines removed from a copy of the schematic, `signoff extract signoff/core.toml sievra_core` reports XDU1 as W=85 in the schematic against 170 in the layout, so LVS still catches the fault on the present drawing.
