@@ -210,4 +210,4 @@ With the lead capacitors mirrored on their tracks, VIP to VREF and VIN to OUT ca
 Planted diode fault after the diode resize
 ------------------------------------------
 
-With the node-X chains drawn and the mirrors and level-shift diodes at their present sizes, `signoff run signoff/core.toml` passed DRC, extraction, LVS and the loop row (lowest phase margin 57.6 degrees at ff_hot, 1.5 kohm, 30 pF) and failed on its faults check alone. tests/faults/follower_short_diode.patch removes XDU2 and XDD2 as they were written before the resize (w = 100 and 400 um, under the diodes' earlier comment), so patch rejects its hunk and signoff reports the fault as an error rather than as caught. The patch must be regenerated against the present lines with the same meaning. With those two lines removed from a copy of the schematic, `signoff extract signoff/core.toml sievra_core` reports XDU1 as W=85 in the schematic against 170 in the layout, so LVS still catches the fault on the present drawing.
+With the node-X chains drawn and the mirrors and level-shift diodes at their present sizes, `signoff run signoff/core.toml` passed DRC, extraction, LVS and the loop row (lowest phase margin 57.6 degrees at ff_hot, 1.5 kohm, 30 pF) and failed on its faults check alone. tests/faults/follower_short_diode.patch removes XDU2 and XDD2 as they were written before the resize (w = 100 and 400 um, under the diodes' earlier comment), so patch rejects its hunk and signoff reports the fault as an error rather than as caught. The patch is now written against the present lines, with the same meaning. With those two lines removed from a copy of the schematic, `signoff extract signoff/core.toml sievra_core` reports XDU1 as W=85 in the schematic against 170 in the layout, so LVS still catches the fault on the present drawing.

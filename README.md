@@ -75,7 +75,7 @@ sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make 
 | Feedback | R1 and R2 of both sides, 46 res_high_po units | R2 ABBA, R1P R1N R1N R1P, R2 ABBA, an unmarked dummy strip at each end |
 | Lead capacitors | XCFP, XCFN | 10 by 10 um at the top of the channel, each on the ends of its own two tracks, mirror images |
 
-The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 57.6 deg (ff_hot, 1.5 kohm, 30 pF), and runs two planted faults. LVS catches the sleep switch's drain drawn on the wrong net. The other fault, a diode unit dropped from the follower's schematic, is written against the diodes' earlier sizes and no longer applies, so the run reports it as an error.
+The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 57.6 deg (ff_hot, 1.5 kohm, 30 pF), and runs two planted faults. LVS catches the sleep switch's drain drawn on the wrong net. LVS also catches the other fault, a diode unit dropped from the follower's schematic.
 
 ![sievra_core layout](doc/sievra_core_layout.png)
 
