@@ -31,21 +31,29 @@ XPD4 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=11
 XPD5 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 XPD6 VSS XDN OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
 
-* node-X compensation, equal on both gates: 0.3 pF through 19 kohm to VSS
+* node-X compensation, equal on both gates: 0.17 pF through 38 kohm to VSS
 * The capacitance sets the crossover with the devices' own, chosen against ff_hot,
-* 1.5 kohm, 30 pF and an element of C0 30 pF; the resistor's zero near 28 MHz returns
-* some phase at the crossover, which lets the capacitor be smaller and keeps loop gain
-* at 4 MHz for HD2 (loop and hd2 benches, schematic)
+* 1.5 kohm, 30 pF and an element of C0 30 pF; the resistor's zero near 24 MHz returns
+* phase at the crossover, which lets the capacitor be smaller and keeps loop gain at
+* 4 MHz for HD2 (loop and hd2 benches)
 XRXU1 XUP CXU1 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XRXU2 CXU1 CXU2 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XRXU3 CXU2 CXU3 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XRXU4 CXU3 CXU4 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXU5 CXU4 CXU5 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXU6 CXU5 CXU6 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXU7 CXU6 CXU7 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXU8 CXU7 CXU8 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XRXD1 XDN CXD1 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XRXD2 CXD1 CXD2 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XRXD3 CXD2 CXD3 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
 XRXD4 CXD3 CXD4 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
-XCXU CXU4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCXD CXD4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XRXD5 CXD4 CXD5 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXD6 CXD5 CXD6 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXD7 CXD6 CXD7 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XRXD8 CXD7 CXD8 VSS sky130_fd_pr__res_high_po w=2.85 l=40.5
+XCXU CXU8 VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCXD CXD8 VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * sleep pulls: the mirrors stop at once, then XDN reaches OUT about as fast as XUP
 * leaves it, so neither half drives OUT alone

@@ -32,8 +32,8 @@ R1_UNITS = 2             # res_high_po units of R1 on each side
 R2_UNITS = 21            # and of R2
 RESISTOR = (2.85, 40.5)  # unit body width and length
 LEAD_CAP = 10.0          # XCFP, XCFN side
-NODE_CAP = 12.0          # XCXU, XCXD side
-NODE_RES_UNITS = 4       # res_high_po units in series before each of them
+NODE_CAP = 9.0          # XCXU, XCXD side
+NODE_RES_UNITS = 8       # res_high_po units in series before each of them
 RAIL_BAND = 3.0          # height of the follower's OUT, VSS and VDDH bands
 
 GRID = 0.005
