@@ -13,6 +13,10 @@ REN ENS EN 50
 XDUT VDD VDDH 0 INP INN VREF OUT EN CLK READY sievra
 CREADY READY 0 5f
 
+* the rails are valid from the operating point on, so the power-on reset
+* that follows their rise is given there and released at the start
+.ic v(xdut.por_n)=0
+
 .control
 set num_threads=1
 save i(vdd) i(vddh) i(vref) i(bdacp) i(bdacn)

@@ -9,6 +9,11 @@
 * The digital ports follow the module's port order, inputs first (clk, en,
 * por_n), then outputs (bias_en, clamp, ready).
 
+* Only the power-on reset clears the phase of the sequencer, and the flops
+* start unknown. A deck whose rails are valid from the operating point on
+* must therefore give POR_N a low level there (.ic v(xdut.por_n)=0), as the
+* rails' rise would.
+
 * Every digital delay is given explicitly because XSPICE defaults to 1 ns.
 * The input bridges have a single threshold at vdd/2, because a level between
 * two thresholds reaches the flops as x, and Verilog counts both 0->x and x->1

@@ -11,24 +11,29 @@ module sievra_sequencer (
 
   localparam int ClampCycles  = 24;
   localparam int SettleCycles = 16;
+  localparam int HoldCycles   = 4;
+  localparam int WindCycles   = 20;
 
+  logic       awake;
+  logic       clock_on;
   logic       clk_awake;
   logic       clk_run;
   logic       sync_meta;
   logic       sync_en;
+  logic       leaving;
   logic [4:0] count;
-  logic       reset_n;
 
-  // por_n releases the flops exactly as en does, so a release by either one
-  // meets the same runt-edge rule below. always_comb runs once at time zero,
-  // so an en or por_n that starts low still gives the flops a reset edge in
-  // simulation.
-  always_comb reset_n = en & por_n;
+  // clock held on through the sleep entry
+  sky130_fd_sc_hd__or2_1 clock_hold (
+    .A(en),
+    .B(awake),
+    .X(clock_on)
+  );
 
   // clock stopped while asleep or in power-on reset
   sky130_fd_sc_hd__and3_1 clock_enable (
     .A(clk),
-    .B(en),
+    .B(clock_on),
     .C(por_n),
     .X(clk_awake)
   );
@@ -40,44 +45,95 @@ module sievra_sequencer (
     .GCLK(clk_run)
   );
 
+  // resets
+  // always_comb runs once at time zero, so an en or por_n that starts low
+  // still gives the flops a reset edge in simulation. The power-on reset
+  // alone clears the phase and awake, en low clears ready at once, and the
+  // synchroniser is held only while its clock is stopped.
+  logic reset_n;
+  logic sync_reset_n;
+  logic ready_reset_n;
+
+  always_comb reset_n = por_n;
+  always_comb sync_reset_n = clock_on & por_n;
+  always_comb ready_reset_n = en & por_n;
+
   // en synchroniser
-  // The first clock edge after en or por_n rises can be a runt cut from clk by
-  // the and3, at the instant the reset is released. Only sync_meta samples a
-  // changing input on that edge, and every other flop then holds its reset value.
-  always_ff @(posedge clk_run or negedge reset_n)
-    if (!reset_n) begin
+  // The and3 releases the synchroniser and its clock together, so the first
+  // edge after en or por_n rises from sleep can be a runt cut from clk. Only
+  // sync_meta samples a changing input on that edge, and every other flop
+  // then holds its idle value. While awake, en falling is synchronised too.
+  always_ff @(posedge clk_run or negedge sync_reset_n)
+    if (!sync_reset_n) begin
       sync_meta <= 1'b0;
       sync_en   <= 1'b0;
     end else begin
-      sync_meta <= 1'b1;
+      sync_meta <= en;
       sync_en   <= sync_meta;
     end
 
-  // wake sequence
-  // The outputs themselves hold the state, and ready can only rise from a
-  // state with clamp low.
-  logic start;
+  // phases
+  // The outputs hold the phase. Bias and clamp together are the clamp phase
+  // of a wake, or the hold of a sleep entry when leaving is set. Ready can
+  // only rise from a phase with clamp low.
+  logic idle;
+  logic holding;
+  logic winding;
   logic clamp_done;
   logic settle_done;
+  logic hold_done;
+  logic wind_done;
 
-  assign start       = sync_en && !bias_en;
-  assign clamp_done  = clamp && count == 5'(ClampCycles - 1);
+  assign idle        = !bias_en && !clamp;
+  assign holding     = bias_en && clamp && leaving;
+  assign winding     = !bias_en && clamp;
+  assign clamp_done  = bias_en && clamp && !leaving && count == 5'(ClampCycles - 1);
   assign settle_done = bias_en && !clamp && count == 5'(SettleCycles - 1);
+  assign hold_done   = holding && count == 5'(HoldCycles - 1);
+  assign wind_done   = winding && count == 5'(WindCycles - 1);
 
+  // wake and sleep entry
+  // sync_en low closes the clamp first, drops bias_en after HoldCycles and
+  // opens the clamp once the core has wound down for WindCycles. sync_en
+  // back high at any point of that restarts the wake with a full clamp count.
   always_ff @(posedge clk_run or negedge reset_n)
     if (!reset_n) begin
       bias_en <= 1'b0;
       clamp   <= 1'b0;
-      ready   <= 1'b0;
+      leaving <= 1'b0;
       count   <= '0;
-    end else begin
-      bias_en <= sync_en;
-      clamp   <= start || (clamp && !clamp_done);
-      ready   <= ready || settle_done;
-      if (start || clamp_done)
+    end else if (sync_en) begin
+      bias_en <= 1'b1;
+      clamp   <= idle || (clamp && !clamp_done);
+      leaving <= 1'b0;
+      if (idle || holding || winding || clamp_done)
         count <= '0;
-      else if (bias_en)
+      else if (!settle_done)
+        count <= count + 5'd1;
+    end else begin
+      bias_en <= bias_en && !hold_done;
+      clamp   <= clamp ? !wind_done : bias_en;
+      leaving <= !idle && !wind_done;
+      if (!leaving || hold_done || wind_done)
+        count <= '0;
+      else
         count <= count + 5'd1;
     end
+
+  // ready, cleared by en at once
+  always_ff @(posedge clk_run or negedge ready_reset_n)
+    if (!ready_reset_n)
+      ready <= 1'b0;
+    else
+      ready <= sync_en && settle_done;
+
+  // awake, on the falling edge so that it changes only while clk is low
+  // Set from sync_en as well, a half clock before bias_en and clamp rise, so
+  // that en falling cannot cut the clock on the edge that starts a wake.
+  always_ff @(negedge clk_run or negedge reset_n)
+    if (!reset_n)
+      awake <= 1'b0;
+    else
+      awake <= sync_en || bias_en || clamp;
 
 endmodule
