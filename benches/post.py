@@ -78,10 +78,13 @@ def transmit(folder):
             raise SystemExit(f"error: {name} missing from edges.txt")
     data = measure.read_wrdata(folder / "transmit.txt",
                                ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)",
-                                "v(xdut.bias_en)", "v(xdut.clamp)"])
+                                "v(xdut.bias_en)", "v(xdut.clamp)", "v(clk)"])
     time = data["time"]
     output = data["v(out)"] - data["v(vref)"]
     source = data["v(dp)"] - data["v(dn)"]
+    bias_en = data["v(xdut.bias_en)"]
+    clamp = data["v(xdut.clamp)"]
+    half = edges["half"]
 
     # quiet record before the burst gives the settled value
     quiet = (time >= BURST_START - 0.2e-6) & (time <= BURST_START)
@@ -92,16 +95,25 @@ def transmit(folder):
     settle = measure.settling_time(time[before], output[before], edges["t_en_rise"], settled, SETTLE_TOLERANCE)
     wake = max(edges["t_ready"] - edges["t_en_rise"], settle)
 
-    windows = [(time[0], edges["t_ready"]), (edges["t_en_fall"], edges["t_en_fall"] + 1e-6)]
+    # asleep and waking, then the whole sleep entry
+    phases = measure.wake_phases(time, bias_en, clamp, half, edges["t_ready"], edges["t_en_fall"])
+    sleep_end = phases["sleep_entry"][0][1]
+    windows = [(time[0], edges["t_ready"]), (edges["t_en_fall"], sleep_end)]
     excursion = measure.max_excursion(time, output, 0.0, windows)
-
-    phases = measure.wake_phases(time, data["v(xdut.bias_en)"], data["v(xdut.clamp)"],
-                                 edges["half"], edges["t_ready"], edges["t_en_fall"])
-    if not phases["asleep_again"]:
-        raise SystemExit("error: the runt EN pulse did not put the driver back to sleep")
     phase_excursions = {phase: measure.signed_excursion(time, output, 0.0, windows)
                         for phase, windows in phases.items()}
     at_ready = float(np.interp(edges["t_ready"], time, output))
+
+    # clock edges of each step, from the sequencer's outputs on transistors
+    clock = data["v(clk)"]
+    edges_between = lambda start, stop: measure.rising_edges(time, clock, half, start, stop).size  # noqa: E731
+    clamp_rise = crossing(time, clamp, half, time[0], True)
+    clamp_fall = phases["release"][0][0]
+    close, bias_off, opening = measure.sleep_entry_edges(time, bias_en, clamp, half, edges["t_en_fall"])
+    clocks = {"clamp_clocks": edges_between(clamp_rise, clamp_fall),
+              "settle_clocks": edges_between(clamp_fall, edges["t_ready"]),
+              "hold_clocks": edges_between(close, bias_off),
+              "wind_clocks": edges_between(bias_off, opening)}
 
     burst = (time >= BURST_START) & (time <= BURST_START + BURST_SPAN)
     gain = measure.gain_db(time[burst], source[burst], output[burst], F0)
@@ -113,6 +125,8 @@ def transmit(folder):
         print(f"{phase}_mv = {phase_excursions[phase] * 1e3:.3f}")
     print(f"out_at_ready_mv = {at_ready * 1e3:.3f}")
     print(f"gain_db = {gain:.3f}")
+    for name, value in clocks.items():
+        print(f"{name} = {value}")
 
 
 def crossing(time, signal, level, start, rising):

@@ -1,4 +1,4 @@
-transmit: asleep, wake with a runt enable, a 2 MHz burst at gain 10, asleep again
+transmit: asleep, wake with a runt enable, a 2 MHz burst at gain 10, sleep entry
 .param amp=0.2 burst_delay=4u
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/dac.inc
@@ -9,16 +9,21 @@ transmit: asleep, wake with a runt enable, a 2 MHz burst at gain 10, asleep agai
 .include $ROOT/circuits/sievra_sequencer.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* EN rises at 1 us, drops for 30 ns in the first count, falls 0.5 us after the burst
-VENS ENS 0 PWL(0 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0 1.53u 0 1.532u {vdd} 10.5u {vdd} 10.502u 0)
+* EN rises at 1 us, drops for 30 ns across a clock edge in the first count,
+* falls 0.5 us after the burst, clear of the clock's edges
+VENS ENS 0 PWL(0 0 1u 0 1.002u {vdd} 1.49u {vdd} 1.492u 0 1.52u 0 1.522u {vdd} 10.49u {vdd} 10.492u 0)
 REN ENS EN 50
 XDUT VDD VDDH 0 INP INN VREF OUT EN CLK READY sievra
 CREADY READY 0 5f
 
+* the rails are valid from the operating point on, so the power-on reset
+* that follows their rise is given there and released at the start
+.ic v(xdut.por_n)=0
+
 .control
 set num_threads=1
-save v(out) v(vref) v(dp) v(dn) v(en) v(ready) v(xdut.bias_en) v(xdut.clamp) v(xdut.xana.xcore.xdn)
-tran 1n 11.6u 0 2.5n
+save v(out) v(vref) v(dp) v(dn) v(en) v(clk) v(ready) v(xdut.bias_en) v(xdut.clamp) v(xdut.xana.xcore.xdn)
+tran 1n 13.2u 0 2.5n
 let half = @vdd[dc]/2
 meas tran t_en_rise when v(en)=$&half rise=2
 meas tran t_ready when v(ready)=$&half rise=1
@@ -28,6 +33,6 @@ print t_en_rise t_ready t_en_fall half > edges.txt
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata transmit.txt v(out) v(vref) v(dp) v(dn) v(xdut.bias_en) v(xdut.clamp)
+wrdata transmit.txt v(out) v(vref) v(dp) v(dn) v(xdut.bias_en) v(xdut.clamp) v(clk)
 .endc
 .end

@@ -2,7 +2,7 @@ import numpy as np
 
 from .checks import as_number, as_trace
 
-PHASES = ("asleep", "wake_edge", "clamp", "asleep_again", "release", "sleep_entry")
+PHASES = ("asleep", "wake_edge", "clamp", "release", "sleep_entry")
 
 
 def crossing_times(t, v, level, rising):
@@ -18,16 +18,44 @@ def crossing_times(t, v, level, rising):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def sleep_entry_edges(t, bias_en, clamp, level, t_en_fall):
+    """Times at which the clamp closes, BIAS_EN falls and the clamp opens after t_en_fall.
+
+    The clamp must close before BIAS_EN falls and open only after it, each
+    being the first such crossing after the one before.
+    """
+    t, bias_en = as_trace(t, bias_en, "bias_en")
+    clamp = as_trace(t, clamp, "clamp")[1]
+    level = as_number(level, "level")
+    t_en_fall = as_number(t_en_fall, "t_en_fall")
+
+    def first(times, after, what):
+        times = times[times > after]
+        if not times.size:
+            raise ValueError(f"{what} after {after:.9g} s")
+        return float(times[0])
+
+    close = first(crossing_times(t, clamp, level, True), t_en_fall, "the clamp never closes")
+    bias_falls = crossing_times(t, bias_en, level, False)
+    if np.any((bias_falls > t_en_fall) & (bias_falls <= close)):
+        raise ValueError("BIAS_EN falls before the clamp closes")
+    bias_off = first(bias_falls, close, "BIAS_EN never falls")
+    opening = first(crossing_times(t, clamp, level, False), close, "the clamp never opens")
+    if opening < bias_off:
+        raise ValueError("the clamp opens before BIAS_EN falls")
+    return close, bias_off, opening
+
+
 def wake_phases(t, bias_en, clamp, level, t_ready, t_en_fall,
                 wake_span=200e-9, sleep_span=1e-6):
-    """Windows of each phase of a wake-up, keyed as in PHASES.
+    """Windows of each phase of a wake and of the sleep entry after it, keyed as in PHASES.
 
-    The phases tile the record from its start to t_ready. Asleep runs to the
-    first BIAS_EN rise, and asleep_again is every later stretch with BIAS_EN
-    low, as when a runt EN pulse puts the driver back to sleep. Wake_edge is
-    the first wake_span after each BIAS_EN rise, release the stretch from the
-    last CLAMP fall to t_ready, and clamp the rest. Sleep entry is the
-    sleep_span after t_en_fall. Every phase but asleep_again must occur.
+    The phases before READY tile the record from its start to t_ready.
+    Asleep runs to the BIAS_EN rise, wake_edge is the wake_span after it,
+    release the stretch from the last CLAMP fall to t_ready, and clamp the
+    rest. BIAS_EN must stay high from its rise to READY, which an EN-low
+    pulse that restarts the clamp count does not change. Sleep entry runs
+    from the clamp closing after t_en_fall to sleep_span after it opens.
     """
     t, bias_en = as_trace(t, bias_en, "bias_en")
     clamp = as_trace(t, clamp, "clamp")[1]
@@ -39,10 +67,9 @@ def wake_phases(t, bias_en, clamp, level, t_ready, t_en_fall,
     if not t[0] < t_ready <= t[-1]:
         raise ValueError(f"t_ready {t_ready:.9g} lies outside the record "
                          f"({t[0]:.9g} to {t[-1]:.9g})")
-    if not t_ready < t_en_fall <= t[-1] - sleep_span:
+    if not t_ready < t_en_fall <= t[-1]:
         raise ValueError(f"t_en_fall {t_en_fall:.9g} must follow t_ready {t_ready:.9g} "
-                         f"and leave {sleep_span:.3g} of record after it")
-
+                         f"within the record")
     if bias_en[0] > level:
         raise ValueError("BIAS_EN is high at the start of the record")
 
@@ -54,37 +81,26 @@ def wake_phases(t, bias_en, clamp, level, t_ready, t_en_fall,
     clamp_falls = clamp_falls[clamp_falls < t_ready]
     if not bias_rises.size:
         raise ValueError("BIAS_EN never rises before READY")
+    if np.any((bias_falls > bias_rises[0]) & (bias_falls < t_ready)):
+        raise ValueError("BIAS_EN falls between its rise and READY")
     if not clamp_falls.size:
         raise ValueError("CLAMP never falls before READY")
-    release_start = clamp_falls[-1]
-    if np.any((bias_falls > release_start) & (bias_falls < t_ready)) \
-            or np.interp(release_start, t, bias_en) <= level:
-        raise ValueError("BIAS_EN is not high from the last CLAMP fall to READY")
+    wake = bias_rises[0]
+    release = clamp_falls[-1]
 
-    # pieces between edges, named at their midpoints
-    cuts = np.concatenate([[t[0], t_ready, release_start], bias_rises, bias_falls,
-                           crossing_times(t, clamp, level, True), clamp_falls,
-                           bias_rises + wake_span])
-    cuts = np.unique(cuts[(cuts >= t[0]) & (cuts <= t_ready)])
-    windows = {phase: [] for phase in PHASES}
-    for start, end in zip(cuts[:-1], cuts[1:]):
-        middle = (start + end) / 2
-        earlier = bias_rises[bias_rises <= middle]
-        if np.interp(middle, t, bias_en) <= level:
-            phase = "asleep_again" if earlier.size else "asleep"
-        elif middle >= release_start:
-            phase = "release"
-        elif earlier.size and middle < earlier[-1] + wake_span:
-            phase = "wake_edge"
-        else:
-            phase = "clamp"
-        if windows[phase] and windows[phase][-1][1] == start:
-            windows[phase][-1] = (windows[phase][-1][0], end)
-        else:
-            windows[phase].append((start, end))
-    windows["sleep_entry"] = [(t_en_fall, t_en_fall + sleep_span)]
-
-    empty = [phase for phase in PHASES if not windows[phase] and phase != "asleep_again"]
+    # sleep entry, then the pieces before ready
+    close, _, opening = sleep_entry_edges(t, bias_en, clamp, level, t_en_fall)
+    if opening + sleep_span > t[-1]:
+        raise ValueError(f"the record ends {(t[-1] - opening) * 1e6:.3g} us after the clamp "
+                         f"opens, short of {sleep_span * 1e6:.3g} us")
+    windows = {
+        "asleep": [(t[0], wake)],
+        "wake_edge": [(wake, min(wake + wake_span, release))],
+        "clamp": [(wake + wake_span, release)] if wake + wake_span < release else [],
+        "release": [(release, t_ready)] if release < t_ready else [],
+        "sleep_entry": [(close, opening + sleep_span)],
+    }
+    empty = [phase for phase in PHASES if not windows[phase]]
     if empty:
-        raise ValueError(f"no {' or '.join(empty)} phase before READY")
+        raise ValueError(f"no {' or '.join(empty)} phase")
     return windows

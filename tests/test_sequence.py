@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import PHASES, crossing_times, signed_excursion, wake_phases
+from measure import PHASES, crossing_times, signed_excursion, sleep_entry_edges, wake_phases
 
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
@@ -36,12 +36,12 @@ def test_crossings_reject():
         crossing_times([0, 1], [0, 1], "half", True)
 
 
-# wake_phases
+# wake_phases and sleep_entry_edges
 
-RECORD = np.arange(0, 12000) * NS
-BIAS_EDGES = [1100 * NS, 1500 * NS, 1650 * NS]
-CLAMP_EDGES = [1100 * NS, 1500 * NS, 1650 * NS, 2850 * NS]
-READY, EN_FALL = 3650 * NS, 10500 * NS
+RECORD = np.arange(0, 13200) * NS
+BIAS_EDGES = [1102 * NS, 10802 * NS]
+CLAMP_EDGES = [1102 * NS, 2852 * NS, 10602 * NS, 11802 * NS]
+READY, EN_FALL = 3652 * NS, 10491 * NS
 
 
 def phases(bias_edges=BIAS_EDGES, clamp_edges=CLAMP_EDGES, ready=READY, en_fall=EN_FALL):
@@ -49,15 +49,14 @@ def phases(bias_edges=BIAS_EDGES, clamp_edges=CLAMP_EDGES, ready=READY, en_fall=
                        0.9, ready, en_fall)
 
 
-def test_phases_of_a_wake_with_a_runt():
+def test_phases_of_a_wake_and_sleep_entry():
     windows = phases()
     expected = {
-        "asleep": [(0, 1100)],
-        "wake_edge": [(1100, 1300), (1650, 1850)],
-        "clamp": [(1300, 1500), (1850, 2850)],
-        "asleep_again": [(1500, 1650)],
-        "release": [(2850, 3650)],
-        "sleep_entry": [(10500, 11500)],
+        "asleep": [(0, 1102)],
+        "wake_edge": [(1102, 1302)],
+        "clamp": [(1302, 2852)],
+        "release": [(2852, 3652)],
+        "sleep_entry": [(10602, 12802)],
     }
     assert set(windows) == set(PHASES)
     for phase, spans in expected.items():
@@ -70,28 +69,33 @@ def test_phases_of_a_wake_with_a_runt():
     assert all(a[1] == b[0] for a, b in zip(pieces[:-1], pieces[1:]))
 
 
-def test_phases_without_a_runt():
-    windows = phases(BIAS_EDGES[:1], [1100 * NS, 2100 * NS])
-    assert windows["asleep_again"] == []
-    assert np.allclose(np.array(windows["clamp"]) / NS, [(1300, 2100)])
-    assert np.allclose(np.array(windows["release"]) / NS, [(2100, 3650)])
-
-
 def test_wake_edge_starts_with_bias_not_clamp():
     # clamp 20 ns late: the wake edge still runs 200 ns from BIAS_EN
-    windows = phases(BIAS_EDGES[:1], [1120 * NS, 2100 * NS])
-    assert np.allclose(np.array(windows["wake_edge"]) / NS, [(1100, 1300)])
+    windows = phases(clamp_edges=[1122 * NS] + CLAMP_EDGES[1:])
+    assert np.allclose(np.array(windows["wake_edge"]) / NS, [(1102, 1302)])
+
+
+def test_sleep_entry_edges():
+    bias, clamp = square(RECORD, BIAS_EDGES), square(RECORD, CLAMP_EDGES)
+    edges = sleep_entry_edges(RECORD, bias, clamp, 0.9, EN_FALL)
+    assert np.allclose(np.array(edges) / NS, [10602, 10802, 11802])
 
 
 @pytest.mark.parametrize("bias_edges, clamp_edges, ready, en_fall, match", [
     ([], CLAMP_EDGES, READY, EN_FALL, "BIAS_EN never rises before READY"),
-    (BIAS_EDGES, [1100 * NS], READY, EN_FALL, "CLAMP never falls before READY"),
-    (BIAS_EDGES + [3000 * NS], CLAMP_EDGES, READY, EN_FALL, "BIAS_EN is not high"),
-    (BIAS_EDGES, CLAMP_EDGES, 13000 * NS, EN_FALL, "t_ready .* lies outside the record"),
+    (BIAS_EDGES, [1102 * NS], READY, EN_FALL, "CLAMP never falls before READY"),
+    ([1102 * NS, 1500 * NS, 1650 * NS, 10802 * NS], CLAMP_EDGES, READY, EN_FALL,
+     "BIAS_EN falls between its rise and READY"),
+    (BIAS_EDGES, CLAMP_EDGES, 13300 * NS, EN_FALL, "t_ready .* lies outside the record"),
     (BIAS_EDGES, CLAMP_EDGES, READY, 3000 * NS, "t_en_fall .* must follow t_ready"),
-    (BIAS_EDGES, CLAMP_EDGES, READY, 11500 * NS, "leave 1e-06 of record"),
-    ([-1 * NS], CLAMP_EDGES, READY, EN_FALL, "BIAS_EN is high at the start"),
-    (BIAS_EDGES[:1], [1100 * NS, 1250 * NS], READY, EN_FALL, "no clamp phase"),
+    ([-1 * NS, 10802 * NS], CLAMP_EDGES, READY, EN_FALL, "BIAS_EN is high at the start"),
+    (BIAS_EDGES, [1102 * NS, 1250 * NS, 10602 * NS, 11802 * NS], READY, EN_FALL, "no clamp phase"),
+    ([1102 * NS, 10550 * NS], CLAMP_EDGES, READY, EN_FALL, "BIAS_EN falls before the clamp closes"),
+    (BIAS_EDGES, CLAMP_EDGES[:3] + [10700 * NS], READY, EN_FALL, "the clamp opens before BIAS_EN falls"),
+    (BIAS_EDGES, CLAMP_EDGES[:2], READY, EN_FALL, "the clamp never closes"),
+    (BIAS_EDGES[:1], CLAMP_EDGES, READY, EN_FALL, "BIAS_EN never falls"),
+    (BIAS_EDGES, CLAMP_EDGES[:3], READY, EN_FALL, "the clamp never opens"),
+    (BIAS_EDGES, CLAMP_EDGES[:3] + [12400 * NS], READY, EN_FALL, "short of 1 us"),
 ])
 def test_phases_reject(bias_edges, clamp_edges, ready, en_fall, match):
     with pytest.raises(ValueError, match=match):
@@ -103,6 +107,8 @@ def test_phases_reject_garbled_trace():
     bias[50] = np.nan
     with pytest.raises(ValueError, match="bias_en holds NaN"):
         wake_phases(RECORD, bias, square(RECORD, CLAMP_EDGES), 0.9, READY, EN_FALL)
+    with pytest.raises(ValueError, match="clamp has 12 points"):
+        sleep_entry_edges(RECORD, square(RECORD, BIAS_EDGES), np.zeros(12), 0.9, EN_FALL)
 
 
 # signed_excursion
@@ -146,28 +152,31 @@ def load_post():
     return module
 
 
+def clock(t):
+    """The bench clock: 1.8 V, 50 ns period, rising through half at 1 ns."""
+    return 1.8 * (((t / NS - 1) % 50) < 25)
+
+
 def write_transmit_run(folder, edges_text=None):
-    t = np.arange(0, 11600) * NS
+    t = np.arange(0, 13200) * NS
     vref = np.full_like(t, 2.5)
     offset = np.zeros_like(t)
-    offset[(t > 500 * NS) & (t < 600 * NS)] = -0.010
-    offset[(t > 1150 * NS) & (t < 1200 * NS)] = 0.020
-    offset[(t > 2000 * NS) & (t < 2100 * NS)] = -0.004
-    offset[(t > 1550 * NS) & (t < 1600 * NS)] = -0.030
-    offset[(t > 3000 * NS) & (t < 3100 * NS)] = 0.006
-    offset[(t > 10800 * NS) & (t < 10900 * NS)] = -0.008
-    offset += 0.002 * (t > 3400 * NS)
+    for start, stop, value in [(500, 600, -0.010), (1150, 1200, 0.020), (1550, 1600, -0.030),
+                               (2000, 2100, -0.004), (3000, 3100, 0.006), (10520, 10580, 0.035),
+                               (10650, 10700, -0.006), (12000, 12100, 0.004), (12900, 12950, 0.040)]:
+        offset[(t > start * NS) & (t < stop * NS)] = value
+    offset += 0.002 * ((t > 3400 * NS) & (t < 10500 * NS))
     burst = (t >= 4e-6) & (t <= 10e-6)
     source = np.where(burst, 0.1 * np.sin(2 * np.pi * 2e6 * t), 0.0)
     out = vref + offset + 10 * source
     bias = square(t, BIAS_EDGES)
     clamp = square(t, CLAMP_EDGES)
-    rows = np.column_stack([t, out, vref, 0.9 + source / 2, 0.9 - source / 2, bias, clamp])
-    header = "time v(out) v(vref) v(dp) v(dn) v(xdut.bias_en) v(xdut.clamp)"
+    rows = np.column_stack([t, out, vref, 0.9 + source / 2, 0.9 - source / 2, bias, clamp, clock(t)])
+    header = "time v(out) v(vref) v(dp) v(dn) v(xdut.bias_en) v(xdut.clamp) v(clk)"
     np.savetxt(folder / "transmit.txt", rows, header=header, comments="", fmt="%.12e")
     if edges_text is None:
-        edges_text = ("t_en_rise = 1.55e-06\nt_ready = 3.65e-06\n"
-                      "t_en_fall = 1.05e-05\nhalf = 9.0e-01\n")
+        edges_text = ("t_en_rise = 1.521e-06\nt_ready = 3.652e-06\n"
+                      "t_en_fall = 1.0491e-05\nhalf = 9.0e-01\n")
     (folder / "edges.txt").write_text(edges_text)
 
 
@@ -175,11 +184,18 @@ def test_transmit_figures(tmp_path, capsys):
     write_transmit_run(tmp_path)
     load_post().transmit(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    expected = {"asleep_mv": -10, "wake_edge_mv": 20, "clamp_mv": -4, "asleep_again_mv": -30,
-                "release_mv": 6, "sleep_entry_mv": -6, "out_at_ready_mv": 2, "ref_error_mv": 30}
+    # the step between EN falling and the clamp closing counts in ref_error
+    # alone, and nothing after the sleep entry's window counts at all
+    expected = {"asleep_mv": -10, "wake_edge_mv": 20, "clamp_mv": -30, "release_mv": 6,
+                "sleep_entry_mv": -6, "out_at_ready_mv": 2, "ref_error_mv": 35,
+                "wake_us": 3.652 - 1.521}
     for name, value in expected.items():
         assert float(figures[name]) == pytest.approx(value, abs=1e-3), name
     assert float(figures["gain_db"]) == pytest.approx(20, abs=0.01)
+    clocks = {"clamp_clocks": 35, "settle_clocks": 16, "hold_clocks": 4, "wind_clocks": 20}
+    for name, value in clocks.items():
+        assert figures[name] == str(value), name
+    assert "asleep_again_mv" not in figures
 
 
 def test_transmit_rejects_missing_edge(tmp_path):
@@ -192,4 +208,13 @@ def test_transmit_rejects_missing_data(tmp_path):
     write_transmit_run(tmp_path)
     (tmp_path / "transmit.txt").unlink()
     with pytest.raises(ValueError, match="no such data file"):
+        load_post().transmit(tmp_path)
+
+
+def test_transmit_rejects_record_without_clock(tmp_path):
+    write_transmit_run(tmp_path)
+    path = tmp_path / "transmit.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(ValueError, match=r"no vector 'v\(clk\)'"):
         load_post().transmit(tmp_path)
