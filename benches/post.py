@@ -149,31 +149,44 @@ def settling_in_window(time, values, start, stop, final, tolerance):
 
 
 def startup_figures(data):
-    """Settling of the bias after the rails rise with BIAS_EN high, and after BIAS_EN rises."""
+    """Settling of the bias after the rails rise with BIAS_EN high, after BIAS_EN
+    rises from sleep, and after each restart, BIAS_EN high again soon after falling."""
     time = data["time"]
     vdd = data["v(vdd)"][-1]
+    bias_en = data["v(bias_en)"]
 
     rails = max(crossing(time, data[rail], RAIL_VALID * data[rail][-1], time[0], True)
                 for rail in ("v(vdd)", "v(vddh)"))
-    sleep = crossing(time, data["v(bias_en)"], vdd / 2, rails, False)
-    wake = crossing(time, data["v(bias_en)"], vdd / 2, sleep, True)
-    windows = {"ramp_settle_us": (rails, sleep), "settle_us": (wake, time[-1])}
+    sleep = crossing(time, bias_en, vdd / 2, rails, False)
+    wake = crossing(time, bias_en, vdd / 2, sleep, True)
+    falls = measure.crossing_times(time, bias_en, vdd / 2, False)
+    falls = falls[falls > wake]
+    if not falls.size:
+        raise SystemExit(f"error: BIAS_EN never falls after {wake:.9g} s, so no restart is recorded")
+    windows = {"ramp_settle_us": [(rails, sleep)], "settle_us": [(wake, falls[0])], "restart_settle_us": []}
+    for number, fall in enumerate(falls):
+        restart = crossing(time, bias_en, vdd / 2, fall, True)
+        stop = falls[number + 1] if number + 1 < falls.size else time[-1]
+        windows["restart_settle_us"].append((restart, stop))
 
     # operating point, from the last 0.1 us
     tail = time >= time[-1] - 0.1e-6
     final = {name: data[name][tail].mean() for name in BIAS_TRACES}
     started = min(final["unit"], final["unit_h"]) * 1e6 >= STARTED_UA
 
-    # both starts are judged against the one operating point, so a start into
+    # every start is judged against the one operating point, so a start into
     # another state, or none, takes its whole window and fails the 1 us bound
     figures = {}
-    for label, (start, stop) in windows.items():
-        if not started:
-            figures[label] = (stop - start) * 1e6
-            continue
-        figures[label] = max(settling_in_window(time, data[name], start, stop, final[name],
-                                                BIAS_TOLERANCE * abs(final[name]))
-                             for name in BIAS_TRACES) * 1e6
+    for label, spans in windows.items():
+        values = []
+        for start, stop in spans:
+            if not started:
+                values.append((stop - start) * 1e6)
+                continue
+            values.append(max(settling_in_window(time, data[name], start, stop, final[name],
+                                                 BIAS_TOLERANCE * abs(final[name]))
+                              for name in BIAS_TRACES) * 1e6)
+        figures[label] = values if label == "restart_settle_us" else values[0]
     figures["unit_ua"] = final["unit"] * 1e6
     figures["unit_h_ua"] = final["unit_h"] * 1e6
     figures["vcasn_v"] = final["v(vcasn)"]
@@ -182,8 +195,12 @@ def startup_figures(data):
 
 def startup(folder):
     data = measure.read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vddh)", "v(bias_en)", *BIAS_TRACES])
+
+    # signoff judges every value printed under a name, so each restart prints
+    # under the row's name once
     for name, value in startup_figures(data).items():
-        print(f"{name} = {value:.4f}")
+        for number in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {number:.4f}")
 
 
 POR_COPIES = 8

@@ -1,10 +1,14 @@
-startup: bias start with BIAS_EN high while both rails rise, then asleep and woken by BIAS_EN
+startup: bias start with BIAS_EN high while both rails rise, then asleep and woken by BIAS_EN, then restarts
 .include $ROOT/benches/analog_blocks.inc
 
-* rails rise together in 1 us with BIAS_EN following VDD, BIAS_EN low from 4 us to 6 us
+* rails rise together in 1 us with BIAS_EN following VDD, BIAS_EN low from 4 us to 6 us,
+* then low for 50 ns, 200 ns and 1 us, as when EN returns during a sleep entry,
+* from one clock after BIAS_EN falls to the end of the wind-down
 VDD VDD 0 PWL(0 0 1u {vdd})
 VDDH VDDH 0 PWL(0 0 1u {vddh})
-VEN BIAS_EN 0 PWL(0 0 1u {vdd} 4u {vdd} 4.002u 0 6u 0 6.002u {vdd})
+VEN BIAS_EN 0 PWL(0 0 1u {vdd} 4u {vdd} 4.002u 0 6u 0 6.002u {vdd}
++ 8u {vdd} 8.002u 0 8.05u 0 8.052u {vdd} 9.55u {vdd} 9.552u 0 9.75u 0 9.752u {vdd}
++ 11.25u {vdd} 11.252u 0 12.25u 0 12.252u {vdd})
 VCL CLAMP 0 0
 BREF VREF 0 V=V(VDDH)/2
 RL OUT VREF {rload}
@@ -29,7 +33,7 @@ VSP VDDH SP 1.5
 .control
 set num_threads=1
 save v(vdd) v(vddh) v(bias_en) v(vcasn) i(vsn) i(vsp)
-tran 2n 8u 0 5n
+tran 2n 13.75u 0 5n
 let unit = -i(vsn)
 let unit_h = -i(vsp)
 set wr_singlescale

@@ -19,19 +19,37 @@ def ragged_time(span, count, seed=3):
     return t / t[-1] * span
 
 
-def bias_record(ramp_taus, wake_taus, ramp_level=1.0, end_level=1.0, bias_en_falls=True):
-    """Rails rise in 1 us, BIAS_EN falls at 4 us and rises at 6 us; each trace
-    settles exponentially from zero after the rails are valid and after BIAS_EN rises."""
-    t = ragged_time(8e-6, 16000)
+RESTARTS = [(8e-6, 8.05e-6), (9.55e-6, 9.75e-6), (11.25e-6, 12.25e-6)]
+PART = 0.5
+
+
+def bias_record(ramp_taus, wake_taus, restart_taus=None, ramp_level=1.0, end_level=1.0,
+                bias_en_falls=True, restarts=RESTARTS):
+    """Rails rise in 1 us, BIAS_EN falls at 4 us and rises at 6 us, then is low
+    over each span of restarts. Each trace settles exponentially from zero after
+    the rails are valid and after BIAS_EN rises at 6 us, and from PART of its
+    level after each restart."""
+    t = ragged_time(13.75e-6, 27500)
     data = {"time": t,
             "v(vdd)": VDD * np.clip(t / 1e-6, 0, 1),
             "v(vddh)": VDDH * np.clip(t / 1e-6, 0, 1)}
-    low = np.interp(t, [4e-6, 4.002e-6, 6e-6, 6.002e-6], [1, 0, 0, 1]) if bias_en_falls else 1
+    spans = [(4e-6, 6e-6)] + list(restarts) if bias_en_falls else []
+    low = np.ones_like(t)
+    for fall, rise in spans:
+        low = low * np.interp(t, [fall, fall + 2e-9, rise, rise + 2e-9], [1, 0, 0, 1])
     data["v(bias_en)"] = data["v(vdd)"] * low
+    restart_taus = restart_taus or [wake_taus] * len(restarts)
     for name, final in FINAL.items():
         ramp = ramp_level * final * (1 - np.exp(-np.clip(t - RAILS, 0, None) / ramp_taus[name]))
-        wake = end_level * final * (1 - np.exp(-np.clip(t - WAKE, 0, None) / wake_taus[name]))
-        data[name] = np.where(t < 4.001e-6, ramp, np.where(t < WAKE, 0.0, wake))
+        end = end_level * final
+        trace = np.where(t < 4.001e-6, ramp, 0.0)
+        trace = np.where(t >= WAKE, end * (1 - np.exp(-np.clip(t - WAKE, 0, None) / wake_taus[name])), trace)
+        for (fall, rise), taus in zip(restarts, restart_taus):
+            start = rise + 1e-9
+            trace = np.where((t >= fall + 1e-9) & (t < start), PART * end, trace)
+            trace = np.where(t >= start, end - (1 - PART) * end * np.exp(-np.clip(t - start, 0, None) / taus[name]),
+                             trace)
+        data[name] = trace
     return data
 
 
@@ -47,9 +65,20 @@ def test_startup_settling(ramp, wake):
     figures = post.startup_figures(bias_record(ramp, wake))
     assert figures["ramp_settle_us"] == pytest.approx(90e-3 * np.log(100), rel=0.01)
     assert figures["settle_us"] == pytest.approx(120e-3 * np.log(100), rel=0.01)
+    assert figures["restart_settle_us"] == pytest.approx([120e-3 * np.log(100 * (1 - PART))] * 3, rel=0.01)
     assert figures["unit_ua"] == pytest.approx(30.0, rel=1e-3)
     assert figures["unit_h_ua"] == pytest.approx(10.0, rel=1e-3)
     assert figures["vcasn_v"] == pytest.approx(3.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_restarts_each_judged(slow):
+    restart_taus = [taus(40e-9, 40e-9)] * 3
+    restart_taus[slow] = taus(40e-9, 40e-9, 150e-9)
+    figures = post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9), restart_taus))
+    expected = [40e-3 * np.log(100 * (1 - PART))] * 3
+    expected[slow] = 150e-3 * np.log(100 * (1 - PART))
+    assert figures["restart_settle_us"] == pytest.approx(expected, rel=0.01)
 
 
 def test_startup_slow_cascode_gate():
@@ -59,7 +88,7 @@ def test_startup_slow_cascode_gate():
 
 
 @pytest.mark.parametrize("options, ramp_window, wake_window", [
-    ({"end_level": 1e-3}, 4.001 - 0.999, 8 - 6.001),
+    ({"end_level": 1e-3}, 4.001 - 0.999, 8.001 - 6.001),
     ({"ramp_level": 0.8}, 4.001 - 0.999, None),
 ])
 def test_startup_unsettled_takes_window(options, ramp_window, wake_window):
@@ -69,11 +98,24 @@ def test_startup_unsettled_takes_window(options, ramp_window, wake_window):
         assert figures["settle_us"] == pytest.approx(40e-3 * np.log(100), rel=0.01)
     else:
         assert figures["settle_us"] == pytest.approx(wake_window, rel=1e-3)
+        assert figures["restart_settle_us"] == pytest.approx([9.551 - 8.051, 11.251 - 9.751, 13.75 - 12.251],
+                                                             rel=1e-3)
+
+
+def test_restart_unsettled_at_next_fall_takes_window():
+    restart_taus = [taus(40e-9, 40e-9), taus(40e-9, 600e-9), taus(40e-9, 40e-9)]
+    figures = post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9), restart_taus))
+    assert figures["restart_settle_us"][1] == pytest.approx(11.251 - 9.751, rel=1e-3)
 
 
 def test_startup_rejects_missing_edge():
     with pytest.raises(SystemExit, match="falls through"):
         post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9), bias_en_falls=False))
+    with pytest.raises(SystemExit, match="no restart is recorded"):
+        post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9), restarts=[]))
+    with pytest.raises(SystemExit, match="rises through"):
+        post.startup_figures(bias_record(taus(40e-9, 40e-9), taus(40e-9, 40e-9),
+                                         restarts=[(8e-6, 8.05e-6), (13e-6, 14e-6)]))
 
 
 def test_startup_rejects_missing_or_short_file(tmp_path):
