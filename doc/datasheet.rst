@@ -3,7 +3,7 @@ Sievra datasheet
 
 Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.9 dBc at tt and -37.7 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 0.24 uA, and it wakes to a settled, ready output in 2.12 us. Enabled and quiescent it takes 1.64 mW from both rails.
 
-The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY, and a power-on reset holds the sequencer until both rails are valid.
+The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down. A power-on reset holds the sequencer until both rails are valid.
 
 ::
 
@@ -79,7 +79,7 @@ EN may be tied high, or be high while the rails rise, because a power-on reset h
 Wake-up sequence
 ----------------
 
-EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT is held on VREF and XMID on OUT through 5 V transmission gates. The level shifters ramp every switch gate over some 30 ns, so the switches' channel charge returns through the switch itself. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. EN low or POR_N low resets every flop at once, and the wake then starts again from the later of the two rising, with the same count. The clock reaches the flops only through a kit and3 gated by EN and POR_N and a kit clock gate that closes at READY, so no logic switches while the driver sleeps or transmits.
+EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT is held on VREF and XMID on OUT through 5 V transmission gates. The level shifters ramp every switch gate over some 30 ns, so the switches' channel charge returns through the switch itself. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. POR_N low clears every flop at once, and the wake then starts from its release, with the same count.
 
 .. list-table::
    :header-rows: 1
@@ -91,14 +91,70 @@ EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While
    * - CLAMP falls
      - 24 clocks later
    * - READY rises
-     - 16 clocks later, 2.12 us in the transmit bench at every corner
+     - 16 clocks later, 2.13 us in the transmit bench at every corner
+
+Sleep entry
+-----------
+
+EN low clears READY at once. Once the synchroniser has passed EN low on, CLAMP rises while the loop still holds OUT, and BIAS_EN falls 4 clocks later, so the clamp holds OUT on VREF through about 200 ohm while the bias and the core wind down. CLAMP falls 20 clocks after BIAS_EN, and the driver then sleeps with OUT high-impedance. The sequencer stops its own clock on the falling clock edge after CLAMP falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time after EN falls
+   * - READY falls
+     - at once
+   * - CLAMP rises
+     - 2 to 3 clocks, the synchroniser
+   * - BIAS_EN falls
+     - 4 clocks later
+   * - CLAMP falls, asleep
+     - 20 clocks later, 1.2 us after CLAMP rose
+
+EN high again at any point of the sleep entry restarts the wake from its clamp phase. CLAMP stays high, BIAS_EN rises again if it has fallen, and the whole counts of 24 and 16 clocks follow before READY. An EN-low pulse that no clock edge samples is absorbed. If READY was high, the pulse clears it and the next clock edge sets it again. The bias starts again from its part-discharged state in the same time as from sleep (startup bench, BIAS_EN low for 50 ns, 200 ns and 1 us: within 1% after 0.47 us at worst, ss_hot).
+
+The wind-down count comes from the transmit bench with the clamp held 31 clocks after BIAS_EN fell, at 1.5 kohm and 10 pF at every corner. The current that the core drives into the clamp then settles within 0.3 uA of its asleep leakage within 0.61 us (ss_hot), and 20 clocks leave 1.6 times that. The table gives the sleep entry's largest OUT - VREF, from CLAMP rising until 1 us after it falls, from `signoff sim signoff/sievra.toml transmit` at the four loads of every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sleep entry, worst load
+     - Held by the clamp
+     - OUT when the clamp closes
+     - Asleep after it
+   * - tt
+     - 4.15 mV
+     - 4.15 mV
+     - 1.5 mV
+     - -2.6 mV
+   * - ss_cold
+     - 5.68 mV
+     - 3.42 mV
+     - 5.7 mV
+     - -0.8 mV
+   * - ss_hot
+     - 3.32 mV
+     - 3.32 mV
+     - 0.8 mV
+     - -2.9 mV
+   * - ff_hot
+     - -6.42 mV
+     - 5.18 mV
+     - 0.7 mV
+     - -6.4 mV
+
+Three parts make up the figure. At ss_cold OUT carries the loop's offset when the clamp closes. While the clamp holds OUT, the core's current as the bias stops gives up to 5.18 mV through the clamp at ff_hot, 1.5 kohm and 10 pF. Once the clamp opens, OUT settles at the level that the asleep leakage of the follower gives across the load, -6.4 mV at ff_hot and 1.5 kohm, as it does before the wake. The 5 mV that the sleep entry was meant to leave is therefore missed at ss_cold and ff_hot. Over the 8 mismatch samples at tt (1 kohm, 20 pF) the largest OUT - VREF, asleep, waking and through the sleep entry, is 25.4 mV (sample 2), where it was 33.8 mV with the clamp open at sleep entry, and it now comes from the clamp's release at wake.
 
 Sequencer implementation
 ------------------------
 
-`make flow` (flow/run.sh) takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd, from Yosys synthesis to the routed GDS, and checks the GDS with the platform's KLayout DRC deck. The two kit cells of the RTL (clock_enable and clock_gate) are kept as instantiated, the clock tree is built behind the clock gate, and setup and hold are repaired at a slow corner (ss_100C_1v60) and a fast corner (ff_n40C_1v95) with 0.2 ns of hold margin. The SDC, flow/sequencer.sdc, defines a 50 ns clock on CLK with 0.25 ns of setup and 0.1 ns of hold uncertainty, derates every delay by 5% (0.95 early, 1.05 late), and leaves a fifth of the period outside the block on every input and output.
+`make flow` (flow/run.sh) takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd, from Yosys synthesis to the routed GDS, and checks the GDS with the platform's KLayout DRC deck. The three kit cells of the RTL (clock_hold, clock_enable and clock_gate) are kept as instantiated, the clock tree is built behind the clock gate, and setup and hold are repaired at a slow corner (ss_100C_1v60) and a fast corner (ff_n40C_1v95) with 0.2 ns of hold margin. The SDC, flow/sequencer.sdc, defines a 50 ns clock on CLK with 0.25 ns of setup and 0.1 ns of hold uncertainty, derates every delay by 5% (0.95 early, 1.05 late), and leaves a fifth of the period outside the block on every input and output.
 
-Because EN gates CLK in the and3, the SDC times the inputs from the falling edge of CLK, as if EN changed while CLK is low. In use EN stays asynchronous. A change while CLK is high gives one runt edge, which the synchroniser takes (see Wake-up sequence).
+The clock reaches the flops through a kit and3 (clock_enable), enabled by POR_N and by EN or AWAKE (a kit or2, clock_hold), and a kit clock gate (clock_gate) that closes at READY. AWAKE is a flop on the falling edge of the gated clock. It is set while the synchronised EN, BIAS_EN or CLAMP is high, so the clock runs through the sleep entry, and it changes only while CLK is low. Asleep, EN and AWAKE are low and only the and3's CLK input toggles. No flop is clocked while the driver sleeps or transmits, and the power-down current with the clock running is 0.243 uA at ff_hot (powerdown bench, sequencer as kit cells). POR_N alone clears AWAKE, BIAS_EN, CLAMP and the counter. EN low clears READY, and the synchroniser is held cleared only while its clock is stopped.
+
+Because EN and AWAKE gate CLK in the and3, the SDC times the inputs from the falling edge of CLK, as if EN changed while CLK is low. In use EN stays asynchronous. A rise while the driver sleeps and CLK is high gives one runt edge, on which only the synchroniser's first flop sees a changing input. AWAKE is set a half clock before BIAS_EN and CLAMP rise, so EN cannot cut the clock on an edge that changes them. Because AWAKE is clocked through the and3 that it enables, the timing graph holds a loop. The SDC cuts the loop at the and3's enable input and times that input with two data checks against CLK at the and3, which take the place of the clock gating check that OpenSTA infers for a plain gate.
 
 The final database is then timed once for each corner in its own OpenSTA session (flow/sta.tcl), with parasitics extracted by OpenRCX from the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast one, the same SDC and derate, and propagated clocks. The session stops unless every flop is clocked from CLK through the and3 and the clock gate. The bench flow of signoff/sievra.toml runs the script, and measure/flow.py reads its three figures from the flow's reports.
 
@@ -115,14 +171,14 @@ The final database is then timed once for each corner in its own OpenSTA session
      - detailed routing and KLayout DRC of the final GDS
    * - Worst slack, slow corner
      - at least 0 ns
-     - 0.832 ns
+     - 0.888 ns
      - hold
    * - Worst slack, fast corner
      - at least 0 ns
-     - 0.191 ns
+     - 0.207 ns
      - hold
 
-The worst setup slack is 14.7 ns at both corners, on the gating check of EN at the and3. These figures are from `signoff sim signoff/sievra.toml flow`, whose flow run took about a minute on two cores.
+The worst setup slack is 14.2 ns at the slow corner and 14.6 ns at the fast one, on the data check of EN at the and3. AWAKE changes 0.54 ns after CLK falls at the and3 at the fast corner and 1.81 ns after it at the slow one. These figures are from `signoff sim signoff/sievra.toml flow`, whose flow run took about a minute and a half on two cores.
 
 Power-on reset
 --------------
@@ -169,7 +225,7 @@ sievra_por holds the sequencer's flops in reset (POR_N low) while VDD or VDDH is
      - 0.157 uA
      - at most 0.3 uA
 
-The same bench ramps both rails in 1 us and in 100 us, together and in either order. POR_N is released once in each case, never before both rails have passed their thresholds, and is not judged while VDD is under 0.6 V, where no CMOS level is defined. Every current of the block is a copy of a reference of some tens of nanoamperes, which lags a fast rail by a few microseconds. When the later rail rises in 1 us, POR_N is released 0.9 to 2.2 us after it has reached its level. The falling thresholds hold for rails that fall in about a millisecond or more. A faster fall can leave POR_N high until VDD is far below 0.6 V, so the power-on reset is no brown-out detector, and a supply dip must be followed by EN low.
+The same bench ramps both rails in 1 us and in 100 us, together and in either order. POR_N is released once in each case, never before both rails have passed their thresholds, and is not judged while VDD is under 0.6 V, where no CMOS level is defined. Every current of the block is a copy of a reference of some tens of nanoamperes, which lags a fast rail by a few microseconds. When the later rail rises in 1 us, POR_N is released 0.9 to 2.2 us after it has reached its level. The falling thresholds hold for rails that fall in about a millisecond or more. A faster fall can leave POR_N high until VDD is far below 0.6 V, so the power-on reset is no brown-out detector. A supply dip that leaves POR_N high can leave the flops in any state, and EN low and then high again restarts the wake with its whole clamp count from any of them. A supply dip must therefore be followed by a new wake.
 
 For rails that rise in some tens of microseconds or more, POR_N is released, and READY rises 40 clocks later, while the rails are still under their operating minimum. Bursts must then wait until both rails are valid. In the powerup bench (VDD in 1 us, VDDH from 2 to 3 us, EN high, the whole driver with the sequencer through d_cosim), READY rises 1.9 us after both rails reach 99.9% at tt, with the bias currents and the cascode gate within 1% of their operating point.
 

@@ -176,3 +176,20 @@ With VDD rising first, POR_N was released while VDDH was still at 0 V. The refer
 
 A cap_mim_m3_1 of 5 by 5 um on OKV held it up for tens of microseconds after VDD fell, so POR_N stayed high down to 0.4 V. It is now 2 by 2 um. The falling thresholds still need a fall of about a millisecond, because the long pfets of the reference store their channel charge (see the datasheet).
 
+
+Sequencer state at the start of the transmit bench
+--------------------------------------------------
+
+With the sleep entry sequenced, the power-on reset alone clears the sequencer's phase, and EN low no longer does. The transmit bench's rails are valid from the operating point on, so POR_N was high from the start and the flops began unknown in Icarus. BIAS_EN then rose without CLAMP 2 clocks after EN, READY with it (t_ready 1.10 us), and every run failed with "CLAMP never falls before READY" (transmit at every corner, 1.5 kohm, 10 pF, extracted core). The transmit and powerdown benches now set POR_N low at the operating point, as the rails' rise would, and release it at the start. The powerdown bench gave 0.243 uA at ff_hot with and without it, but only with it is the asleep state of its kit-cell flops certain.
+
+Clock gating check lost in the loop through AWAKE
+-------------------------------------------------
+
+The first flow run with AWAKE ended with 0.892 ns and 0.210 ns of worst slack at the slow and fast corners, but the and3's enable was no longer checked. AWAKE is clocked through the and3 that it enables, OpenSTA cut that loop at the and3's B input (report_disabled_edges: clock_enable B X loop), and without that arc it infers no clock gating check there, for EN or for AWAKE. Data checks from the and3's CLK input took its place, but OpenSTA times a data check on the reference edge at or before the launch, and the setup check of EN came out at -35.4 ns against the CLK rise before its launch (fast corner). With a multicycle of 1 for setup and -1 for hold on the and3's B input, EN is checked against the next rise (14.6 ns of setup slack at the fast corner) and AWAKE against the fall that launches it (0.54 ns of hold slack). The SDC also makes the cut itself, so it does not depend on where OpenSTA breaks the loop.
+
+Sleep entry short of 5 mV
+-------------------------
+
+The wind-down count was found with the clamp held 31 clocks after BIAS_EN fell (transmit at every corner, 1.5 kohm, 10 pF, extracted core). The core's current into the clamp swings by up to 30 uA in the first 100 ns and settles within 0.3 uA of its asleep leakage within 0.42 us at ff_hot, 0.46 us at ss_cold and tt and 0.61 us at ss_hot, where a slow tail remains. The clamp now opens 20 clocks (1 us) after BIAS_EN falls. With the clamp held through the sleep entry, the largest OUT - VREF of the transmit bench over every corner and load fell from 25.2 mV to 15.3 mV (ff_hot, 1.5 kohm, 10 pF), and over the 8 mismatch samples at tt from 33.8 mV to 25.4 mV.
+
+The sleep entry alone, from the clamp closing until 1 us after it opens, still reaches 5.68 mV at ss_cold and -6.42 mV at ff_hot, both at 1.5 kohm, against the 5 mV that was sought. At ss_cold OUT carries the loop's offset of 5.7 mV when the clamp closes. At ff_hot the core drives up to 5.18 mV across the clamp's 200 ohm as the bias stops (10 pF), and once the clamp opens OUT settles at -6.4 mV, where about 4.3 uA of asleep leakage of the follower flows through the load, as before the wake. No count of the sequencer moves these, because they come from the loop's offset, the clamp's resistance and the follower's leakage.

@@ -2,7 +2,7 @@
 
 Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to a reference at half the 5 V rail, with second-harmonic distortion of at most -32 dBc for a 2 Vpp, 2 MHz Gaussian burst. It sleeps between frames with its output high-impedance and wakes within 3 us. On the extracted core it reaches -40.9 dBc at tt and -37.7 dBc at worst, a 2 Vpp bandwidth of 4.25 MHz at worst, 1.64 mW enabled and 0.24 uA asleep, and READY 2.12 us after EN.
 
-The amplifier is a class-B transimpedance driver after the BCD-SOI amplifier of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology* (chapter 3). A 1.8 V transconductor on an nfet_01v8_lvt pair pushes its error current into node A, where thin-oxide common-gate devices take it. A 5 V cascode shields the thin nfet, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A native nfet and pfet_g5v0d10v5 source follower, biased near threshold through level-shift diodes, drives the element. The feedback network is res_high_po on chip, with a cap_mim_m3_1 lead capacitor across each feedback resistor. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY, and a power-on reset holds it until both rails are valid. The Verilog-A model of the driver (model/sievra.va) is fitted to block simulations of the extracted core and runs the long sweeps. The [datasheet](doc/datasheet.rst) is the reference manual of the IP.
+The amplifier is a class-B transimpedance driver after the BCD-SOI amplifier of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology* (chapter 3). A 1.8 V transconductor on an nfet_01v8_lvt pair pushes its error current into node A, where thin-oxide common-gate devices take it. A 5 V cascode shields the thin nfet, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A native nfet and pfet_g5v0d10v5 source follower, biased near threshold through level-shift diodes, drives the element. The feedback network is res_high_po on chip, with a cap_mim_m3_1 lead capacitor across each feedback resistor. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down, and a power-on reset holds it until both rails are valid. The Verilog-A model of the driver (model/sievra.va) is fitted to block simulations of the extracted core and runs the long sweeps. The [datasheet](doc/datasheet.rst) is the reference manual of the IP.
 
 ```
            R1                       R2 (CF)
@@ -88,7 +88,7 @@ make response-picture # doc/response.png from the bandwidth runs of make signoff
 make flow       # the sequencer through the OpenROAD flow into build/flow, with its violations and slack
 ```
 
-The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch` and `make crossings` run outside CI and take about 40 and 15 minutes on 8 cores (JOBS sets the parallel runs).
+The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch` and `make crossings` run outside CI and take about 40 and 15 minutes on 8 cores (JOBS sets the parallel runs).
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
