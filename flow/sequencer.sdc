@@ -20,14 +20,13 @@ set_output_delay $io_delay -clock clk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The and3's enable is EN or AWAKE, and AWAKE is a flop on the gated clock
-# itself, so the timing graph holds a loop through the and3. OpenSTA would
-# cut it at the and3's enable input and then infer no clock gating check
-# there, so the cut is made here and data checks take the gating check's
-# place: EN and AWAKE settle before CLK rises and change only after it falls.
-# A data check is timed on the reference edge at or before the launch, so
-# both checks are moved one cycle on, to the rise that follows the launch
-# and to the fall that launches AWAKE.
+# en or awake enables the and3, and awake is a flop on the gated clock
+# itself, so the timing graph holds a loop through the and3. Cut at the
+# and3's enable input, as OpenSTA would cut it, the and3 gets no inferred
+# clock gating check, so data checks stand in: en and awake settle before
+# clk rises and change only after it falls. A data check is timed against
+# the reference edge at or before the launch, and the multicycles move
+# setup to the next rise and hold to the fall that launches awake.
 set_disable_timing -from B -to X [get_cells clock_enable]
 set_data_check -rise_from [get_pins clock_enable/A] -to [get_pins clock_enable/B] -setup 0
 set_data_check -fall_from [get_pins clock_enable/A] -to [get_pins clock_enable/B] -hold 0
