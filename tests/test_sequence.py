@@ -157,13 +157,14 @@ def clock(t):
     return 1.8 * (((t / NS - 1) % 50) < 25)
 
 
-def write_transmit_run(folder, edges_text=None):
+def write_transmit_run(folder, edges_text=None, sleep_steps=(-0.006, 0.004)):
     t = np.arange(0, 13200) * NS
     vref = np.full_like(t, 2.5)
     offset = np.zeros_like(t)
     for start, stop, value in [(500, 600, -0.010), (1150, 1200, 0.020), (1550, 1600, -0.030),
                                (2000, 2100, -0.004), (3000, 3100, 0.006), (10520, 10580, 0.035),
-                               (10650, 10700, -0.006), (12000, 12100, 0.004), (12900, 12950, 0.040)]:
+                               (10650, 10700, sleep_steps[0]), (12000, 12100, sleep_steps[1]),
+                               (12900, 12950, 0.040)]:
         offset[(t > start * NS) & (t < stop * NS)] = value
     offset += 0.002 * ((t > 3400 * NS) & (t < 10500 * NS))
     burst = (t >= 4e-6) & (t <= 10e-6)
@@ -196,6 +197,15 @@ def test_transmit_figures(tmp_path, capsys):
     for name, value in clocks.items():
         assert figures[name] == str(value), name
     assert "asleep_again_mv" not in figures
+
+
+@pytest.mark.parametrize("steps, expected", [
+    ((-0.006, 0.004), -6), ((0.004, -0.006), -6), ((0.006, -0.004), 6), ((-0.004, 0.006), 6)])
+def test_sleep_entry_worst_either_order(tmp_path, capsys, steps, expected):
+    write_transmit_run(tmp_path, sleep_steps=steps)
+    load_post().transmit(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["sleep_entry_mv"]) == pytest.approx(expected, abs=1e-3)
 
 
 def test_transmit_rejects_missing_edge(tmp_path):
