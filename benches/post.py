@@ -78,10 +78,13 @@ def transmit(folder):
             raise SystemExit(f"error: {name} missing from edges.txt")
     data = measure.read_wrdata(folder / "transmit.txt",
                                ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)",
-                                "v(xdut.bias_en)", "v(xdut.clamp)"])
+                                "v(xdut.bias_en)", "v(xdut.clamp)", "v(clk)"])
     time = data["time"]
     output = data["v(out)"] - data["v(vref)"]
     source = data["v(dp)"] - data["v(dn)"]
+    bias_en = data["v(xdut.bias_en)"]
+    clamp = data["v(xdut.clamp)"]
+    half = edges["half"]
 
     # quiet record before the burst gives the settled value
     quiet = (time >= BURST_START - 0.2e-6) & (time <= BURST_START)
@@ -92,16 +95,25 @@ def transmit(folder):
     settle = measure.settling_time(time[before], output[before], edges["t_en_rise"], settled, SETTLE_TOLERANCE)
     wake = max(edges["t_ready"] - edges["t_en_rise"], settle)
 
-    windows = [(time[0], edges["t_ready"]), (edges["t_en_fall"], edges["t_en_fall"] + 1e-6)]
+    # asleep and waking, then the whole sleep entry
+    phases = measure.wake_phases(time, bias_en, clamp, half, edges["t_ready"], edges["t_en_fall"])
+    sleep_end = phases["sleep_entry"][0][1]
+    windows = [(time[0], edges["t_ready"]), (edges["t_en_fall"], sleep_end)]
     excursion = measure.max_excursion(time, output, 0.0, windows)
-
-    phases = measure.wake_phases(time, data["v(xdut.bias_en)"], data["v(xdut.clamp)"],
-                                 edges["half"], edges["t_ready"], edges["t_en_fall"])
-    if not phases["asleep_again"]:
-        raise SystemExit("error: the runt EN pulse did not put the driver back to sleep")
     phase_excursions = {phase: measure.signed_excursion(time, output, 0.0, windows)
                         for phase, windows in phases.items()}
     at_ready = float(np.interp(edges["t_ready"], time, output))
+
+    # clock edges of each step, from the sequencer's outputs on transistors
+    clock = data["v(clk)"]
+    edges_between = lambda start, stop: measure.rising_edges(time, clock, half, start, stop).size  # noqa: E731
+    clamp_rise = crossing(time, clamp, half, time[0], True)
+    clamp_fall = phases["release"][0][0]
+    close, bias_off, opening = measure.sleep_entry_edges(time, bias_en, clamp, half, edges["t_en_fall"])
+    clocks = {"clamp_clocks": edges_between(clamp_rise, clamp_fall),
+              "settle_clocks": edges_between(clamp_fall, edges["t_ready"]),
+              "hold_clocks": edges_between(close, bias_off),
+              "wind_clocks": edges_between(bias_off, opening)}
 
     burst = (time >= BURST_START) & (time <= BURST_START + BURST_SPAN)
     gain = measure.gain_db(time[burst], source[burst], output[burst], F0)
@@ -113,6 +125,8 @@ def transmit(folder):
         print(f"{phase}_mv = {phase_excursions[phase] * 1e3:.3f}")
     print(f"out_at_ready_mv = {at_ready * 1e3:.3f}")
     print(f"gain_db = {gain:.3f}")
+    for name, value in clocks.items():
+        print(f"{name} = {value}")
 
 
 def crossing(time, signal, level, start, rising):
@@ -135,31 +149,44 @@ def settling_in_window(time, values, start, stop, final, tolerance):
 
 
 def startup_figures(data):
-    """Settling of the bias after the rails rise with BIAS_EN high, and after BIAS_EN rises."""
+    """Settling of the bias after the rails rise with BIAS_EN high, after BIAS_EN
+    rises from sleep, and after each restart, BIAS_EN high again soon after falling."""
     time = data["time"]
     vdd = data["v(vdd)"][-1]
+    bias_en = data["v(bias_en)"]
 
     rails = max(crossing(time, data[rail], RAIL_VALID * data[rail][-1], time[0], True)
                 for rail in ("v(vdd)", "v(vddh)"))
-    sleep = crossing(time, data["v(bias_en)"], vdd / 2, rails, False)
-    wake = crossing(time, data["v(bias_en)"], vdd / 2, sleep, True)
-    windows = {"ramp_settle_us": (rails, sleep), "settle_us": (wake, time[-1])}
+    sleep = crossing(time, bias_en, vdd / 2, rails, False)
+    wake = crossing(time, bias_en, vdd / 2, sleep, True)
+    falls = measure.crossing_times(time, bias_en, vdd / 2, False)
+    falls = falls[falls > wake]
+    if not falls.size:
+        raise SystemExit(f"error: BIAS_EN never falls after {wake:.9g} s, so no restart is recorded")
+    windows = {"ramp_settle_us": [(rails, sleep)], "settle_us": [(wake, falls[0])], "restart_settle_us": []}
+    for number, fall in enumerate(falls):
+        restart = crossing(time, bias_en, vdd / 2, fall, True)
+        stop = falls[number + 1] if number + 1 < falls.size else time[-1]
+        windows["restart_settle_us"].append((restart, stop))
 
     # operating point, from the last 0.1 us
     tail = time >= time[-1] - 0.1e-6
     final = {name: data[name][tail].mean() for name in BIAS_TRACES}
     started = min(final["unit"], final["unit_h"]) * 1e6 >= STARTED_UA
 
-    # both starts are judged against the one operating point, so a start into
+    # every start is judged against the one operating point, so a start into
     # another state, or none, takes its whole window and fails the 1 us bound
     figures = {}
-    for label, (start, stop) in windows.items():
-        if not started:
-            figures[label] = (stop - start) * 1e6
-            continue
-        figures[label] = max(settling_in_window(time, data[name], start, stop, final[name],
-                                                BIAS_TOLERANCE * abs(final[name]))
-                             for name in BIAS_TRACES) * 1e6
+    for label, spans in windows.items():
+        values = []
+        for start, stop in spans:
+            if not started:
+                values.append((stop - start) * 1e6)
+                continue
+            values.append(max(settling_in_window(time, data[name], start, stop, final[name],
+                                                 BIAS_TOLERANCE * abs(final[name]))
+                              for name in BIAS_TRACES) * 1e6)
+        figures[label] = values if label == "restart_settle_us" else values[0]
     figures["unit_ua"] = final["unit"] * 1e6
     figures["unit_h_ua"] = final["unit_h"] * 1e6
     figures["vcasn_v"] = final["v(vcasn)"]
@@ -168,8 +195,12 @@ def startup_figures(data):
 
 def startup(folder):
     data = measure.read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vddh)", "v(bias_en)", *BIAS_TRACES])
+
+    # signoff judges every value printed under a name, so each restart prints
+    # under the row's name once
     for name, value in startup_figures(data).items():
-        print(f"{name} = {value:.4f}")
+        for number in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {number:.4f}")
 
 
 POR_COPIES = 8
