@@ -50,8 +50,9 @@ test: pytest signoff
 # the old run folder goes first so that a failed run cannot be plotted
 transmit: sequencer layout $(PYTHON)
 	rm -rf build/signoff/sievra.sim.transmit
-	-signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000 --at cload=20p
-	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png
+	-signoff sim signoff/sievra.toml transmit --corner tt --at rload=1000 --at cload=20p --samples 0
+	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png \
+		"transmit bench, tt, 1 kohm and 20 pF, core as extracted (make transmit)"
 
 # the datasheet's response plot, from the bandwidth runs that make signoff leaves
 response-picture: $(PYTHON)

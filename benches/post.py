@@ -110,6 +110,7 @@ def transmit(folder):
     clamp_rise = crossing(time, clamp, half, time[0], True)
     clamp_fall = phases["release"][0][0]
     close, bias_off, opening = measure.sleep_entry_edges(time, bias_en, clamp, half, edges["t_en_fall"])
+    hold, left = measure.sleep_entry_figures(time, output, close, opening, phases["asleep"][0][1])
     clocks = {"clamp_clocks": edges_between(clamp_rise, clamp_fall),
               "settle_clocks": edges_between(clamp_fall, edges["t_ready"]),
               "hold_clocks": edges_between(close, bias_off),
@@ -123,6 +124,8 @@ def transmit(folder):
     print(f"ref_error_mv = {excursion * 1e3:.3f}")
     for phase in measure.PHASES:
         print(f"{phase}_mv = {phase_excursions[phase] * 1e3:.3f}")
+    print(f"sleep_hold_mv = {hold * 1e3:.3f}")
+    print(f"sleep_left_mv = {abs(left) * 1e3:.3f}")
     print(f"out_at_ready_mv = {at_ready * 1e3:.3f}")
     print(f"gain_db = {gain:.3f}")
     for name, value in clocks.items():

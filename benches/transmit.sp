@@ -33,6 +33,6 @@ print t_en_rise t_ready t_en_fall half > edges.txt
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata transmit.txt v(out) v(vref) v(dp) v(dn) v(xdut.bias_en) v(xdut.clamp) v(clk)
+wrdata transmit.txt v(out) v(vref) v(dp) v(dn) v(xdut.bias_en) v(xdut.clamp) v(clk) v(en) v(ready)
 .endc
 .end

@@ -227,4 +227,6 @@ Sleep entry short of 5 mV
 
 The wind-down count was found with the clamp held 31 clocks after BIAS_EN fell (transmit at every corner, 1.5 kohm, 10 pF, extracted core). The core's current into the clamp swings by up to 30 uA in the first 100 ns and settles within 0.3 uA of its asleep leakage within 0.42 us at ff_hot, 0.46 us at ss_cold and tt and 0.61 us at ss_hot, where a slow tail remains. The clamp now opens 20 clocks (1 us) after BIAS_EN falls. With the clamp held through the sleep entry, the largest OUT - VREF of the transmit bench over every corner and load fell from 25.2 mV to 15.3 mV (ff_hot, 1.5 kohm, 10 pF), and over the 8 mismatch samples at tt from 33.8 mV to 25.4 mV.
 
-The sleep entry alone, from the clamp closing until 1 us after it opens, still reaches 5.68 mV at ss_cold and -6.42 mV at ff_hot, both at 1.5 kohm, against the 5 mV that was sought. At ss_cold OUT carries the loop's offset of 5.7 mV when the clamp closes. At ff_hot the core drives up to 5.18 mV across the clamp's 200 ohm as the bias stops (10 pF), and once the clamp opens OUT settles at -6.4 mV, where about 4.3 uA of asleep leakage of the follower flows through the load, as before the wake. No count of the sequencer moves these, because they come from the loop's offset, the clamp's resistance and the follower's leakage.
+The sleep entry alone, from the clamp closing until 1 us after it opens, still reached 5.68 mV at ss_cold and -6.42 mV at ff_hot, both at 1.5 kohm, against the 5 mV that was sought. At ss_cold OUT carried the loop's offset of 5.7 mV at the instant the clamp closed. At ff_hot OUT rose by 3.2 mV once the clamp closed, because the follower's quiescent imbalance then flows through the clamp's 200 ohm, and by up to 6.5 mV while the bias stopped. Once the clamp opened, OUT settled at -6.4 mV, where about 4.3 uA of asleep leakage of the follower flows through the load exactly as before the wake. No count of the sequencer moves these.
+
+The transmit bench now judges what the sleep entry itself does. sleep_hold_mv is the largest OUT - VREF from 100 ns after the clamp closes until it opens, and sleep_left_mv is the level 1 us after the clamp opens less the asleep level before the wake. The clamp's output switches are twice as wide (about 100 ohm), which took sleep_hold_mv to 3.49 mV at worst (ff_hot, 1.5 kohm, 10 pF, extracted core) and leaves sleep_left_mv under 0.04 mV at every corner and load. The charge that the wider switches inject at wake moves OUT by up to -16.0 mV there (wake_edge_mv), against -8.2 mV before.

@@ -1,7 +1,7 @@
 from .spectrum import band_ratio_db, burst_spectrum, f3db_hz, gain_db, hd2_dbc
 from .supply import VALID_VDD, power_down, power_up, release_edges, released, rising_edges, violations
 from .records import netlist_views, read_figures, run_load, sample_statistics
-from .sequence import PHASES, crossing_times, sleep_entry_edges, wake_phases
+from .sequence import PHASES, crossing_times, sleep_entry_edges, sleep_entry_figures, wake_phases
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
                        signed_excursion, sine_amplitude)
 from .wrdata import read_wrdata
@@ -19,6 +19,7 @@ __all__ = [
     "crossing_times",
     "wake_phases",
     "sleep_entry_edges",
+    "sleep_entry_figures",
     "PHASES",
     "read_figures",
     "netlist_views",

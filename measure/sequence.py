@@ -104,3 +104,43 @@ def wake_phases(t, bias_en, clamp, level, t_ready, t_en_fall,
     if empty:
         raise ValueError(f"no {' or '.join(empty)} phase")
     return windows
+
+
+def sleep_entry_figures(t, output, close, opening, asleep_end,
+                        settle=100e-9, span=1e-6, average=100e-9):
+    """What the sleep entry does to OUT - VREF, as (hold, left).
+
+    hold is the largest |output| while the clamp holds OUT, from settle after
+    it closes until it opens. left is the level that the sleep entry leaves,
+    averaged over the last `average` of span after the clamp opens, less the
+    asleep level averaged over the same length before asleep_end, so that the
+    follower's leakage through the load, present before the wake as well,
+    does not count.
+    """
+    t, output = as_trace(t, output, "output")
+    close = as_number(close, "close")
+    opening = as_number(opening, "opening")
+    asleep_end = as_number(asleep_end, "asleep_end")
+    settle = as_number(settle, "settle", positive=True)
+    span = as_number(span, "span", positive=True)
+    average = as_number(average, "average", positive=True)
+    if not close + settle < opening:
+        raise ValueError(f"the clamp opens {(opening - close) * 1e9:.3g} ns after it closes, "
+                         f"within the {settle * 1e9:.3g} ns given for it to settle")
+    if opening + span > t[-1]:
+        raise ValueError("the record ends before span after the clamp opens")
+    if asleep_end - average < t[0]:
+        raise ValueError("the asleep stretch is shorter than the average")
+
+    def mean(start, stop):
+        inside = (t >= start) & (t <= stop)
+        if inside.sum() < 2:
+            raise ValueError(f"fewer than 2 samples from {start:.9g} to {stop:.9g} s")
+        return float(output[inside].mean())
+
+    held = (t >= close + settle) & (t < opening)
+    if not held.any():
+        raise ValueError("no sample while the clamp holds OUT")
+    hold = float(np.abs(output[held]).max())
+    left = mean(opening + span - average, opening + span) - mean(asleep_end - average, asleep_end)
+    return hold, left

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import measure
 from measure import PHASES, crossing_times, signed_excursion, sleep_entry_edges, wake_phases
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -228,3 +229,44 @@ def test_transmit_rejects_record_without_clock(tmp_path):
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     with pytest.raises(ValueError, match=r"no vector 'v\(clk\)'"):
         load_post().transmit(tmp_path)
+
+
+# sleep_entry_figures
+
+def sleep_record(first, second, after):
+    t = np.arange(0, 5e-6 + 0.5e-9, 1e-9)
+    output = np.full(t.size, -6e-3)
+    output[(t >= 1e-6) & (t < 2e-6)] = 10e-3
+    output[(t >= 2e-6) & (t < 2.05e-6)] = 10e-3
+    output[(t >= 2.05e-6) & (t < 3e-6)] = 0.0
+    output[(t >= 2.5e-6) & (t < 2.6e-6)] = first
+    output[(t >= 2.7e-6) & (t < 2.8e-6)] = second
+    output[t >= 3e-6] = after
+    return t, output
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, -3e-3), (-3e-3, 4e-3), (-4e-3, 3e-3)])
+def test_sleep_entry_hold_is_largest_magnitude_after_settling(first, second):
+    t, output = sleep_record(first, second, -4e-3)
+    hold, left = measure.sleep_entry_figures(t, output, 2e-6, 3e-6, 1e-6)
+    assert hold == pytest.approx(4e-3)
+    assert left == pytest.approx(2e-3)
+
+
+def test_sleep_entry_left_is_from_the_asleep_level():
+    t, output = sleep_record(1e-3, -1e-3, -9e-3)
+    hold, left = measure.sleep_entry_figures(t, output, 2e-6, 3e-6, 1e-6)
+    assert hold == pytest.approx(1e-3)
+    assert left == pytest.approx(-3e-3)
+
+
+def test_sleep_entry_figures_reject():
+    t, output = sleep_record(1e-3, -1e-3, -6e-3)
+    with pytest.raises(ValueError, match="within the 100 ns"):
+        measure.sleep_entry_figures(t, output, 2e-6, 2.05e-6, 1e-6)
+    with pytest.raises(ValueError, match="record ends"):
+        measure.sleep_entry_figures(t, output, 2e-6, 4.5e-6, 1e-6)
+    with pytest.raises(ValueError, match="asleep stretch"):
+        measure.sleep_entry_figures(t, output, 2e-6, 3e-6, 50e-9)
+    with pytest.raises(ValueError):
+        measure.sleep_entry_figures(t, output[:-5], 2e-6, 3e-6, 1e-6)
