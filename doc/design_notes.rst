@@ -230,3 +230,35 @@ The wind-down count was found with the clamp held 31 clocks after BIAS_EN fell (
 The sleep entry alone, from the clamp closing until 1 us after it opens, still reached 5.68 mV at ss_cold and -6.42 mV at ff_hot, both at 1.5 kohm, against the 5 mV that was sought. At ss_cold OUT carried the loop's offset of 5.7 mV at the instant the clamp closed. At ff_hot OUT rose by 3.2 mV once the clamp closed, because the follower's quiescent imbalance then flows through the clamp's 200 ohm, and by up to 6.5 mV while the bias stopped. Once the clamp opened, OUT settled at -6.4 mV, where about 4.3 uA of asleep leakage of the follower flows through the load exactly as before the wake. No count of the sequencer moves these.
 
 The transmit bench now judges what the sleep entry itself does. sleep_hold_mv is the largest OUT - VREF from 100 ns after the clamp closes until it opens, and sleep_left_mv is the level 1 us after the clamp opens less the asleep level before the wake. The clamp's output switches are twice as wide (about 100 ohm), which took sleep_hold_mv to 3.49 mV at worst (ff_hot, 1.5 kohm, 10 pF, extracted core) and leaves sleep_left_mv under 0.04 mV at every corner and load. The charge that the wider switches inject at wake moves OUT by up to -16.0 mV there (wake_edge_mv), against -8.2 mV before.
+
+Node X compensated on purpose
+-----------------------------
+
+On the schematic of the drawn core, with no capacitance chosen for node X, the loop bench gave 39.5 degrees at ff_hot, 1.5 kohm, 30 pF, and the extracted core 48.8 degrees only because of routing on XUP, XDN and XMID. Equal cap_mim_m3_1 capacitors on XUP and XDN bought margin at the direct cost of bandwidth at ss_hot, 500 ohm, 10 pF, where the crossover is 2.4 times lower than at ff_hot, 1.5 kohm, 30 pF. About 0.29 pF on each gate gave 51.6 degrees at quiescence and 47.7 over the swing, 42.9 degrees into the element with C0 30 pF and 3.78 MHz (loop, element and bandwidth benches, schematic). The figures below are from the same benches on the schematic unless they say otherwise.
+
+The lead capacitors across R2 turned out to be the dearest source of phase, because R2 CF is also the closed-loop pole. Taking them from 0.24 to 0.2 pF cost 3.5 degrees at ff_hot and gave back 15% of bandwidth at ss_hot, which a larger node-X capacitor then spent for more margin than it had cost (52.8 degrees and 3.89 MHz with 0.45 pF on each gate). Two non-dominant poles were moved next. The unity mirrors at 70/1.4 instead of 100/2 keep their W/L, and so their headroom, with half the gate area, which gave 3.8 degrees and took 2.3 dB off HD2 at tt, 500 ohm, 30 pF. At 50/1 the margin rose by another 1.4 degrees, but HD2 got 1.4 dB worse again through the channel-length modulation of the outputs on the swinging node X. Level-shift diodes at 85% of a pull unit raise the follower's current from 158 to about 182 uA at tt, which moves the follower's pole up and raises its gain into 500 ohm, and so the crossover at ss_hot. Quiescent power at tt went from 1.64 to 1.75 mW. At 80% it would have been 1.81 mW.
+
+A resistor in series with each node-X capacitor puts a zero above the crossover, which returns phase there. With 19 kohm in series with 0.3 pF the margin rose by 1.3 degrees against the capacitor alone and HD2 at tt improved by 0.5 dB at the same bandwidth. The design uses 0.17 pF (9 um square) through 38 kohm (eight feedback units). On the extracted core it gives 55.8 degrees at quiescence and 53.9 over the swing at ff_hot, 1.5 kohm, 30 pF (54.1 and 51.3 on the schematic), 50.3 degrees into the element with C0 30 pF (46.7), and 4.33 MHz at ss_hot, 500 ohm, 10 pF (4.25).
+
+HD2 at tt after the node-X networks
+-----------------------------------
+
+HD2 at tt, 500 ohm, 30 pF was held to -42 dBc, so that the stretch row's -40 dBc holds with room. It comes out 1.5 to 2 dB worse on the extracted core than on the schematic. Extra capacitors added to the schematic one net at a time show why. 350 fF on XDN took HD2 from -42.5 to -38.4 dBc, the same on XUP took it to -44.5 dBc, and 1.2 pF on OUT or 170 fF on XMID moved it by less than 0.6 dB. HD2 follows the imbalance between the capacitance on the two gates, and the extracted core has 356 fF on XDN against 145 fF on XUP, most of it the contacts of the 2.4 mm pull-down. Three attempts on the extracted core, all with equal capacitors on XUP and XDN:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node-X network
+     - HD2, tt, 500 ohm, 30 pF
+     - Margin at ff_hot, 1.5 kohm, 30 pF
+   * - 0.3 pF through 19 kohm
+     - -40.73 dBc
+     - 57.6 degrees
+   * - 0.2 pF through 19 kohm
+     - -41.34 dBc
+     - 54.4 degrees
+   * - 0.17 pF through 38 kohm
+     - -41.26 dBc
+     - 55.8 degrees
+
+A smaller capacitor buys HD2 only until the margin target is reached, and the longer resistor then holds the margin without moving HD2. The target stays open in signoff/pending with -41.26 dBc. Balancing the gates would need more capacitance on XUP than on XDN.
