@@ -288,7 +288,7 @@ These figures are from `signoff sim signoff/sievra.toml model --corner tt`. The 
 Layout
 ------
 
-The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 247 by 451 um (111,297 um2) and carries 2.71 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
+The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 247 by 484 um (111,297 um2) and carries 2.71 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
 
 Each group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, and each band reaches from the channel only as far as the last unit that uses it, so no band lies over a device. Where a unit sends a single net upwards (the level-shift diodes' XMID, the dummies), its strips are joined above the diffusion and leave in one trunk. The channel on the left holds one metal3 track for each net, ordered by net class: feedback inputs and R2 ends, the lead capacitors' nets, supplies, bias and control, and the node-X nets nearest the groups. Every size comes from the table at the top of the script (finger width, length and count of each group, follower, resistor and node-X chain unit counts, resistor and capacitor sides), and the drawing, the interleaves and the resistor contacts follow from it.
 
@@ -304,8 +304,8 @@ Each group is a row of multi-finger units inside its tap rings. Gate bands run b
      - two rows of 7 um fingers at L = 1.4 um, five of each device in each row, ABBA and swapped between the rows, a dummy at each end
      - p+ on VSS
    * - Node-X network on XDN
-     - XRXD1 to XRXD4, XCXD
-     - four res_high_po strips across the row (w = 2.85 um, l = 40.5 um) with an unmarked dummy strip at each end, XRXD1 next to the pull-down's gate band, with XCXD (12 by 12 um) beside the chain
+     - XRXD1 to XRXD8, XCXD
+     - eight res_high_po strips across the row (w = 2.85 um, l = 40.5 um) with an unmarked dummy strip at each end, XRXD1 next to the pull-down's gate band, with XCXD (9 by 9 um) beside the chain
      - p+ on VSS around the strips
    * - Pull-down
      - XPD1 to XPD6, XDD1, XDD2, XSD, XSM
@@ -316,7 +316,7 @@ Each group is a row of multi-finger units inside its tap rings. Gate bands run b
      - XSU, then as the pull-down; 5 fingers a unit at L = 0.9 um, 20 um wide in the pulls and 17 um in the diodes
      - p+ on VSS, n-well ring on VDDH around it
    * - Node-X network on XUP
-     - XRXU1 to XRXU4, XCXU
+     - XRXU1 to XRXU8, XCXU
      - mirror image of the network on XDN, XRXU1 next to the pull-up's gate band
      - p+ on VSS around the strips
    * - Top mirror

@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - medium
      - tt, 1.5 kohm, 10 pF, transmit. OUT moved -32.8 mV at wake as XMID was charged from 0 V through the clamp, +28.5 mV in the clamp phase and +28.9 mV at sleep entry. One mismatch sample of eight reached 50.4 mV.
      - XMID held on OUT while asleep, slow level-shifter outputs, matched transconductor mirrors of larger area, no mirror kill switches, and a transconductor that outlives the 5 V side at sleep entry (design notes).
-     - transmit prints asleep_mv, wake_edge_mv, clamp_mv, asleep_again_mv (the 30 ns EN-low pulse), release_mv, sleep_entry_mv and out_at_ready_mv beside ref_error_mv. output_hold_mismatch and doc/mismatch.csv.
+     - transmit prints asleep_mv, wake_edge_mv, clamp_mv, release_mv, sleep_entry_mv, sleep_hold_mv, sleep_left_mv and out_at_ready_mv beside ref_error_mv. output_hold_mismatch and doc/mismatch.csv.
    * - R7
      - low
      - The estimated wire loads covered only the core, and a follower comment gave the native device's V_GS with its body on the source.
@@ -91,4 +91,4 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - medium
      - ff_hot, 1.5 kohm, 30 pF. The margin fell from 47.4 degrees at quiescence to 42.1 degrees with OUT below VREF.
      - The compensation is judged at the lowest margin over the swing.
-     - loop prints the margin at OUT - VREF of 0, +-0.5 V and +-1 V and the lowest of them (phase_margin_min_deg, phase_margin_min_out_v).
+     - loop prints the lowest margin with OUT held from 1 V below to 1 V above VREF in 0.1 V steps (phase_margin_min_deg, phase_margin_min_out_v), judged by the row phase_margin_swing (R12).

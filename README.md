@@ -58,15 +58,15 @@ Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. While r
 
 ## Core layout
 
-sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make layout` (layout/sievra_core.py, gdstk) into build/gds/sievra_core.gds, 247 by 451 um. Every device group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, beside the devices rather than over them, and each band reaches from the channel on the left only as far as the last unit that uses it. The channel holds one metal3 track for each net, ordered by net class: feedback inputs, the lead capacitors' nets, supplies, bias and control, then node X nearest the groups. The table at the top of the script holds every size (finger width, length and count of each group, follower, resistor and node-X chain unit counts, resistor and capacitor sides), and the drawing follows from it.
+sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make layout` (layout/sievra_core.py, gdstk) into build/gds/sievra_core.gds, 247 by 484 um. Every device group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, beside the devices rather than over them, and each band reaches from the channel on the left only as far as the last unit that uses it. The channel holds one metal3 track for each net, ordered by net class: feedback inputs, the lead capacitors' nets, supplies, bias and control, then node X nearest the groups. The table at the top of the script holds every size (finger width, length and count of each group, follower, resistor and node-X chain unit counts, resistor and capacitor sides), and the drawing follows from it.
 
 | Group, bottom to top | Devices | Arrangement |
 |---|---|---|
 | Bottom mirror | XBD, XBO | two rows of 7 um fingers at L = 1.4 um, ABBA and swapped, a dummy at each end |
-| Node-X network on XDN | XRXD1 to XRXD4, XCXD | four res_high_po strips across the row with a dummy strip at each end, in a p+ ring on VSS, XRXD1 next to the pull-down's gate band, XCXD beside the chain |
+| Node-X network on XDN | XRXD1 to XRXD8, XCXD | eight res_high_po strips across the row with a dummy strip at each end, in a p+ ring on VSS, XRXD1 next to the pull-down's gate band, XCXD beside the chain |
 | Pull-down, in its own n-well on OUT | XPD1 to XPD6, XDD1, XDD2, XSD, XSM | XSD XSM, then dummy XPD1 XPD2 XDD1 XPD3 XPD4 XDD2 XPD5 XPD6 dummy on one centroid, pulls in 20 um fingers and diodes in 17 um; n+ ring on OUT, grounded p+ ring around the well |
 | Pull-up, upside down | XPU1 to XPU6, XDU1, XDU2, XSU | XSU, then as the pull-down; p+ ring on VSS, n-well ring on VDDH around it |
-| Node-X network on XUP | XRXU1 to XRXU4, XCXU | mirror image of the network on XDN |
+| Node-X network on XUP | XRXU1 to XRXU8, XCXU | mirror image of the network on XDN |
 | Top mirror, n-well on VDDH | XTD, XTO, XRS | as the bottom mirror, XRS in a third row |
 | Cascode | XCAS | one row |
 | Thin nfets | XRN, XRB, XCGN | one row |
