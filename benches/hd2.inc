@@ -21,6 +21,7 @@ set num_threads=1
 let scale = 0.2
 let vpp = 0
 let pass = 0
+set ana = xdut
 while pass < 4
   alterparam amp = $&scale
   reset
@@ -28,6 +29,7 @@ while pass < 4
   * reset drops the save list, and without one every node and body is kept
   save v(out) v(vref) v(xdut.xcore.xdn) v(xdut.xcore.xup) v(probe_d)
   save @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+.include $ROOT/benches/thin_oxide_save.ctl
   tran 1n 10u 0 2.5n
   meas tran out_max max v(out) from=2u to=8u
   meas tran out_min min v(out) from=2u to=8u
@@ -56,6 +58,13 @@ meas tran pullup_gate_max_v max v(xdut.xcore.xup) from=2u to=8u
 * bottom mirror output's saturation margin, least at the negative peak
 let mirror_margin = v(probe_d) - @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 meas tran mirror_sat_margin_v min mirror_margin from=2u to=8u
+
+* drain room of the common-gate nfet under its cascode, least at its current peak
+let cgn_room = v(xdut.xcore.cn) - v(xdut.a)
+meas tran cgn_room_min_v min cgn_room from=2u to=8u
+
+* thin-oxide terminal voltages over the whole burst
+.include $ROOT/benches/thin_oxide.ctl
 
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,9 @@ XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP sievra_analog
 
 .control
 set num_threads=1
-save i(vdd) i(vddh) v(xdut.a) v(out) v(vref)
+save i(vdd) i(vddh) v(xdut.a) v(out) v(vref) v(xdut.vcasn) v(xdut.xgm.g6)
+set ana = xdut
+.include $ROOT/benches/thin_oxide_save.ctl
 tran 5n 10u
 meas tran i_vdd avg i(vdd) from=8u to=10u
 meas tran i_vddh avg i(vddh) from=8u to=10u
@@ -31,5 +33,16 @@ let out_offset_mv = out_offset_v*1e3
 echo "a_to_vdd_v = $&a_to_vdd_v"
 echo "a_to_vss_v = $&a_to_vss_v"
 echo "out_offset_mv = $&out_offset_mv"
+
+* room of the common-gate nfet under its cascode, and the sourcing copies' drains
+let cgn_vds = v(xdut.xcore.cn) - v(xdut.a)
+meas tran cgn_vds_v avg cgn_vds from=8u to=10u
+meas tran vcasn_v avg v(xdut.vcasn) from=8u to=10u
+meas tran vgn_v avg v(xdut.xcore.vgn) from=8u to=10u
+let a_from_g6 = v(xdut.a) - v(xdut.xgm.g6)
+meas tran a_from_g6_v avg a_from_g6 from=8u to=10u
+
+* thin-oxide terminal voltages through the wake
+.include $ROOT/benches/thin_oxide.ctl
 .endc
 .end

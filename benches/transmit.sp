@@ -23,6 +23,8 @@ CREADY READY 0 5f
 .control
 set num_threads=1
 save v(out) v(vref) v(dp) v(dn) v(en) v(clk) v(ready) v(xdut.bias_en) v(xdut.clamp) v(xdut.xana.xcore.xdn)
+set ana = xdut.xana
+.include $ROOT/benches/thin_oxide_save.ctl
 tran 1n 13.2u 0 2.5n
 let half = @vdd[dc]/2
 meas tran t_en_rise when v(en)=$&half rise=2
@@ -30,6 +32,8 @@ meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_en_fall when v(en)=$&half fall=2
 meas tran pulldown_gate_min_v min v(xdut.xana.xcore.xdn) from=4u to=10u
 print t_en_rise t_ready t_en_fall half > edges.txt
+* thin-oxide terminal voltages through sleep, wake, burst and sleep entry
+.include $ROOT/benches/thin_oxide.ctl
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -37,14 +37,21 @@ XMP4 NQ P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=1.45 pd=1
 XNQ NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XNP NP1 NQ VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XNPC VBP VDD NP1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XNP's channel charge at wake, into a few fF with XNPC off, kicked NP1 to 2.5 V (ff_hot)
+XCNP NP1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 10 uA unit of every VDDH pfet source
 XPD VBP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* cascode gate, about 3.4 V from 5 uA in three diodes
+* cascode gate, a copy of the common-gate replica at half current under a 5 V diode
+* VCASN then sits a 5 V V_GS above the replica gate VGN and follows it over corners,
+* which puts the common-gate drain CN near VGN. Three plain diodes put VCASN at 3.58 V
+* and CN 2.09 V above VSS at ss_cold. XCC runs at half the density of XCAS, so CN
+* sits some 40 mV under VGN
 XCS VCASN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XC1 VCASN VCASN C1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XC2 C1 C1 C2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XC3 C2 C2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XCC VCASN VCASN CG VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XCN CG CG CR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XCP CB CB CR CR sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XCB CB CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * start-up
 * S is high until N1 rises, and meanwhile XSUK pulls P down. XSUP passes 0.4 to 1.1 uA
@@ -74,4 +81,7 @@ CWNQ NQ VSS 10f
 CWBN VBN VSS 100f
 CWBP VBP VSS 100f
 CWCAS VCASN VSS 100f
+CWCG CG VSS 5f
+CWCR CR VSS 5f
+CWCB CB VSS 5f
 .ends sievra_bias

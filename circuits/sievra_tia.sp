@@ -7,9 +7,10 @@ XRS VGN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.
 XRN VGN VGN AREP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XRP VGP VGP AREP AREP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41 ps=41
 * thin diode under the pfet puts the replica at about G6 of the transconductor,
-* where its sourcing and sinking outputs see equal drains; w = 3 um keeps A 0.37 V
-* under VDD at ss_cold (quiescent bench)
-XRB VGP VGP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* where its sourcing and sinking outputs see equal drains; w = 6 um follows G6 down
+* to the native cascodes and keeps VGN 65 mV inside the thin-oxide range at ss_cold;
+* wider lowers A further and costs phase margin at ff_hot (XCGP nears triode)
+XRB VGP VGP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * common-gate pair, 20 uA standing
 * the nfet runs at 1 uA/um, gm/ID 20 (nfet_01v8_lvt_tt, L 0.5 um)

@@ -19,7 +19,7 @@ DEVICES = {
     "replica_source": (10, 4, 1),      # XRS
     "replica_n": (10, 0.5, 1),         # XRN
     "replica_p": (10, 0.5, 2),         # XRP
-    "replica_diode": (3, 1, 1),        # XRB
+    "replica_diode": (6, 1, 1),        # XRB
     "common_gate_n": (10, 0.5, 2),     # XCGN
     "common_gate_p": (10, 0.5, 4),     # XCGP
     "cascode": (10, 1, 2),             # XCAS
