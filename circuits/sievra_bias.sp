@@ -46,7 +46,7 @@ XPD VBP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.
 * VCASN then sits a 5 V V_GS above the replica gate VGN and follows it over corners,
 * which puts the common-gate drain CN near VGN. Three plain diodes put VCASN at 3.58 V
 * and CN 2.09 V above VSS at ss_cold. XCC runs at half the density of XCAS, so CN
-* sits some 40 mV under VGN
+* sits some 0.1 V under VGN at ss_cold
 XCS VCASN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XCC VCASN VCASN CG VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XCN CG CG CR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
