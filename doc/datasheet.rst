@@ -232,13 +232,15 @@ For rails that rise in some tens of microseconds or more, POR_N is released, and
 Design
 ------
 
-The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail at tt) with push-pull output mirrors into node A. Its load and output mirrors are pfet_01v8_lvt 50/1.5, and its sinking pair is a cascoded nfet_01v8_lvt mirror (25/2 under 100/0.5 cascodes), so that both output copies see their diodes' drain voltages. Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. Its lower diode is a thin nfet, so A sits near the gate of the sinking cascode, where the transconductor's two outputs see equal drains. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (100/2) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. The diodes are a third of each output device.
+The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail at tt) with push-pull output mirrors into node A. Its load and output mirrors are pfet_01v8_lvt 50/1.5 with 830 ohm of res_high_po in each source (50 mV), and its sinking mirror is nfet_01v8_lvt 25/2 with 2.5 kohm in each source (0.15 V) under native nfet_05v0_nvt cascodes, so that both output copies see their diodes' drain voltages. The source resistors cut the mirrors' share of the offset, and the native cascodes keep G6, and with it node A, low. A 2 Mohm res_xhigh_po from the tail to VSS keeps the pair's loads conducting while asleep, so that the pair's channel charge at wake cannot lift its drains above VDD.
+
+Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. Its lower diode is a thin nfet (6/1), so A sits near the gate of the sinking cascodes, where the transconductor's two outputs see equal drains, and the replica gate VGN stays inside the thin-oxide range at ss_cold. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Its gate VCASN is a copy of the replica under one 5 V diode, so the thin drain follows VGN over the corners. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (70/1.4) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. Each of XUP and XDN carries a 0.17 pF cap_mim_m3_1 to VSS through 38 kohm of res_high_po, which sets the loop's dominant pole and puts a zero above the crossover. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. Its level-shift diodes are 85% of a pull unit, which sets about 182 uA of quiescent current at tt.
 
 The power-on reset compares the current of six 5 V pfets in series (gates on VSS) with a copy of the current of sixteen lvt pfets, which overtakes it near 1.2 V of VDD, because the 5 V pfet's threshold is near 1 V. Both move together over the corners. VDDH is compared with two 5 V pfet and two 5 V nfet thresholds. A second sink unit in each comparator while in reset gives the hysteresis, and Schmitt triggers with 5 V nfet inputs hold POR_N low while VDD is too low for the comparators.
 
 Every bias current comes from a constant-gm reference on res_high_po, gated by BIAS_EN and with its own start-up circuit. It holds the gm of the input pair, and of the devices that run in weak inversion, to the spread of the resistor. Its enable inverter releases slowly, so at sleep entry the transconductor runs on while the 5 V side winds down.
 
-The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.24 pF cap_mim_m3_1 across each R2. Matched 5 V transmission gates at the VREF end of R2P and the OUT end of R2N open it while the driver sleeps. Asleep, small devices pull the pull-up's gate to VSS and hold the pull-down's gate and XMID on OUT.
+The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.2 pF cap_mim_m3_1 across each R2. Matched 5 V transmission gates at the VREF end of R2P and the OUT end of R2N open it while the driver sleeps. Asleep, small devices pull the pull-up's gate to VSS and hold the pull-down's gate and XMID on OUT.
 
 Verilog-A model
 ---------------

@@ -262,3 +262,14 @@ HD2 at tt, 500 ohm, 30 pF was held to -42 dBc, so that the stretch row's -40 dBc
      - 55.8 degrees
 
 A smaller capacitor buys HD2 only until the margin target is reached, and the longer resistor then holds the margin without moving HD2. The target stays open in signoff/pending with -41.26 dBc. Balancing the gates would need more capacitance on XUP than on XDN.
+
+Thin-oxide voltages
+-------------------
+
+Once every bench printed the largest voltage between two terminals of each thin-oxide device that faces the 5 V side (thin_oxide_max_v), four devices were found past 1.98 V. The figures are from `signoff sim` on the extracted core. At ss_cold the common-gate nfet's drain CN sat 2.09 V above its body at quiescence and 2.17 V through a burst, because VCASN was three 5 V diodes above VSS and rose to 3.58 V there. A 150 kohm resistor in place of the lowest diode brought CN to 1.77 V at ss_cold but to 2.02 V at ff_hot, where the bias current is larger. VCASN now comes from a copy of the common-gate replica at half its current under one 5 V diode, so CN follows the replica gate VGN over corners and stays 0.47 V or more above node A through a burst (cgn_room_min_v, ff_hot).
+
+The replica gate VGN itself reached 1.98 V at ss_cold at quiescence and 2.00 V at wake. It sits a thin V_GS above node A, so A had to come down, and A sits at G6 of the transconductor so that its sourcing and sinking outputs see equal drains. Lowering A alone moved the systematic offset at OUT by about 60 mV per volt of A - G6. The sinking mirror's cascodes are now native nfet_05v0_nvt, which lowers G6 by about 0.3 V, and the replica's lower diode XRB went from 3 to 6 um, which lowers A and VGN by about 60 mV at ss_cold. A wider XRB cost margin at ff_hot, 1.5 kohm, 30 pF (47.4 degrees at 24 um, 49.6 at 10 um and 50.8 at 6 um, schematic), because the common-gate pfet XCGP runs out of drain room there. At 6 um it has 0.12 V from A to its drain BD against 0.16 V of V_DSAT at ff_hot at quiescence.
+
+Two more nodes were found at wake. The bias node NP1, between XNP and its 5 V cascode, floats asleep at about 1.7 V, and the channel charge of XNP as it turned on kicked it to 2.5 V at ff_hot. Pulling NP1 to VSS while asleep pulled VBP down at sleep entry and raised sleep_hold_mv from 3.5 to 7.0 mV, so NP1 now has a 0.2 pF capacitor instead. The pair's drains D1 and D2 also rose 0.11 V above VDD at ff_hot as the tail turned on, because the load diodes carry no current while the pair's channel forms. A slower tail start brought this down only to 2.04 V. A 2 Mohm res_xhigh_po from the tail to VSS now keeps about 0.2 uA in each load asleep, so D1 and D2 start some 0.12 V under VDD, and the power-down current at ff_hot rose from 0.24 to 1.27 uA. The largest thin-oxide voltage is now 1.93 V at ss_cold in the transmit bench and 1.92 V through a burst there, and 1.94 V over the mismatch samples of either bench.
+
+The fix costs HD2 at tt, 500 ohm, 30 pF 0.7 dB (-40.60 against -41.26 dBc) and 3 to 4 degrees of margin at ff_hot, 1.5 kohm, 30 pF on the extracted core (52.4 degrees at quiescence and 49.8 over the swing against 55.8 and 53.9, and 45.9 degrees into the element with C0 30 pF against 50.3). On the schematic the margin is 50.8 and 47.2 degrees, under the targets of 52 and 48 degrees, which stay open in signoff/pending.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who were given only the specification, the limits and the plan. They worked cases through it by hand on the kit's model cards and Liberty files. A second reading of the plan added cases R1 and R2. The review of the first cut on transistors, run at every corner, added R3 to R9. Every finding below was shown with a failing case, and the plan was changed as stated. No limit was eased.
+The plan was reviewed before any circuit was designed, by reviewers who were given only the specification, the limits and the plan. They worked cases through it by hand on the kit's model cards and Liberty files. A second reading of the plan added cases R1 and R2. The review of the first cut on transistors, run at every corner, added R3 to R9. A review of the drawn core, run on the extracted netlist and the layout script, added R10 to R18, and a second review of the plan that followed added R19 to R23. R19 concerns the inverted-burst mode, which is not built yet. Every finding below was shown with a failing case, and the plan was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
    * - R5
      - high
      - Every corner. The crossover spread from 3.05 to 12.4 MHz because the tail current followed (VDD - V_GS)/R, and extraction adds capacitance at X, XUP, XDN and OUT.
-     - Constant-gm bias with start-up, and every row simulated on the extracted core. The schematic targets set before drawing (52 degrees, 3.6 MHz, -36 dBc) were then checked on the extracted core itself. Bandwidth and HD2 meet them there. The phase margin is 48.8 degrees at ff_hot, 1.5 kohm, 30 pF, short of the 52-degree target and above the 45-degree limit, because a larger lead capacitor lowers the closed-loop pole R2 CF and took the bandwidth at ss_hot to 3.19 MHz (design notes).
+     - Constant-gm bias with start-up, and every row simulated on the extracted core. The schematic targets set before drawing (52 degrees, 3.6 MHz, -36 dBc) were then checked on the extracted core itself. Bandwidth and HD2 meet them there. The phase margin is 48.8 degrees at ff_hot, 1.5 kohm, 30 pF, short of the 52-degree target and above the 45-degree limit, because a larger lead capacitor lowers the closed-loop pole R2 CF and took the bandwidth at ss_hot to 3.19 MHz (design notes). The node-X networks of R10 later met the target on the extracted core.
      - gm bench and row gm_min, startup bench and rows bias_settle and bias_start_rails, loop, bandwidth and hd2 at every corner and load on the extracted core.
    * - R6
      - medium
@@ -92,3 +92,68 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - ff_hot, 1.5 kohm, 30 pF. The margin fell from 47.4 degrees at quiescence to 42.1 degrees with OUT below VREF.
      - The compensation is judged at the lowest margin over the swing.
      - loop prints the lowest margin with OUT held from 1 V below to 1 V above VREF in 0.1 V steps (phase_margin_min_deg, phase_margin_min_out_v), judged by the row phase_margin_swing (R12).
+   * - R10
+     - high
+     - ff_hot, 1.5 kohm, 30 pF, loop. 48.8 degrees at quiescence and 45.1 over the swing on the extracted core, but 39.5 and 33.6 degrees on the schematic. The difference was routing on XUP (236 fF), XDN (581 fF) and XMID (345 fF), most of it from metal2 bands that ran the whole follower row over the OUT well.
+     - A cap_mim_m3_1 of 9 by 9 um (0.17 pF) through 38 kohm of res_high_po on each of XUP and XDN, drawn, and every band cut to the units that use it and kept off the OUT well. The unity mirrors went to 70/1.4 and the level-shift diodes to 85% of a pull unit to move the non-dominant poles (design notes, "Node X compensated on purpose"). The design targets of 52 and 48 degrees hold on the extracted core (52.4 and 49.8 degrees at ff_hot, 1.5 kohm, 30 pF) but not on the schematic (50.8 and 47.2), after the thin-oxide fix of R14 and R23 took 3 to 4 degrees. That target is open in signoff/pending with its three attempts.
+     - loop at every corner and load, on the schematic and on the extracted core (`make loop-views`, doc/loop_views.csv), rows phase_margin and phase_margin_swing, drc and lvs of signoff/core.toml.
+   * - R11
+     - medium
+     - ff_hot, Butterworth-Van Dyke element with C0 30 pF in place of the lumped load: 39.9 degrees at quiescence. Above resonance the element is C0 alone, and no resistor damps the follower's pole.
+     - benches/element.inc models the element (C0 in parallel with 1 kohm, 3.17 mH and 2 pF, and 100 kohm from OUT to VREF). The node-X networks of R10 were sized against C0 of 30 pF.
+     - element bench at C0 10, 20 and 30 pF and every corner, row element_phase_margin (at least 45 degrees; 45.9 degrees at ff_hot with C0 30 pF, extracted core). element_hd2 bench and row element_hd2 (C0 20 pF, every corner).
+   * - R12
+     - medium
+     - ff_hot, 1.5 kohm, 30 pF. The loop's grid of five OUT levels missed the lowest margin, 44.82 degrees at 0.69 V under VREF.
+     - benches/loop.inc steps OUT every 0.1 V from 1 V below to 1 V above VREF.
+     - loop prints phase_margin_min_deg and phase_margin_min_out_v, row phase_margin_swing.
+   * - R13
+     - high
+     - transmit at tt and ff_hot, 1 kohm, 20 pF. Sleep entry moved OUT by 17 to 20 mV on top of the offset at READY, and the worst of 600 mismatch samples reached 49.3 mV of ref_error.
+     - The sequencer closes the clamp at sleep entry, drops BIAS_EN 4 clocks later and opens the clamp 20 clocks after that. The clamp's switches are about 100 ohm. The offset at READY is treated under R20.
+     - transmit prints sleep_hold_mv and sleep_left_mv at every corner and load, rows sleep_entry_hold and sleep_entry_left (at most 5 mV). `make mismatch` (doc/mismatch.csv).
+   * - R14
+     - medium
+     - ss_cold. The common-gate nfet XCGN had its drain 2.09 V above its body at quiescence and 2.16 V through a burst, because VCASN, three 5 V diodes above VSS, rose to 3.58 V.
+     - VCASN comes from a copy of the common-gate replica under a 5 V diode, so the drain CN follows the replica gate VGN over corners and sits about 0.1 V under it at ss_cold. The quiescent, hd2, element_hd2 and transmit benches found two more cases, the bias node NP1 at wake (2.5 V at ff_hot) and the pair's drains D1 and D2 at wake (2.09 V at ff_hot), which a 0.2 pF capacitor on NP1 and a 2 Mohm bleed on the tail remove (design notes, "Thin-oxide voltages").
+     - hd2, element_hd2, transmit and quiescent print thin_oxide_max_v and one figure a device. Rows thin_oxide_burst, thin_oxide_element and thin_oxide_wake (at most 1.98 V). hd2 prints cgn_room_min_v, the common-gate nfet's drain room. The planted fault vcasn_narrow_diode.patch is caught by thin_oxide_burst.
+   * - R15
+     - medium
+     - layout. No grounded p+ ring around the n-well on OUT and no n-well ring on VDDH around the pull-up row.
+     - Both rings drawn, and the README and datasheet say what is drawn.
+     - drc and lvs of signoff/core.toml, doc/sievra_core_layout.png.
+   * - R16
+     - low
+     - layout. R1P and R1N sat beside the left dummy of the feedback array while R2's centroid was near its middle.
+     - R1P R1N R1N R1P at the centre of the array and R2 ABBA on either side.
+     - lvs of signoff/core.toml, doc/sievra_core_layout.png.
+   * - R17
+     - low
+     - layout. VIP to VREF was 16.1 fF against 11.8 fF from VIN to OUT, and VIP had 24.1 fF to ground against 14.8 fF on VIN.
+     - Mirrored feeds for the two lead capacitors, and the bands of VIP and VIN with VSS on both sides (design notes, "VIP and VIN beside other bands").
+     - the extracted netlist of `signoff extract signoff/core.toml sievra_core`.
+   * - R18
+     - low
+     - layout. The follower rows had no dummies, offsets held only for one set of sizes, and a branch of the resistor array was never called.
+     - Dummies at both ends of each follower row, offsets derived from the size table in layout/sievra_core.py, and the dead branch removed.
+     - lvs of signoff/core.toml, which passed again when the replica diode went from 3 to 6 um through the size table alone.
+   * - R20
+     - medium
+     - Offset at READY over mismatch. The pair, the TIA mirrors and the feedback ratio alone hold 5.7 mV sigma, and 6 mV would need mirrors of about 2,000 um2 or 0.5 V of degeneration.
+     - The load and output mirrors have 50 mV across 830 ohm source resistors, the sinking mirror 0.15 V across 2.5 kohm. Native cascodes on the sinking mirror lower G6 by about 0.3 V, which gives the replica of R23 room to lower node A.
+     - `make mismatch` at tt and ff_hot (doc/mismatch.csv). The target of 8 mV sigma is in signoff/pending while it is missed.
+   * - R21
+     - medium
+     - Node-X capacitance alone sized for the margin takes the bandwidth at ss_hot, 500 ohm, 10 pF under the 3.6 MHz floor.
+     - The margin was sought first in the lead capacitors, the unity mirrors' pole and the follower's current, and the node-X capacitor stays at 0.17 pF.
+     - bandwidth at every corner and load (4.31 MHz at ss_hot, 500 ohm, 10 pF, extracted core), loop and element benches.
+   * - R22
+     - medium
+     - Every sleep entry. EN gated the clock in the kit and3 and reset every flop, so the clamp could never hold OUT.
+     - The and3 is enabled by EN or AWAKE, a flop on the falling edge of the gated clock. Only the power-on reset clears AWAKE, the phase and the counter. EN back high during the sleep entry restarts the wake from the clamp phase.
+     - tb/sequencer_tb.sv (sleep entry, EN back high during it), the reset test, the flow and its rows flow_violations, slack_slow and slack_fast, the startup bench's row bias_restart, powerdown with the clock running, and the planted fault awake_ignores_clamp.patch.
+   * - R23
+     - low
+     - ss_cold at wake. The replica gate VGN reached 2.00 V above its body.
+     - The replica's lower diode XRB went from 3 to 6 um, which lowers A and VGN by about 60 mV at ss_cold. A wider diode lowers the margin at ff_hot, where the common-gate pfet XCGP then leaves saturation.
+     - transmit prints thin_xrn_v and thin_xcgn_v through the wake, row thin_oxide_wake; quiescent prints vgn_v.
