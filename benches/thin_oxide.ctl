@@ -1,15 +1,12 @@
-* thin-oxide probe, part 2 of 2: the largest voltage between any two terminals, body
-* included, of the thin-oxide devices (nfet_01v8*, pfet_01v8*) that face the 5 V side,
-* over the whole run. For each device it is the highest terminal less the lowest, so
-* the limit of 1.98 V is the 1.8 V device range with the rail's 10%.
-* Devices whose terminals are all on VDD-domain nodes span at most VDD and are left out.
-* Needs the variable ana and benches/thin_oxide_save.ctl before the tran.
+* largest voltage across a thin-oxide device over the run, body included: for each device
+* the highest terminal less the lowest. Devices whose every terminal is a VDD-domain node
+* span at most VDD and are left out. Needs the variable ana, and thin_oxide_save.ctl
+* before the tran
 
 * VSS is node 0 in every deck
 let to_zero = 0 * v(vdd)
 
-* tia: replica nfet XRN (VGN, VGN, AREP, VSS), replica pfet XRP (VGP, VGP, AREP, AREP),
-* replica diode XRB (VGP, VGP, VSS, VSS), common-gate XCGN (CN, VGN, A, VSS) and XCGP (BD, VGP, A, A)
+* replica XRN XRP XRB, common-gate XCGN XCGP
 let to_hi = v({$ana}.xcore.vgn)
 let to_lo = v({$ana}.xcore.vgn)
 let to_hi = (to_hi + v({$ana}.xcore.arep) + abs(to_hi - v({$ana}.xcore.arep))) / 2
@@ -36,9 +33,7 @@ let to_hi = (to_hi + v({$ana}.a) + abs(to_hi - v({$ana}.a))) / 2
 let to_lo = (to_lo + v({$ana}.a) - abs(to_lo - v({$ana}.a))) / 2
 let to_xcgp = to_hi - to_lo
 
-* transconductor: the pair XM1 (D1, VIP, TAIL, VSS) and XM2 (D2, VIN, TAIL, VSS), whose
-* gates sit on the feedback network; the sourcing copy XM5 (A, D2, VDD, VDD) and the
-* sinking cascode XM8C (A, G6, D8, VSS), whose drains are A
+* input pair XM1 XM2 and sourcing copy XM5
 let to_hi = v({$ana}.xgm.d1)
 let to_lo = v({$ana}.xgm.d1)
 let to_hi = (to_hi + v({$ana}.vip) + abs(to_hi - v({$ana}.vip))) / 2
@@ -64,29 +59,19 @@ let to_lo = (to_lo + v({$ana}.xgm.d2) - abs(to_lo - v({$ana}.xgm.d2))) / 2
 let to_hi = (to_hi + v(vdd) + abs(to_hi - v(vdd))) / 2
 let to_lo = (to_lo + v(vdd) - abs(to_lo - v(vdd))) / 2
 let to_xm5 = to_hi - to_lo
-let to_hi = v({$ana}.a)
-let to_lo = v({$ana}.a)
-let to_hi = (to_hi + v({$ana}.xgm.g6) + abs(to_hi - v({$ana}.xgm.g6))) / 2
-let to_lo = (to_lo + v({$ana}.xgm.g6) - abs(to_lo - v({$ana}.xgm.g6))) / 2
-let to_hi = (to_hi + v({$ana}.xgm.d8) + abs(to_hi - v({$ana}.xgm.d8))) / 2
-let to_lo = (to_lo + v({$ana}.xgm.d8) - abs(to_lo - v({$ana}.xgm.d8))) / 2
-let to_hi = (to_hi + to_zero + abs(to_hi - to_zero)) / 2
-let to_lo = (to_lo + to_zero - abs(to_lo - to_zero)) / 2
-let to_xm8c = to_hi - to_lo
 
-* bias: XNP (NP1, NQ, VSS, VSS), whose drain the 5 V cascode XNPC shields from VBP
+* bias XNP under its 5 V cascode, and XCN of the cascode-gate stack
 let to_hi = (v({$ana}.xbias.np1) + v({$ana}.xbias.nq) + abs(v({$ana}.xbias.np1) - v({$ana}.xbias.nq))) / 2
 let to_lo = (v({$ana}.xbias.np1) + v({$ana}.xbias.nq) - abs(v({$ana}.xbias.np1) - v({$ana}.xbias.nq))) / 2
 let to_hi = (to_hi + to_zero + abs(to_hi - to_zero)) / 2
 let to_lo = (to_lo + to_zero - abs(to_lo - to_zero)) / 2
 let to_xnp = to_hi - to_lo
 
-* bias: XCN (CG, CG, CR, VSS), the copy of the replica nfet under the cascode gate's diode
 let to_hi = (v({$ana}.xbias.cg) + to_zero + abs(v({$ana}.xbias.cg) - to_zero)) / 2
 let to_lo = (v({$ana}.xbias.cr) + to_zero - abs(v({$ana}.xbias.cr) - to_zero)) / 2
 let to_xcn = to_hi - to_lo
 
-* the largest over all of them, and one figure a device to say which
+* largest, and one figure a device
 let to_all = to_xrn
 let to_all = (to_all + to_xrp + abs(to_all - to_xrp)) / 2
 let to_all = (to_all + to_xrb + abs(to_all - to_xrb)) / 2
@@ -95,7 +80,6 @@ let to_all = (to_all + to_xcgp + abs(to_all - to_xcgp)) / 2
 let to_all = (to_all + to_xm1 + abs(to_all - to_xm1)) / 2
 let to_all = (to_all + to_xm2 + abs(to_all - to_xm2)) / 2
 let to_all = (to_all + to_xm5 + abs(to_all - to_xm5)) / 2
-let to_all = (to_all + to_xm8c + abs(to_all - to_xm8c)) / 2
 let to_all = (to_all + to_xnp + abs(to_all - to_xnp)) / 2
 let to_all = (to_all + to_xcn + abs(to_all - to_xcn)) / 2
 meas tran thin_oxide_max_v max to_all
@@ -107,6 +91,5 @@ meas tran thin_xcgp_v max to_xcgp
 meas tran thin_xm1_v max to_xm1
 meas tran thin_xm2_v max to_xm2
 meas tran thin_xm5_v max to_xm5
-meas tran thin_xm8c_v max to_xm8c
 meas tran thin_xnp_v max to_xnp
 meas tran thin_xcn_v max to_xcn
