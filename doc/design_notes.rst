@@ -272,4 +272,6 @@ The replica gate VGN itself reached 1.98 V at ss_cold at quiescence and 2.00 V a
 
 Two more nodes were found at wake. The bias node NP1, between XNP and its 5 V cascode, floats asleep at about 1.7 V, and the channel charge of XNP as it turned on kicked it to 2.5 V at ff_hot. Pulling NP1 to VSS while asleep pulled VBP down at sleep entry and raised sleep_hold_mv from 3.5 to 7.0 mV, so NP1 now has a 0.2 pF capacitor instead. The pair's drains D1 and D2 also rose 0.11 V above VDD at ff_hot as the tail turned on, because the load diodes carry no current while the pair's channel forms. A slower tail start brought this down only to 2.04 V. A 2 Mohm res_xhigh_po from the tail to VSS now keeps about 0.2 uA in each load asleep, so D1 and D2 start some 0.12 V under VDD, and the power-down current at ff_hot rose from 0.24 to 1.27 uA. The largest thin-oxide voltage is now 1.93 V at ss_cold in the transmit bench and 1.92 V through a burst there, and 1.94 V over the mismatch samples of either bench.
 
+`make crossings` then found the same lift at ff_hot with the DAC at 0 V while asleep, where the pair's gates are low and the tail bleed draws nothing: D1 and D2 reached 2.14 V (transmit bench). Bleeds from each drain to VSS instead keep the loads conducting whatever the gates do, but at ff_hot res_xhigh_po is low and the power-down limit of 2 uA leaves too little for them. 4 Mohm from each drain gave 1.95 V and 2.77 uA of power-down current, and 8 Mohm gave 2.00 V and 1.55 uA (transmit and powerdown benches, ff_hot). The tail bleed stays, and the case stands in signoff/pending.
+
 The fix costs HD2 at tt, 500 ohm, 30 pF 0.7 dB (-40.60 against -41.26 dBc) and 3 to 4 degrees of margin at ff_hot, 1.5 kohm, 30 pF on the extracted core (52.4 degrees at quiescence and 49.8 over the swing against 55.8 and 53.9, and 45.9 degrees into the element with C0 30 pF against 50.3). On the schematic the margin is 50.8 and 47.2 degrees, under the targets of 52 and 48 degrees, which stay open in signoff/pending.
