@@ -257,18 +257,18 @@ The model bench of signoff/sievra.toml (benches/model.py) takes every parameter 
      - tt value
    * - Transconductor on its own bias, A held at its quiescent level: AC with a differential and a common-mode drive, and the DC transfer
      - gm, tau_gm, imax, cin, cdiff
-     - 1.29 mS, 3.24 ns, 123 uA, 405 fF (with the network's stray), 609 fF
+     - 1.28 mS, 3.65 ns, 121 uA, 406 fF (with the network's stray), 661 fF
    * - Feedback network of the core, OUT driven and then the DAC side driven: DC and AC
      - r1, r2, cf, cbody
-     - 9.51 kohm, 100 kohm, 258 fF, 367 fF along each R2
+     - 9.51 kohm, 100 kohm, 220 fF, 422 fF along each R2
    * - Core with a current into A and a slow servo that holds OUT on VREF: AC
      - rx, cx, tau_mirror, g0, ro
-     - 739 kohm, 1.98 pF, 6.37 ns, 0.958, 112 ohm
+     - 663 kohm, 2.20 pF, 2.71 ns, 0.969, 112 ohm
    * - The same, driven by 2 MHz sines that swing X by 0.1 to 1.15 V
      - g1 and vd from the follower's describing function, dcx from the second harmonic of X, dg and dro from the follower model driven by the recorded X until it gives the second harmonic on OUT
-     - 1.018, 0.173 V, -223 fF, -0.034, -0.64
+     - 1.022, 0.198 V, -117 fF, -0.032, -0.62
 
-The follower's describing-function gain (open circuit) rises from 0.974 at 0.1 V on X to 1.011 at 1.15 V, as the class-B follower's output resistance falls with its current. Open loop, X carries HD2 of -37.6 dBc at 2 Vpp on OUT. The bench then runs the model and the extracted core through the same 2 Vpp stepped-sine sweep and the same 2 MHz burst, at 1 kohm and 20 pF, and prints both.
+The follower's describing-function gain (open circuit) rises from 0.981 at 0.1 V on X to 1.014 at 1.15 V, as the class-B follower's output resistance falls with its current. Open loop, X carries HD2 of -40.0 dBc at 2 Vpp on OUT. The bench then runs the model and the extracted core through the same 2 Vpp stepped-sine sweep and the same 2 MHz burst, at 1 kohm and 20 pF, and prints both.
 
 .. list-table::
    :header-rows: 1
@@ -277,20 +277,20 @@ The follower's describing-function gain (open circuit) rises from 0.974 at 0.1 V
      - Extracted core
      - Model
    * - 2 Vpp bandwidth
-     - 7.07 MHz
-     - 7.28 MHz (2.9% high, limit 10%)
+     - 7.15 MHz
+     - 7.10 MHz (0.76% low, limit 10%)
    * - HD2, 2 MHz burst at 2 Vpp
-     - -40.9 dBc
-     - -40.9 dBc
+     - -41.9 dBc
+     - -43.5 dBc
 
 These figures are from `signoff sim signoff/sievra.toml model --corner tt`. The model runs a sweep in 0.2 s, where the core takes 45 s.
 
-`make model-sweeps` runs the model bench at tt and then, on its fitted card, HD2 against burst frequency from 0.5 to 5 MHz with the extracted core at 1, 2 and 4 MHz beside it, and the spectra of 2 MHz bursts under Gaussian, Hann and Tukey envelopes (doc/model_hd2.csv, doc/model_bursts.csv and their plots under Curves). The model agrees with the core at 2 MHz, where its asymmetries are fitted. Its HD2 rises by 17 dB from 1 to 4 MHz where the core's rises by 22 dB (-52.6 to -30.7 dBc), so the model reads 3.7 dB high at 1 MHz and 1.3 dB low at 4 MHz. The second band of the three bursts is -41.0 dBc on the model for each envelope.
+`make model-sweeps` runs the model bench at tt and then, on its fitted card, HD2 against burst frequency from 0.5 to 5 MHz with the extracted core at 1, 2 and 4 MHz beside it, and the spectra of 2 MHz bursts under Gaussian, Hann and Tukey envelopes (doc/model_hd2.csv, doc/model_bursts.csv and their plots under Curves). The model's HD2 rises by 18 dB from 1 to 4 MHz where the core's rises by 26 dB (-57.0 to -31.3 dBc), so the model reads 4.4 dB high at 1 MHz, 1.6 dB low at 2 MHz and 3.2 dB low at 4 MHz. Its asymmetries are fitted at 2 MHz from the open-loop X and the follower alone. The two agreed at 2 MHz (-40.9 dBc) before the transconductor's mirrors were degenerated and the replica lowered. The second band of the three bursts is -43.6 dBc on the model for each envelope.
 
 Layout
 ------
 
-The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 247 by 484 um (111,297 um2) and carries 2.71 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
+The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 247 by 484 um (119,290 um2) and carries 2.73 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
 
 Each group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, and each band reaches from the channel only as far as the last unit that uses it, so no band lies over a device. Where a unit sends a single net upwards (the level-shift diodes' XMID, the dummies), its strips are joined above the diffusion and leave in one trunk. The channel on the left holds one metal3 track for each net, ordered by net class: feedback inputs and R2 ends, the lead capacitors' nets, supplies, bias and control, and the node-X nets nearest the groups. Every size comes from the table at the top of the script (finger width, length and count of each group, follower, resistor and node-X chain unit counts, resistor and capacitor sides), and the drawing, the interleaves and the resistor contacts follow from it.
 
