@@ -96,7 +96,7 @@ EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While
 Sleep entry
 -----------
 
-EN low clears READY at once. Once the synchroniser has passed EN low on, CLAMP rises while the loop still holds OUT, and BIAS_EN falls 4 clocks later, so the clamp holds OUT on VREF through about 200 ohm while the bias and the core wind down. CLAMP falls 20 clocks after BIAS_EN, and the driver then sleeps with OUT high-impedance. The sequencer stops its own clock on the falling clock edge after CLAMP falls.
+EN low clears READY at once. Once the synchroniser has passed EN low on, CLAMP rises while the loop still holds OUT, and BIAS_EN falls 4 clocks later, so the clamp holds OUT on VREF through about 100 ohm while the bias and the core wind down. CLAMP falls 20 clocks after BIAS_EN, and the driver then sleeps with OUT high-impedance. The sequencer stops its own clock on the falling clock edge after CLAMP falls.
 
 .. list-table::
    :header-rows: 1
@@ -114,38 +114,38 @@ EN low clears READY at once. Once the synchroniser has passed EN low on, CLAMP r
 
 EN high again at any point of the sleep entry restarts the wake from its clamp phase. CLAMP stays high, BIAS_EN rises again if it has fallen, and the whole counts of 24 and 16 clocks follow before READY. An EN-low pulse that no clock edge samples is absorbed. If READY was high, the pulse clears it and the next clock edge sets it again. The bias starts again from its part-discharged state in the same time as from sleep (startup bench, BIAS_EN low for 50 ns, 200 ns and 1 us: within 1% after 0.47 us at worst, ss_hot).
 
-The wind-down count comes from the transmit bench with the clamp held 31 clocks after BIAS_EN fell, at 1.5 kohm and 10 pF at every corner. The current that the core drives into the clamp then settles within 0.3 uA of its asleep leakage within 0.61 us (ss_hot), and 20 clocks leave 1.6 times that. The table gives the sleep entry's largest OUT - VREF, from CLAMP rising until 1 us after it falls, from `signoff sim signoff/sievra.toml transmit` at the four loads of every corner.
+The wind-down count comes from the transmit bench with the clamp held 31 clocks after BIAS_EN fell, at 1.5 kohm and 10 pF at every corner. The current that the core drives into the clamp then settles within 0.3 uA of its asleep leakage within 0.61 us (ss_hot), and 20 clocks leave 1.6 times that. The table gives, at the worst of the four loads of each corner, the largest OUT - VREF from CLAMP rising until 1 us after it falls, the largest while the clamp holds (sleep_hold_mv), what the sleep entry leaves once the clamp has opened, judged against the asleep level before the wake (sleep_left_mv), and that asleep level. The figures are from `make signoff` (transmit bench, extracted core).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Sleep entry, worst load
+     - Sleep entry
      - Held by the clamp
-     - OUT when the clamp closes
-     - Asleep after it
+     - Left after it
+     - Asleep level
    * - tt
-     - 4.15 mV
-     - 4.15 mV
-     - 1.5 mV
+     - 3.32 mV
+     - 3.20 mV
+     - 0.015 mV
      - -2.6 mV
    * - ss_cold
-     - 5.68 mV
-     - 3.42 mV
-     - 5.7 mV
-     - -0.8 mV
+     - 6.07 mV
+     - 2.63 mV
+     - 0.003 mV
+     - -0.9 mV
    * - ss_hot
-     - 3.32 mV
-     - 3.32 mV
-     - 0.8 mV
+     - -2.78 mV
+     - 2.70 mV
+     - 0.012 mV
      - -2.9 mV
    * - ff_hot
-     - -6.42 mV
-     - 5.18 mV
-     - 0.7 mV
+     - -6.17 mV
+     - 4.03 mV
+     - 0.027 mV
      - -6.4 mV
 
-Three parts make up the figure. At ss_cold OUT carries the loop's offset when the clamp closes. While the clamp holds OUT, the core's current as the bias stops gives up to 5.18 mV through the clamp at ff_hot, 1.5 kohm and 10 pF. Once the clamp opens, OUT settles at the level that the asleep leakage of the follower gives across the load, -6.4 mV at ff_hot and 1.5 kohm, as it does before the wake. The 5 mV that the sleep entry was meant to leave is therefore missed at ss_cold and ff_hot. Over the 8 mismatch samples at tt (1 kohm, 20 pF) the largest OUT - VREF, asleep, waking and through the sleep entry, is 25.4 mV (sample 2), where it was 33.8 mV with the clamp open at sleep entry, and it now comes from the clamp's release at wake.
+The largest figure has three parts. At ss_cold OUT carries the loop's offset when the clamp closes. While the clamp holds OUT, the core's current as the bias stops gives up to 4.03 mV through the clamp's 100 ohm at ff_hot, 1.5 kohm and 10 pF, within the 5 mV of the row sleep_entry_hold. Once the clamp opens, OUT settles at the level that the asleep leakage of the follower gives across the load, -6.4 mV at ff_hot and 1.5 kohm, as it does before the wake, so the sleep entry itself leaves at most 0.027 mV (row sleep_entry_left). Over the 8 mismatch samples at tt (1 kohm, 20 pF) the largest OUT - VREF, asleep, waking and through the sleep entry, is 30.5 mV (sample 4).
 
 Sequencer implementation
 ------------------------
@@ -415,75 +415,75 @@ The table holds every row of the specification. Unless the source says otherwise
      - Source
    * - 2 Vpp closed-loop bandwidth
      - at least 3 MHz
-     - 5.97 to 7.92 MHz
-     - 4.25 MHz
+     - 6.22 to 7.75 MHz
+     - 4.31 MHz
      - ss_hot, 500 ohm, 10 pF
      - extracted core, bandwidth bench
    * - HD2, 2 MHz burst at 2 Vpp
      - at most -32 dBc
-     - -42.5 to -39.8 dBc
-     - -37.7 dBc
-     - ss_hot, 1.5 kohm, 30 pF
+     - -43.9 to -40.6 dBc
+     - -38.5 dBc
+     - ss_cold, 1.5 kohm, 30 pF
      - extracted core, hd2 bench
    * - Loop phase margin at quiescence
      - at least 45 deg
-     - 54.3 to 76.6 deg
-     - 48.8 deg
+     - 60.2 to 75.4 deg
+     - 52.4 deg
      - ff_hot, 1.5 kohm, 30 pF
      - extracted core, loop bench
    * - Enable to a ready, settled output
      - at most 3 us
-     - 2.12 us
-     - 2.12 us
-     - ss_cold, 500 ohm, 10 pF
+     - 2.13 us
+     - 2.13 us
+     - every corner and load
      - extracted core with the sequencer through d_cosim, transmit bench
    * - Output from VREF, asleep and waking
      - at most 50 mV
-     - 14.7 to 24.1 mV
-     - 25.2 mV
-     - ff_hot, 1.5 kohm, 10 pF
+     - 12.1 to 16.5 mV
+     - 16.5 mV
+     - tt, 1.5 kohm, 10 pF
      - transmit bench
    * - Enabled quiescent power (tt only)
      - at most 1.8 mW
-     - 1.64 mW
-     - 1.64 mW
+     - 1.70 mW
+     - 1.70 mW
      - tt, 1 kohm, 20 pF
      - quiescent bench
    * - Power-down current, both rails (ff_hot only)
      - at most 2 uA
      - 
-     - 0.242 uA
+     - 1.27 uA
      - ff_hot, 1 kohm, 20 pF, clock running
-     - powerdown bench, sequencer as kit cells on transistors, with the power-on reset (signoff sim)
+     - powerdown bench, sequencer as kit cells on transistors, with the power-on reset
    * - Model against the core, 2 Vpp bandwidth (tt only)
      - at most 10%
-     - 2.9%
-     - 2.9%
+     - 0.76%
+     - 0.76%
      - tt, 1 kohm, 20 pF
      - model and extracted core, model bench
    * - Burst gain, typical corner
      - 17 to 23 dB
-     - 19.52 to 19.77 dB
-     - 19.52 dB
+     - 19.69 to 19.93 dB
+     - 19.69 dB
      - tt, 500 ohm, 10 pF
      - transmit bench
    * - Burst gain, every corner
      - 17 to 23 dB
-     - 19.52 to 19.77 dB
-     - 19.02 dB
+     - 19.69 to 19.93 dB
+     - 19.33 dB
      - ss_hot, 500 ohm, 10 pF
      - transmit bench
    * - Output from VREF, 8 mismatch samples
      - at most 50 mV
      - 
-     - 33.8 mV
-     - tt, 1 kohm, 20 pF, sample 2
+     - 30.5 mV
+     - tt, 1 kohm, 20 pF, sample 4
      - transmit bench
    * - HD2, 8 mismatch samples
      - at most -32 dBc
      - 
-     - -39.5 dBc
-     - tt, 1 kohm, 20 pF, sample 8
+     - -39.4 dBc
+     - tt, 1 kohm, 20 pF, sample 4
      - hd2 bench
    * - Sequencer testbench failures
      - 0
@@ -506,35 +506,35 @@ The table holds every row of the specification. Unless the source says otherwise
    * - Sequencer worst slack, slow corner, 5% derate
      - at least 0 ns
      - 
-     - 0.832 ns
+     - 0.888 ns
      - hold
      - OpenSTA on the routed block, flow bench
    * - Sequencer worst slack, fast corner, 5% derate
      - at least 0 ns
      - 
-     - 0.191 ns
+     - 0.207 ns
      - hold
      - OpenSTA on the routed block, flow bench
    * - HD2 at tt (stretch, gates nothing)
      - at most -40 dBc
-     - -42.5 to -39.8 dBc
-     - -39.8 dBc, missed
+     - -43.9 to -40.6 dBc
+     - -40.6 dBc
      - tt, 500 ohm, 30 pF
      - hd2 bench
    * - 3 Vpp bandwidth on 5.5 V at tt (stretch)
      - at least 3 MHz
-     - 5.83 to 7.23 MHz
-     - 5.83 MHz
+     - 5.98 to 7.11 MHz
+     - 5.98 MHz
      - tt, 500 ohm, 10 pF
      - bandwidth_3vpp bench
    * - Core loop phase margin (signoff/core.toml)
      - at least 45 deg
-     - 54.3 to 76.6 deg
-     - 48.8 deg
+     - 60.2 to 75.4 deg
+     - 52.4 deg
      - ff_hot, 1.5 kohm, 30 pF
      - extracted core, loop bench
 
-The project's own rows hold as well, among them the power-on reset's rows of the por and powerup benches (see Power-on reset). The bias settles within 0.47 us of BIAS_EN (ss_hot) and within 0.26 us of both rails rising with BIAS_EN high, the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.37 V under VDD (ss_cold) and 0.95 V over VSS (ff_hot). The lowest phase margin, 48.8 deg, is short of the 52 deg that the core was meant to hold when it was drawn. That target is listed in signoff/pending.
+The project's own rows hold as well (`make signoff`), among them the power-on reset's rows of the por and powerup benches (see Power-on reset). The bias settles within 0.47 us of BIAS_EN (ss_hot), within 0.26 us of both rails rising with BIAS_EN high, and within 0.47 us when EN returns during a sleep entry. The transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest margin over the swing is 49.8 deg and into the element with C0 30 pF 45.9 deg (ff_hot), HD2 into the element with C0 20 pF is -39.7 dBc at worst (ss_cold), the clamp holds the sleep entry within 4.03 mV and leaves 0.027 mV (ff_hot, 1.5 kohm, 10 pF), and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). The phase margin on the schematic (50.8 deg at quiescence and 47.2 deg over the swing at ff_hot, 1.5 kohm, 30 pF) is short of the 52 and 48 deg sought, and HD2 at tt of the -42 dBc sought. Both targets are listed in signoff/pending.
 
 Curves
 ------

@@ -1,6 +1,6 @@
 # Sievra
 
-Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to a reference at half the 5 V rail, with second-harmonic distortion of at most -32 dBc for a 2 Vpp, 2 MHz Gaussian burst. It sleeps between frames with its output high-impedance and wakes within 3 us. On the extracted core it reaches -40.9 dBc at tt and -37.7 dBc at worst, a 2 Vpp bandwidth of 4.25 MHz at worst, 1.64 mW enabled and 0.24 uA asleep, and READY 2.12 us after EN.
+Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to a reference at half the 5 V rail, with second-harmonic distortion of at most -32 dBc for a 2 Vpp, 2 MHz Gaussian burst. It sleeps between frames with its output high-impedance and wakes within 3 us. On the extracted core it reaches -40.6 dBc at tt and -38.5 dBc at worst, a 2 Vpp bandwidth of 4.31 MHz at worst, 1.70 mW enabled and 1.27 uA asleep, and READY 2.13 us after EN.
 
 The amplifier is a class-B transimpedance driver after the BCD-SOI amplifier of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology* (chapter 3). A 1.8 V transconductor on an nfet_01v8_lvt pair pushes its error current into node A, where thin-oxide common-gate devices take it. A 5 V cascode shields the thin nfet, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A native nfet and pfet_g5v0d10v5 source follower, biased near threshold through level-shift diodes, drives the element. The feedback network is res_high_po on chip, with a cap_mim_m3_1 lead capacitor across each feedback resistor. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down, and a power-on reset holds it until both rails are valid. The Verilog-A model of the driver (model/sievra.va) is fitted to block simulations of the extracted core and runs the long sweeps. The [datasheet](doc/datasheet.rst) is the reference manual of the IP.
 
@@ -30,27 +30,27 @@ Every figure below comes from `make signoff`, the run that CI makes: `signoff ru
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth, 2 Vpp | at least 3 MHz | 4.25 MHz | ss_hot, 500 ohm, 10 pF | met |
-| HD2, 2 MHz burst, 2 Vpp on OUT | at most -32 dBc | -37.7 dBc | ss_hot, 1.5 kohm, 30 pF | met |
-| Loop phase margin at quiescence | at least 45 deg | 48.8 deg | ff_hot, 1.5 kohm, 30 pF | met |
-| Wake-up to a settled, ready output | at most 3 us | 2.12 us | every corner | met |
-| Output from VREF, asleep and waking | at most 50 mV | 25.2 mV | ff_hot, 1.5 kohm, 10 pF | met |
-| Enabled quiescent power | at most 1.8 mW | 1.64 mW | tt, 1 kohm, 20 pF | met |
-| Power-down current, both rails | at most 2 uA | 0.242 uA | ff_hot, clock running, with the power-on reset | met |
-| Burst gain at tt (function) | 17 to 23 dB | 19.52 dB | tt, 500 ohm, 10 pF | met |
-| Burst gain at every corner | 17 to 23 dB | 19.02 dB | ss_hot, 500 ohm, 10 pF | met |
-| Output from VREF, 8 mismatch samples | at most 50 mV | 33.8 mV | tt, sample 2 | met |
-| HD2, 8 mismatch samples | at most -32 dBc | -39.5 dBc | tt, sample 8 | met |
+| Closed-loop -3 dB bandwidth, 2 Vpp | at least 3 MHz | 4.31 MHz | ss_hot, 500 ohm, 10 pF | met |
+| HD2, 2 MHz burst, 2 Vpp on OUT | at most -32 dBc | -38.5 dBc | ss_cold, 1.5 kohm, 30 pF | met |
+| Loop phase margin at quiescence | at least 45 deg | 52.4 deg | ff_hot, 1.5 kohm, 30 pF | met |
+| Wake-up to a settled, ready output | at most 3 us | 2.13 us | every corner | met |
+| Output from VREF, asleep and waking | at most 50 mV | 16.5 mV | tt, 1.5 kohm, 10 pF | met |
+| Enabled quiescent power | at most 1.8 mW | 1.70 mW | tt, 1 kohm, 20 pF | met |
+| Power-down current, both rails | at most 2 uA | 1.27 uA | ff_hot, clock running, with the power-on reset | met |
+| Burst gain at tt (function) | 17 to 23 dB | 19.69 dB | tt, 500 ohm, 10 pF | met |
+| Burst gain at every corner | 17 to 23 dB | 19.33 dB | ss_hot, 500 ohm, 10 pF | met |
+| Output from VREF, 8 mismatch samples | at most 50 mV | 30.5 mV | tt, sample 4 | met |
+| HD2, 8 mismatch samples | at most -32 dBc | -39.4 dBc | tt, sample 4 | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | met |
-| Verilog-A model against the extracted core, 2 Vpp bandwidth | at most 10% | 2.9% (7.28 against 7.07 MHz) | tt, 1 kohm, 20 pF | met |
+| Verilog-A model against the extracted core, 2 Vpp bandwidth | at most 10% | 0.76% (7.10 against 7.15 MHz) | tt, 1 kohm, 20 pF | met |
 | Sequencer flow violations | 0 | 0 | detailed routing and KLayout DRC | met |
-| Sequencer slack, setup and hold, 5% derate | at least 0 ns | 0.191 ns | fast corner, hold | met |
-| HD2 at tt (stretch) | at most -40 dBc | -39.8 dBc | tt, 500 ohm, 30 pF | missed, gates nothing |
-| Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.83 MHz | tt, 500 ohm, 10 pF | met |
-| Core phase margin (signoff/core.toml) | at least 45 deg | 48.8 deg | ff_hot, 1.5 kohm, 30 pF | met |
+| Sequencer slack, setup and hold, 5% derate | at least 0 ns | 0.207 ns | fast corner, hold | met |
+| HD2 at tt (stretch) | at most -40 dBc | -40.6 dBc | tt, 500 ohm, 30 pF | met |
+| Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.98 MHz | tt, 500 ohm, 10 pF | met |
+| Core phase margin (signoff/core.toml) | at least 45 deg | 52.4 deg | ff_hot, 1.5 kohm, 30 pF | met |
 
-The project's own rows, in signoff/sievra.toml, hold as well, among them the power-on reset's (por and powerup benches, described in the datasheet): the bias settles within 0.47 us of BIAS_EN (ss_hot) and within 0.26 us of both rails rising with BIAS_EN high, the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.37 V under VDD (ss_cold) and 0.95 V over VSS (ff_hot). signoff/core.toml passes DRC and LVS on the drawn core (73,524 um2, 2.96 pF of extracted wiring capacitance).
+The project's own rows, in signoff/sievra.toml, hold as well, among them the power-on reset's (por and powerup benches, described in the datasheet): the bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.8 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF 45.9 deg (ff_hot). The clamp holds the sleep entry within 4.03 mV, and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). signoff/core.toml passes DRC and LVS on the drawn core (119,290 um2, 2.73 pF of extracted wiring capacitance) and its planted fault. The design targets still missed (the margin on the schematic, HD2 at tt against -42 dBc, the offset's sigma) and the thin-oxide lift with the DAC at 0 V asleep stand in signoff/pending with their records.
 
 Two records are made outside CI on the same netlists. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot (1 kohm, 20 pF) into [doc/mismatch.csv](doc/mismatch.csv): every sample stays within 50 mV, with 49.3 mV at worst (ff_hot), and OUT - VREF at READY has a sigma of 11.1 mV at tt and 10.1 mV at ff_hot. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there. Only the tt-only rows miss at those crossings (quiescent power is 1.92 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc).
 
@@ -87,12 +87,13 @@ make test       # the Python tests, then the whole sign-off run (core, then driv
 make layout     # draws the core into build/gds/sievra_core.gds
 make mismatch   # 300 mismatch samples of transmit at tt and ff_hot; writes doc/mismatch.csv
 make crossings  # each block's shortest bench at the crossings; writes doc/crossings.csv
+make loop-views # the loop bench on the core's schematic and its extracted layout; writes doc/loop_views.csv
 make model-sweeps     # the model bench at tt, then HD2 against frequency and burst spectra on the model
 make response-picture # doc/response.png from the bandwidth runs of make signoff
 make flow       # the sequencer through the OpenROAD flow into build/flow, with its violations and slack
 ```
 
-The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch` and `make crossings` run outside CI and take about 40 and 15 minutes on 8 cores (JOBS sets the parallel runs).
+The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch`, `make crossings` and `make loop-views` run outside CI and take about an hour on 7 cores, half an hour on 3 and 15 minutes on 1 (JOBS sets the parallel runs).
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
