@@ -1,7 +1,7 @@
 Sievra datasheet
 ================
 
-Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.9 dBc at tt and -37.7 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 0.24 uA, and it wakes to a settled, ready output in 2.12 us. Enabled and quiescent it takes 1.64 mW from both rails.
+Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.6 dBc at tt and -38.5 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 1.27 uA at ff_hot, and it wakes to a settled, ready output in 2.13 us. Enabled and quiescent it takes 1.70 mW from both rails.
 
 The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down. A power-on reset holds the sequencer until both rails are valid.
 
@@ -579,22 +579,22 @@ The design follows chapter 3 of the thesis *High Voltage Integrated Class-B Ampl
      - 2 Vpp (3 Vpp on 5.5 V in the stretch row)
    * - Closed-loop gain
      - 40.9 dB at 80 Vpp
-     - 19.5 to 19.8 dB
+     - 19.7 to 19.9 dB
    * - -3 dB bandwidth
      - 6.5 MHz at 80 Vpp, 5.5 MHz at 1 V peak (chapter 4, Figure 4.3)
-     - 7.07 MHz at 2 Vpp, 4.25 MHz at worst
+     - 7.15 MHz at 2 Vpp, 4.31 MHz at worst
    * - HD2
      - better than -35 dB at 90 Vpp
-     - -40.9 dBc at 2 Vpp, -37.7 dBc at worst
+     - -41.9 dBc at 2 Vpp, -38.5 dBc at worst
    * - Quiescent power
      - 37 mW
-     - 1.64 mW
+     - 1.70 mW
    * - Transconductor
      - 60 mS at 4.5 mA (section 3.1)
-     - 1.29 mS at a 120 uA tail
+     - 1.28 mS at a 120 uA tail
    * - Node-X capacitance
      - 10.5 pF at 1 V out (section 3.1.2)
-     - 1.98 pF (model bench)
+     - 2.20 pF (model bench)
 
 Three changes were made.
 

@@ -275,3 +275,26 @@ Two more nodes were found at wake. The bias node NP1, between XNP and its 5 V ca
 `make crossings` then found the same lift at ff_hot with the DAC at 0 V while asleep, where the pair's gates are low and the tail bleed draws nothing: D1 and D2 reached 2.14 V (transmit bench). Bleeds from each drain to VSS instead keep the loads conducting whatever the gates do, but at ff_hot res_xhigh_po is low and the power-down limit of 2 uA leaves too little for them. 4 Mohm from each drain gave 1.95 V and 2.77 uA of power-down current, and 8 Mohm gave 2.00 V and 1.55 uA (transmit and powerdown benches, ff_hot). The tail bleed stays, and the case stands in signoff/pending.
 
 The fix costs HD2 at tt, 500 ohm, 30 pF 0.7 dB (-40.60 against -41.26 dBc) and 3 to 4 degrees of margin at ff_hot, 1.5 kohm, 30 pF on the extracted core (52.4 degrees at quiescence and 49.8 over the swing against 55.8 and 53.9, and 45.9 degrees into the element with C0 30 pF against 50.3). On the schematic the margin is 50.8 and 47.2 degrees, under the targets of 52 and 48 degrees, which stay open in signoff/pending.
+
+Transconductor offset with degenerated mirrors
+----------------------------------------------
+
+The offset at READY was to come down from 11.1 mV sigma at tt and 10.1 mV at ff_hot to 8 mV, which with the clamped sleep entry leaves the 50 mV limit at 4.5 sigma. Most of it came from the transconductor's mirrors. The pfet load and output mirrors now have 830 ohm of res_high_po in each source, 50 mV at their quiescent current, because XM5 must keep its drain room at the positive current peak at ss_cold, where node A is close to VDD. The sinking mirror has room and takes 0.15 V across 2.5 kohm. The native cascodes of "Thin-oxide voltages" keep G6 low in spite of it.
+
+40 mismatch samples of the quiescent bench at tt on the schematic (OUT - VREF at quiescence, the same seeds each time) compare the choices. The sinking mirror's share is small once it is degenerated, and what remains is the pfet mirrors, the pair and the TIA mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source resistors
+     - Sigma at tt
+   * - 50 mV on the pfet mirrors, 0.15 V on the sinking mirror (as built)
+     - 8.26 mV
+   * - 0.1 V on the pfet mirrors
+     - 7.77 mV
+   * - 0.3 V on the sinking mirror
+     - 8.17 mV
+   * - both
+     - 7.66 mV
+
+0.1 V on the pfet mirrors costs 1 degree at ff_hot, 1.5 kohm, 30 pF on the extracted core (51.4 degrees at quiescence, 48.8 over the swing), which would leave the element row with about 45 degrees, and 0.3 V on the sinking mirror moves the systematic offset by about -6 mV through G6. `make mismatch` on the design as built gives 9.20 mV sigma at tt and 8.74 mV at ff_hot at READY, and 39.0 mV of ref_error at worst over its 600 samples (sample 234 at tt), against 49.3 mV before. The 8 mV target stays open in signoff/pending.
