@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - high
      - transmit at tt and ff_hot, 1 kohm, 20 pF. Sleep entry moved OUT by 17 to 20 mV on top of the offset at READY, and the worst of 600 mismatch samples reached 49.3 mV of ref_error.
      - The sequencer closes the clamp at sleep entry, drops BIAS_EN 4 clocks later and opens the clamp 20 clocks after that. The clamp's switches are about 100 ohm. The offset at READY is treated under R20.
-     - transmit prints sleep_hold_mv and sleep_left_mv at every corner and load, rows sleep_entry_hold and sleep_entry_left (at most 5 mV). `make mismatch` (doc/mismatch.csv).
+     - transmit prints sleep_hold_mv and sleep_left_mv at every corner and load, rows sleep_entry_hold and sleep_entry_left (at most 5 mV; 4.03 and 0.027 mV at worst). `make mismatch` (doc/mismatch.csv): 39.0 mV of ref_error at worst over 600 samples.
    * - R14
      - medium
      - ss_cold. The common-gate nfet XCGN had its drain 2.09 V above its body at quiescence and 2.16 V through a burst, because VCASN, three 5 V diodes above VSS, rose to 3.58 V.
@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - medium
      - Offset at READY over mismatch. The pair, the TIA mirrors and the feedback ratio alone hold 5.7 mV sigma, and 6 mV would need mirrors of about 2,000 um2 or 0.5 V of degeneration.
      - The load and output mirrors have 50 mV across 830 ohm source resistors, the sinking mirror 0.15 V across 2.5 kohm. Native cascodes on the sinking mirror lower G6 by about 0.3 V, which gives the replica of R23 room to lower node A.
-     - `make mismatch` at tt and ff_hot (doc/mismatch.csv). The target of 8 mV sigma is in signoff/pending while it is missed.
+     - `make mismatch` at tt and ff_hot (doc/mismatch.csv): 9.20 and 8.74 mV sigma at READY. The target of 8 mV sigma stands in signoff/pending with its records.
    * - R21
      - medium
      - Node-X capacitance alone sized for the margin takes the bandwidth at ss_hot, 500 ohm, 10 pF under the 3.6 MHz floor.
