@@ -534,7 +534,7 @@ The table holds every row of the specification. Unless the source says otherwise
      - ff_hot, 1.5 kohm, 30 pF
      - extracted core, loop bench
 
-The project's own rows hold as well (`make signoff`), among them the power-on reset's rows of the por and powerup benches (see Power-on reset). The bias settles within 0.47 us of BIAS_EN (ss_hot), within 0.26 us of both rails rising with BIAS_EN high, and within 0.47 us when EN returns during a sleep entry. The transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest margin over the swing is 49.8 deg and into the element with C0 30 pF 45.9 deg (ff_hot), HD2 into the element with C0 20 pF is -39.7 dBc at worst (ss_cold), the clamp holds the sleep entry within 4.03 mV and leaves 0.027 mV (ff_hot, 1.5 kohm, 10 pF), and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). The phase margin on the schematic (50.8 deg at quiescence and 47.2 deg over the swing at ff_hot, 1.5 kohm, 30 pF) is short of the 52 and 48 deg sought, and HD2 at tt of the -42 dBc sought. Both targets are listed in signoff/pending.
+The project's own rows hold as well (`make signoff`), among them the power-on reset's rows of the por and powerup benches (see Power-on reset). The bias settles within 0.47 us of BIAS_EN (ss_hot), within 0.26 us of both rails rising with BIAS_EN high, and within 0.47 us when EN returns during a sleep entry. The transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest margin over the swing is 49.8 deg and into the element with C0 30 pF 45.9 deg (ff_hot; 42.6 deg on the schematic, listed in signoff/pending), HD2 into the element with C0 20 pF is -39.7 dBc at worst (ss_cold), the clamp holds the sleep entry within 4.03 mV and leaves 0.027 mV (ff_hot, 1.5 kohm, 10 pF), and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). The phase margin on the schematic (50.8 deg at quiescence and 47.2 deg over the swing at ff_hot, 1.5 kohm, 30 pF) is short of the 52 and 48 deg sought, and HD2 at tt of the -42 dBc sought. Both targets are listed in signoff/pending.
 
 Curves
 ------

@@ -298,3 +298,35 @@ The offset at READY was to come down from 11.1 mV sigma at tt and 10.1 mV at ff_
      - 7.66 mV
 
 0.1 V on the pfet mirrors costs 1 degree at ff_hot, 1.5 kohm, 30 pF on the extracted core (51.4 degrees at quiescence, 48.8 over the swing), which would leave the element row with about 45 degrees, and 0.3 V on the sinking mirror moves the systematic offset by about -6 mV through G6. `make mismatch` on the design as built gives 9.20 mV sigma at tt and 8.74 mV at ff_hot at READY, and 39.0 mV of ref_error at worst over its 600 samples (sample 234 at tt), against 49.3 mV before. The 8 mV target stays open in signoff/pending.
+
+Element margin on the schematic
+-------------------------------
+
+After the thin-oxide and offset changes the element row held on the extracted core (45.9 degrees at ff_hot with C0 30 pF) but gave 42.6 degrees on the schematic, so it passed only through wiring that extraction adds. The loop rows hold on both. Each change below was tried alone on the schematic (element bench at ff_hot, bandwidth bench at ss_hot, 500 ohm, 10 pF, both `signoff sim --schematic`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Element margin
+     - Bandwidth at ss_hot
+   * - none
+     - 42.6 degrees
+     - 4.26 MHz
+   * - pfet mirrors without source resistors
+     - 43.4 degrees
+     - 4.27 MHz
+   * - level-shift diodes at 80% of a pull unit
+     - 43.3 degrees
+     - 4.31 MHz
+   * - node-X capacitors 10 um square
+     - 44.6 degrees
+     - 4.12 MHz
+   * - lead capacitors 11 um square
+     - 45.8 degrees
+     - 3.70 MHz
+   * - node-X capacitors 11 um square
+     - 46.8 degrees
+     - 3.96 MHz
+
+Node-X capacitors of 11 um square (about 0.25 pF) meet the row on the schematic with the bandwidth still above the 3.6 MHz sought. They change the drawn core, and the layout, its checks and the records have not been run on them yet, so the row stands in signoff/pending.

@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - medium
      - ff_hot, Butterworth-Van Dyke element with C0 30 pF in place of the lumped load: 39.9 degrees at quiescence. Above resonance the element is C0 alone, and no resistor damps the follower's pole.
      - benches/element.inc models the element (C0 in parallel with 1 kohm, 3.17 mH and 2 pF, and 100 kohm from OUT to VREF). The node-X networks of R10 were sized against C0 of 30 pF.
-     - element bench at C0 10, 20 and 30 pF and every corner, row element_phase_margin (at least 45 degrees; 45.9 degrees at ff_hot with C0 30 pF, extracted core). element_hd2 bench and row element_hd2 (C0 20 pF, every corner).
+     - element bench at C0 10, 20 and 30 pF and every corner, row element_phase_margin (at least 45 degrees; 45.9 degrees at ff_hot with C0 30 pF on the extracted core, 42.6 on the schematic, which stands in signoff/pending). element_hd2 bench and row element_hd2 (C0 20 pF, every corner).
    * - R12
      - medium
      - ff_hot, 1.5 kohm, 30 pF. The loop's grid of five OUT levels missed the lowest margin, 44.82 degrees at 0.69 V under VREF.

@@ -50,7 +50,7 @@ Every figure below comes from `make signoff`, the run that CI makes: `signoff ru
 | Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.98 MHz | tt, 500 ohm, 10 pF | met |
 | Core phase margin (signoff/core.toml) | at least 45 deg | 52.4 deg | ff_hot, 1.5 kohm, 30 pF | met |
 
-The project's own rows, in signoff/sievra.toml, hold as well, among them the power-on reset's (por and powerup benches, described in the datasheet): the bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.8 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF 45.9 deg (ff_hot). The clamp holds the sleep entry within 4.03 mV, and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). signoff/core.toml passes DRC and LVS on the drawn core (119,290 um2, 2.73 pF of extracted wiring capacitance) and its planted fault. The design targets still missed (the margin on the schematic, HD2 at tt against -42 dBc, the offset's sigma) and the thin-oxide lift with the DAC at 0 V asleep stand in signoff/pending with their records.
+The project's own rows, in signoff/sievra.toml, hold as well, among them the power-on reset's (por and powerup benches, described in the datasheet): the bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.8 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF 45.9 deg (ff_hot), 42.6 deg on the schematic, which stands in signoff/pending. The clamp holds the sleep entry within 4.03 mV, and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). signoff/core.toml passes DRC and LVS on the drawn core (119,290 um2, 2.73 pF of extracted wiring capacitance) and its planted fault. The design targets still missed (the loop and element margins on the schematic, HD2 at tt against -42 dBc, the offset's sigma) and the thin-oxide lift with the DAC at 0 V asleep stand in signoff/pending with their records.
 
 Three records are made outside CI on the same netlists. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot (1 kohm, 20 pF) into [doc/mismatch.csv](doc/mismatch.csv): every sample stays within 50 mV, with 39.0 mV at worst (tt), and OUT - VREF at READY has a sigma of 9.20 mV at tt and 8.74 mV at ff_hot. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there but thin_oxide_wake with the DAC at 0 V asleep at ff_hot, where the input pair's drains reach 2.14 V at wake (in signoff/pending). The tt-only rows miss at those crossings as expected (quiescent power is 1.90 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc). `make loop-views` ran the loop bench on the core's schematic and on its extracted layout at every corner and load into [doc/loop_views.csv](doc/loop_views.csv). At ff_hot, 1.5 kohm, 30 pF the margin is 50.8 deg at quiescence and 47.2 deg over the swing on the schematic, and 52.4 and 49.8 deg extracted.
 
