@@ -4,6 +4,7 @@ element: loop gain by Tian's injections at node A into a piezo element, OUT held
 .include $ROOT/circuits/sievra_gm.sp
 .include $ROOT/circuits/sievra_clamp.sp
 .include $ROOT/circuits/sievra_levelshift.sp
+.include $ROOT/circuits/sievra_swap.sp
 .include $ROOT/benches/rails.inc
 .include $ROOT/benches/element.inc
 .include $ROOT/benches/dac.inc

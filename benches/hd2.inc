@@ -4,7 +4,8 @@
 .include $ROOT/circuits/sievra_analog.sp
 VEN BIAS_EN 0 {vdd}
 VCL CLAMP 0 0
-XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP sievra_analog
+VINVQ INV_Q 0 0
+XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP INV_Q sievra_analog
 
 * saturation probe: a copy of the bottom mirror output XBO, outside the DUT, held at
 * its gate and drain voltages so that the model gives its V_DSAT at this corner.

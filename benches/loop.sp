@@ -4,6 +4,7 @@ loop: loop gain by Tian's voltage and current injections at node A, with OUT hel
 .include $ROOT/circuits/sievra_gm.sp
 .include $ROOT/circuits/sievra_clamp.sp
 .include $ROOT/circuits/sievra_levelshift.sp
+.include $ROOT/circuits/sievra_swap.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/dac.inc
 .include $ROOT/benches/analog_blocks.inc

@@ -67,8 +67,8 @@ def burst(work, files, driver, f0, envelope):
 def transistor_driver(files):
     return (f".include {files['header.spice']}\n.include {files['cells.spice']}\n"
             f".include {ROOT / 'circuits' / 'sievra_analog.sp'}\n"
-            "VEN BIAS_EN 0 {vdd}\nVCL CLAMP 0 0\n"
-            "XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP sievra_analog")
+            "VEN BIAS_EN 0 {vdd}\nVCL CLAMP 0 0\nVINVQ INV_Q 0 0\n"
+            "XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP INV_Q sievra_analog")
 
 
 def finish_plot(figure, axis, path, xlabel, ylabel, title):

@@ -10,7 +10,8 @@ powerdown: both rails asleep, with the sequencer as kit cells and the clock runn
 VCODE CODE 0 0
 VENS ENS 0 0
 REN ENS EN 50
-XDUT VDD VDDH 0 INP INN VREF OUT EN CLK READY sievra
+VINV INV 0 0
+XDUT VDD VDDH 0 INP INN VREF OUT EN CLK INV READY sievra
 CREADY READY 0 5f
 
 * the rails are valid from the operating point on, so the power-on reset

@@ -24,7 +24,8 @@ BDACN DN 0 V=V(VDD)/2
 RDACP DP INP 500
 RDACN DN INN 500
 
-XDUT VDD VDDH 0 INP INN VREF OUT EN CLK READY sievra
+VINV INV 0 0
+XDUT VDD VDDH 0 INP INN VREF OUT EN CLK INV READY sievra
 CREADY READY 0 5f
 
 * one more unit of each bias mirror as a current probe, as in the startup bench

@@ -6,7 +6,8 @@ quiescent: enabled power of both rails with the DAC at its common mode
 VCODE CODE 0 0
 VEN BIAS_EN 0 PWL(0 0 100n 0 102n {vdd})
 VCL CLAMP 0 0
-XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP sievra_analog
+VINVQ INV_Q 0 0
+XDUT VDD VDDH 0 INP INN VREF OUT BIAS_EN CLAMP INV_Q sievra_analog
 
 .control
 set num_threads=1

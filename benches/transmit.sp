@@ -13,7 +13,8 @@ transmit: asleep, wake with a runt enable, a 2 MHz burst at gain 10, sleep entry
 * falls 0.5 us after the burst, clear of the clock's edges
 VENS ENS 0 PWL(0 0 1u 0 1.002u {vdd} 1.49u {vdd} 1.492u 0 1.52u 0 1.522u {vdd} 10.49u {vdd} 10.492u 0)
 REN ENS EN 50
-XDUT VDD VDDH 0 INP INN VREF OUT EN CLK READY sievra
+VINV INV 0 0
+XDUT VDD VDDH 0 INP INN VREF OUT EN CLK INV READY sievra
 CREADY READY 0 5f
 
 * the rails are valid from the operating point on, so the power-on reset

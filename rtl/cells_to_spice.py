@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-SUBCKT_PINS = ["EN", "CLK", "POR_N", "BIAS_EN", "CLAMP", "READY"]
+SUBCKT_PINS = ["EN", "CLK", "POR_N", "INV", "BIAS_EN", "CLAMP", "READY", "INV_Q"]
 POWER_NETS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANT_NETS = {"0": "VSS", "1": "VDD"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM"}

@@ -4,9 +4,11 @@ module sievra_sequencer (
   input  logic clk,
   input  logic en,
   input  logic por_n,
+  input  logic inv,
   output logic bias_en,
   output logic clamp,
-  output logic ready
+  output logic ready,
+  output logic inv_q
 );
 
   localparam int ClampCycles  = 24;
@@ -119,6 +121,16 @@ module sievra_sequencer (
       else
         count <= count + 5'd1;
     end
+
+  // polarity of the frame
+  // Taken straight from the pin on the edge that starts the clamp phase of a
+  // wake, a restart included: a synchroniser would sample inv on the runt
+  // edge that the and3 can cut when en rises. Held until the next wake.
+  always_ff @(posedge clk_run or negedge reset_n)
+    if (!reset_n)
+      inv_q <= 1'b0;
+    else if (sync_en && (idle || holding || winding))
+      inv_q <= inv;
 
   // ready, cleared by en at once
   always_ff @(posedge clk_run or negedge ready_reset_n)
