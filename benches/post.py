@@ -300,6 +300,87 @@ def powerup(folder):
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
 
+INVERTED_TRACES = ("v(out)", "v(vref)", "v(dp)", "v(dn)", "v(en)", "v(ready)", "v(xdut.inv_q)")
+RECORD_AFTER_EN = 1.5e-6
+RECORD_SPAN = 10e-6
+QUIET_SPAN = 0.2e-6
+BURST_THRESHOLD = 1e-3
+RECORD_POINTS_PER_CYCLE = 128
+
+
+def inverted_figures(data):
+    """Figures of two frames, the burst sent straight and then exchanged.
+
+    Each frame runs from its EN rise; its burst record starts RECORD_AFTER_EN
+    later and lasts RECORD_SPAN, and the second frame's record is the first's
+    moved by the time between the two EN rises.
+    """
+    time = data["time"]
+    output = data["v(out)"] - data["v(vref)"]
+    source = data["v(dp)"] - data["v(dn)"]
+    en = data["v(en)"]
+    half = en.max() / 2
+    rises = measure.crossing_times(time, en, half, True)
+    falls = measure.crossing_times(time, en, half, False)
+    readies = measure.crossing_times(time, data["v(ready)"], half, True)
+    if rises.size != 2 or falls.size != 2 or readies.size != 2:
+        raise SystemExit(f"error: expected two frames, found {rises.size} EN rises, {falls.size} EN falls "
+                         f"and {readies.size} READY rises")
+    edges = np.sort(np.concatenate([rises, readies, falls]))
+    if not np.array_equal(edges, np.array([rises[0], readies[0], falls[0], rises[1], readies[1], falls[1]])):
+        raise SystemExit("error: the frames' EN and READY edges are out of order")
+    frame = rises[1] - rises[0]
+
+    # each frame's polarity, read while it transmits
+    for number, expected in enumerate((0, 1)):
+        during = (time >= readies[number]) & (time <= falls[number])
+        level = data["v(xdut.inv_q)"][during]
+        if not level.size or np.any((level > half) != bool(expected)):
+            raise SystemExit(f"error: INV_Q is not {'high' if expected else 'low'} through frame {number + 1}")
+
+    # wake of each frame, settled against the quiet stretch before its burst
+    wakes = []
+    for number in range(2):
+        start = rises[number]
+        loud = np.flatnonzero((time > start) & (np.abs(source) > BURST_THRESHOLD * np.abs(source).max()))
+        if not loud.size:
+            raise SystemExit(f"error: frame {number + 1} holds no burst")
+        burst = time[loud[0]]
+        quiet = (time >= burst - QUIET_SPAN) & (time <= burst)
+        if burst - QUIET_SPAN < readies[number]:
+            raise SystemExit(f"error: frame {number + 1}'s burst starts {(burst - readies[number]) * 1e6:.3g} us "
+                             f"after READY, within the {QUIET_SPAN * 1e6:.3g} us that sets the settled level")
+        before = time <= burst
+        settle = measure.settling_time(time[before], output[before], start, output[quiet].mean(), SETTLE_TOLERANCE)
+        wakes.append(max(readies[number] - start, settle))
+
+    # output held asleep, waking and through each sleep entry
+    windows = [(time[0], readies[0]), (falls[0], readies[1]), (falls[1], time[-1])]
+    hold = measure.max_excursion(time, output, 0.0, windows)
+
+    # both bursts on one grid
+    first = rises[0] + RECORD_AFTER_EN
+    if first + frame + RECORD_SPAN > falls[1] or first + RECORD_SPAN > falls[0]:
+        raise SystemExit("error: a frame's EN falls before its burst record ends")
+    step = 1 / (F0 * RECORD_POINTS_PER_CYCLE)
+    grid = first + step * np.arange(round(RECORD_SPAN / step) + 1)
+    straight = np.interp(grid, time, output)
+    inverted = np.interp(grid + frame, time, output)
+    return {"hd2_straight_dbc": measure.hd2_dbc(grid, straight, F0),
+            "hd2_inverted_dbc": measure.hd2_dbc(grid, inverted, F0),
+            "pair_hd2_dbc": measure.hd2_dbc(grid, straight - inverted, F0),
+            "pair_sum_residual_db": measure.fundamental_ratio_db(grid, straight + inverted, straight, F0),
+            "ref_error_mv": hold * 1e3,
+            "wake_us": max(wakes) * 1e6,
+            "frame_us": frame * 1e6}
+
+
+def inverted(folder):
+    figures = inverted_figures(measure.read_wrdata(folder / "inverted.txt", ["time", *INVERTED_TRACES]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}}")
@@ -307,7 +388,7 @@ def main():
 
 
 BENCHES = {"hd2": hd2, "bandwidth": bandwidth, "transmit": transmit, "startup": startup,
-           "por": por, "powerup": powerup}
+           "por": por, "powerup": powerup, "inverted": inverted}
 
 if __name__ == "__main__":
     main()

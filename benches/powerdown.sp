@@ -8,9 +8,18 @@ powerdown: both rails asleep, with the sequencer as kit cells and the clock runn
 .include $ROOT/build/sequencer/sequencer_cells.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 VCODE CODE 0 0
-VENS ENS 0 0
+
+* inv_mode 0 sleeps from the start with INV low; 1 and 2 first wake for 0.2 us
+* with INV high, so that INV_Q is high asleep, and 2 then toggles INV at 10 MHz
+.param inv_mode=0
+.csparam inv_mode={inv_mode}
+.param woken={inv_mode > 0 ? vdd : 0}
+.param inv_rest={inv_mode > 0 ? vdd : 0}
+.param inv_toggle={inv_mode == 2 ? 0 : inv_rest}
+VENS ENS 0 PULSE(0 {woken} 0.14u 2n 2n 0.2u 100u)
 REN ENS EN 50
-VINV INV 0 0
+VINVS INVS 0 PULSE({inv_rest} {inv_toggle} 2.04u 2n 2n 48n 100n)
+RINV INVS INV 50
 XDUT VDD VDDH 0 INP INN VREF OUT EN CLK INV READY sievra
 CREADY READY 0 5f
 
@@ -20,13 +29,22 @@ CREADY READY 0 5f
 
 .control
 set num_threads=1
-save i(vdd) i(vddh) i(vref) i(bdacp) i(bdacn)
-tran 1n 4u
+save i(vdd) i(vddh) i(vref) i(bdacp) i(bdacn) v(xdut.inv_q)
+
+* The wake runs the sequencer's kit cells through their clock edges, which at
+* steps of 1 ns took a flop's output change into the next flop on the same edge
+* (ff_hot and tt); 0.25 ns keeps the order.
+if inv_mode > 0
+  tran 1n 4u 0 0.25n
+else
+  tran 1n 4u
+end
 meas tran i_vdd avg i(vdd) from=3u to=4u
 meas tran i_vddh avg i(vddh) from=3u to=4u
 meas tran i_vref avg i(vref) from=3u to=4u
 meas tran i_dacp avg i(bdacp) from=3u to=4u
 meas tran i_dacn avg i(bdacn) from=3u to=4u
+meas tran inv_q_v avg v(xdut.inv_q) from=3u to=4u
 let idd_vdd_ua = -i_vdd*1e6
 let idd_vddh_ua = -i_vddh*1e6
 let idd_ua = idd_vdd_ua + idd_vddh_ua

@@ -1,4 +1,4 @@
-from .spectrum import band_ratio_db, burst_spectrum, f3db_hz, gain_db, hd2_dbc
+from .spectrum import band_ratio_db, burst_spectrum, f3db_hz, fundamental_ratio_db, gain_db, hd2_dbc
 from .supply import VALID_VDD, power_down, power_up, release_edges, released, rising_edges, violations
 from .records import netlist_views, read_figures, run_load, sample_statistics
 from .sequence import PHASES, crossing_times, sleep_entry_edges, sleep_entry_figures, wake_phases
@@ -10,6 +10,7 @@ __all__ = [
     "read_wrdata",
     "resample",
     "hd2_dbc",
+    "fundamental_ratio_db",
     "gain_db",
     "sine_amplitude",
     "f3db_hz",

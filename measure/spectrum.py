@@ -19,6 +19,29 @@ def hd2_dbc(t, v, f0):
     The record must hold at least 20 cycles of f0. Its first and last 8 cycles
     are tapered, and the burst must peak outside them.
     """
+    grid, fundamental, second, peak = _burst_bands(t, v, f0)
+    if second.max() == 0:
+        raise ValueError(f"the second-harmonic band around {2 * f0:.6g} Hz is empty")
+    return float(20 * np.log10(second.max() / fundamental[peak]))
+
+
+def fundamental_ratio_db(t, v, reference, f0):
+    """Peak envelope of the band 0.5 f0 to 1.5 f0 of v against that of a reference burst, in dB.
+
+    Both records share the time axis t, and the reference must meet the
+    conditions of hd2_dbc. v may be nearly empty, as the sum of a burst and its
+    inverse is, but not exactly zero.
+    """
+    t, v = as_trace(t, v)
+    reference_peak = _burst_bands(t, reference, f0)[1].max()
+    envelope = _burst_bands(t, v, f0, need_content=False)[1]
+    if envelope.max() == 0:
+        raise ValueError(f"v holds nothing in the band around {f0:.6g} Hz")
+    return float(20 * np.log10(envelope.max() / reference_peak))
+
+
+def _burst_bands(t, v, f0, need_content=True):
+    # grid, both band envelopes on it, and the index of the fundamental's peak
     t, v = as_trace(t, v)
     f0 = as_number(f0, "f0", positive=True)
     cycles = (t[-1] - t[0]) * f0
@@ -41,15 +64,14 @@ def hd2_dbc(t, v, f0):
     second = _envelope(spectrum, freqs, size, 1.5 * f0, 2.5 * f0)[:grid.size]
 
     peak = int(fundamental.argmax())
-    scale = np.abs(signal).max()
-    if scale == 0 or fundamental[peak] < MIN_CONTENT * scale:
-        raise ValueError(f"the fundamental band around {f0:.6g} Hz is empty")
-    if taper[peak] < 0.999:
-        raise ValueError(f"the burst peaks at {grid[peak]:.6g} s, within {TAPER_CYCLES} "
-                         f"cycles of an end of the record")
-    if second.max() == 0:
-        raise ValueError(f"the second-harmonic band around {2 * f0:.6g} Hz is empty")
-    return float(20 * np.log10(second.max() / fundamental[peak]))
+    if need_content:
+        scale = np.abs(signal).max()
+        if scale == 0 or fundamental[peak] < MIN_CONTENT * scale:
+            raise ValueError(f"the fundamental band around {f0:.6g} Hz is empty")
+        if taper[peak] < 0.999:
+            raise ValueError(f"the burst peaks at {grid[peak]:.6g} s, within {TAPER_CYCLES} "
+                             f"cycles of an end of the record")
+    return grid, fundamental, second, peak
 
 
 def gain_db(t, vin, vout, f0):

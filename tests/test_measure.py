@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (band_ratio_db, burst_spectrum, f3db_hz, gain_db, gaussian_burst, hd2_dbc, max_excursion,
-                     read_wrdata, resample, settling_time, sine_amplitude)
+from measure import (band_ratio_db, burst_spectrum, f3db_hz, fundamental_ratio_db, gain_db, gaussian_burst, hd2_dbc,
+                     max_excursion, read_wrdata, resample, settling_time, sine_amplitude)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 2e6
@@ -121,6 +121,35 @@ def test_hd2_rejects():
     with pytest.raises(ValueError, match="within 8 cycles of an end"):
         hd2_dbc(t, gaussian_burst(t, F0, 1.0, 5 / F0, 1.5 / F0), F0)
 
+
+
+# fundamental_ratio_db
+
+@pytest.mark.parametrize("mismatch, expected", [(0.01, -40.0), (0.02, -33.98), (-0.01, -40.0)])
+def test_fundamental_ratio_of_a_pair(mismatch, expected):
+    t = ragged_time(40 / F0, 40 * 400)
+    x = gaussian_burst(t, F0, 1.0, 18 / F0, 1.5 / F0)
+    straight = x + 0.02 * x ** 2
+    inverted = -(1 - mismatch) * x + 0.02 * x ** 2
+    assert fundamental_ratio_db(t, straight + inverted, straight, F0) == pytest.approx(expected, abs=0.05)
+
+
+def test_fundamental_ratio_order():
+    t = ragged_time(40 / F0, 40 * 400)
+    x = gaussian_burst(t, F0, 1.0, 18 / F0, 1.5 / F0)
+    assert fundamental_ratio_db(t, 0.5 * x, x, F0) == pytest.approx(-6.02, abs=0.02)
+    assert fundamental_ratio_db(t, x, 0.5 * x, F0) == pytest.approx(6.02, abs=0.02)
+
+
+def test_fundamental_ratio_rejects():
+    t = ragged_time(40 / F0, 40 * 200)
+    x = gaussian_burst(t, F0, 1.0, 20 / F0, 1.5 / F0)
+    with pytest.raises(ValueError, match="holds nothing in the band"):
+        fundamental_ratio_db(t, np.zeros(t.size), x, F0)
+    with pytest.raises(ValueError, match="fundamental band .* is empty"):
+        fundamental_ratio_db(t, x, np.zeros(t.size), F0)
+    with pytest.raises(ValueError, match="has 3 points"):
+        fundamental_ratio_db(t, x[:3], x, F0)
 
 # gain_db
 

@@ -124,3 +124,74 @@ def test_startup_rejects_missing_or_short_file(tmp_path):
     (tmp_path / "startup.txt").write_text(" time v(vdd) v(vddh) v(bias_en) v(vcasn) unit\n0 0 0 0 0 0\n1 1 1 1 1 1\n")
     with pytest.raises(ValueError, match="no vector 'unit_h'"):
         post.startup(tmp_path)
+
+
+FRAME = 14e-6
+BURST_CENTRE = 6.14e-6
+
+
+def pair_record(straight=(1.0, 0.02), inverted=(-0.99, 0.01), readies=(2.67e-6, 2.67e-6),
+                bumps=((2.0e-6, 0.025), (13.5e-6, -0.035)), inv_q_high=True):
+    """Two frames: EN high from 0.54 us and READY at readies[k] after it, a 2 MHz
+    Gaussian burst b(t) centred 6.14 us into each, sent as gain b + k b^2 with
+    (gain, k) given for each frame, and narrow bumps (time, volts) on OUT."""
+    t = ragged_time(28e-6, 120000)
+    data = {"time": t, "v(vref)": np.full_like(t, 2.5)}
+    en = np.zeros_like(t)
+    ready = np.zeros_like(t)
+    output = np.zeros_like(t)
+    code = np.zeros_like(t)
+    for number, (gain, square) in enumerate((straight, inverted)):
+        start = number * FRAME
+        en += np.interp(t, start + np.array([0.54e-6, 0.542e-6, 12.14e-6, 12.142e-6]), [0, VDD, VDD, 0])
+        ready += np.interp(t, start + np.array([0.54e-6 + readies[number], 0.542e-6 + readies[number],
+                                                12.14e-6, 12.142e-6]), [0, VDD, VDD, 0])
+        burst = post.measure.gaussian_burst(t, post.F0, 1.0, start + BURST_CENTRE, 0.75e-6)
+        output += gain * burst + square * burst ** 2
+        code += burst
+    for time, height in bumps:
+        output += height * np.exp(-((t - time) / 10e-9) ** 2)
+    data["v(out)"] = data["v(vref)"] + output
+    data["v(dp)"] = 0.9 + 0.05 * code
+    data["v(dn)"] = 0.9 - 0.05 * code
+    data["v(en)"] = en
+    data["v(ready)"] = ready
+    data["v(xdut.inv_q)"] = np.where(t > 14.6e-6, VDD, 0.0) if inv_q_high else np.zeros_like(t)
+    return data
+
+
+def test_pair_known_answer():
+    figures = post.inverted_figures(pair_record())
+    assert figures["hd2_straight_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["hd2_inverted_dbc"] == pytest.approx(20 * np.log10(0.005 / 0.99), abs=0.1)
+    assert figures["pair_hd2_dbc"] == pytest.approx(20 * np.log10(0.005 / 1.99), abs=0.1)
+    assert figures["pair_sum_residual_db"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["frame_us"] == pytest.approx(14.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("readies, bumps, wake, hold", [
+    ((2.13e-6, 2.40e-6), ((2.0e-6, 0.025), (13.5e-6, -0.035)), 2.40, 35.0),
+    ((2.40e-6, 2.13e-6), ((2.0e-6, -0.035), (13.5e-6, 0.025)), 2.40, 35.0),
+    ((2.13e-6, 2.13e-6), ((27.0e-6, 0.045), (13.5e-6, 0.025)), 2.13, 45.0),
+])
+def test_pair_wake_and_hold_take_the_worse_frame(readies, bumps, wake, hold):
+    figures = post.inverted_figures(pair_record(readies=readies, bumps=bumps))
+    assert figures["wake_us"] == pytest.approx(wake, rel=1e-3)
+    assert figures["ref_error_mv"] == pytest.approx(hold, rel=0.01)
+
+
+def test_pair_burst_is_not_held():
+    # the 1 V bursts lie outside every hold window
+    figures = post.inverted_figures(pair_record(bumps=((2.0e-6, 0.012),)))
+    assert figures["ref_error_mv"] == pytest.approx(12.0, rel=0.01)
+
+
+def test_pair_rejects_wrong_polarity_and_missing_frame(tmp_path):
+    with pytest.raises(SystemExit, match="INV_Q is not high through frame 2"):
+        post.inverted_figures(pair_record(inv_q_high=False))
+    data = pair_record()
+    data["v(en)"] = np.where(data["time"] > FRAME, 0.0, data["v(en)"])
+    with pytest.raises(SystemExit, match="expected two frames"):
+        post.inverted_figures(data)
+    with pytest.raises(ValueError, match="no such data file"):
+        post.inverted(tmp_path)
