@@ -123,9 +123,9 @@ module sievra_sequencer (
     end
 
   // polarity of the frame
-  // Taken straight from the pin on the edge that starts the clamp phase of a
-  // wake, a restart included: a synchroniser would sample inv on the runt
-  // edge that the and3 can cut when en rises. Held until the next wake.
+  // Loaded straight from the pin on the edge that starts or restarts a wake,
+  // because a synchroniser would sample inv on the runt edge that the and3
+  // can cut when en rises. INV must therefore hold from en rising until then.
   always_ff @(posedge clk_run or negedge reset_n)
     if (!reset_n)
       inv_q <= 1'b0;

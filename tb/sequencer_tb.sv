@@ -16,22 +16,29 @@ module sequencer_tb;
   localparam int MinCuts      = 100;
   localparam int MinSleeps    = 60;
   localparam int MinReturns   = 40;
+  localparam int MinToggles   = 100;
+  localparam int MinFlips     = 50;
+  localparam int MinPowerInv  = 16;
   localparam int ReportLimit  = 10;
 
   logic clk = 1'b0;
   logic en  = 1'b0;
   logic por_n = 1'b0;
+  logic inv = 1'b0;
   wire  bias_en;
   wire  clamp;
   wire  ready;
+  wire  inv_q;
 
   sievra_sequencer dut (
     .clk    (clk),
     .en     (en),
     .por_n  (por_n),
+    .inv    (inv),
     .bias_en(bias_en),
     .clamp  (clamp),
-    .ready  (ready)
+    .ready  (ready),
+    .inv_q  (inv_q)
   );
 
   // 20 MHz, edges on multiples of 25 ns
@@ -51,6 +58,7 @@ module sequencer_tb;
   bit     seen = 1'b0;
   bit     ready_flag = 1'b0;
   bit     gate_open = 1'b1;
+  bit     polarity = 1'b0;
 
   wire model_enable = (en || running) && por_n;
   wire model_awake  = clk && model_enable;
@@ -74,6 +82,8 @@ module sequencer_tb;
   int sleeps = 0;
   int returns_holding = 0;
   int returns_winding = 0;
+  int wake_flips = 0;
+  int restart_flips = 0;
 
   task automatic enter(phase_t next);
     if (next == Holding && phase != Holding)
@@ -88,15 +98,26 @@ module sequencer_tb;
     count <= 0;
   endtask
 
+  // polarity loaded at a wake or restart
+  task automatic wake();
+    if (inv != polarity && phase == Asleep)
+      wake_flips++;
+    if (inv != polarity && phase != Asleep)
+      restart_flips++;
+    polarity <= inv;
+    enter(Clamping);
+  endtask
+
   always @(posedge model_clock or negedge por_n)
     if (!por_n) begin
       phase <= Asleep;
       count <= 0;
+      polarity <= 1'b0;
     end else
       case (phase)
         Asleep:
           if (seen)
-            enter(Clamping);
+            wake();
         Clamping:
           if (!seen)
             enter(Holding);
@@ -116,14 +137,14 @@ module sequencer_tb;
             enter(Holding);
         Holding:
           if (seen)
-            enter(Clamping);
+            wake();
           else if (count == HoldCycles - 1)
             enter(Winding);
           else
             count <= count + 1;
         Winding:
           if (seen)
-            enter(Clamping);
+            wake();
           else if (count == WindCycles - 1)
             enter(Asleep);
           else
@@ -167,10 +188,11 @@ module sequencer_tb;
       checks++;
       if (ready === 1'b1 && (bias_en !== 1'b1 || clamp !== 1'b0))
         fail($sformatf("ready with bias_en=%b clamp=%b", bias_en, clamp));
-      else if (bias_en !== expect_bias || clamp !== expect_clamp || ready !== expect_ready)
-        fail($sformatf("mismatch in %s count %0d: en=%b por_n=%b bias_en=%b/%b clamp=%b/%b ready=%b/%b",
-                       phase.name(), count, en, por_n, bias_en, expect_bias, clamp, expect_clamp,
-                       ready, expect_ready));
+      else if (bias_en !== expect_bias || clamp !== expect_clamp || ready !== expect_ready
+               || inv_q !== polarity)
+        fail($sformatf("mismatch in %s count %0d: en=%b por_n=%b inv=%b bias_en=%b/%b clamp=%b/%b ready=%b/%b inv_q=%b/%b",
+                       phase.name(), count, en, por_n, inv, bias_en, expect_bias, clamp, expect_clamp,
+                       ready, expect_ready, inv_q, polarity));
     end
   end
 
@@ -188,15 +210,40 @@ module sequencer_tb;
       fail("sequencer clocked while asleep");
     end
 
+  // inv stimulus
+  // INV may change only while no wake or restart is pending: with en low and
+  // nothing in the synchroniser, or once the wake runs with en seen high.
+  // Changes land a quarter nanosecond off the whole-nanosecond grid of en,
+  // por_n and clk, so they never race an edge.
+  int unsigned inv_seed = 32'd104729;
+  bit          inv_free = 1'b0;
+  int          inv_changes[Winding + 1];
+
+  wire inv_open = (!en && !seen_early && !seen)
+                  || (en && seen_early && seen && (phase == Clamping || phase == Settling || phase == Ready));
+
+  initial
+    forever begin
+      #(1 + $unsigned($random(inv_seed)) % 300);
+      #0.25;
+      if (inv_free && por_n && inv_open) begin
+        inv = !inv;
+        inv_changes[phase]++;
+      end
+      #0.75;
+    end
+
   // power-up
   // Every flop starts from a state drawn from its seed, with en already high,
   // as when both rails rise with EN tied high. Among them is ready high with
   // the clock gate closed, which only a reset can leave. The power-on reset
   // is then asserted and released at a random clock phase, and the normal
-  // wake must follow.
+  // wake must follow. INV is drawn too, and drawn again while the reset is held.
   int unsigned power_seed;
   int unsigned state;
   int          power_readies = 0;
+  int          power_inv_q = 0;
+  int          power_inv = 0;
 
   task automatic power_up(int unsigned seed);
     power_seed = seed;
@@ -212,18 +259,26 @@ module sequencer_tb;
     dut.count     = state[9:5];
     dut.leaving   = state[10];
     dut.awake     = state[11];
+    dut.inv_q     = state[12];
+    inv           = state[13];
+    if (state[12])
+      power_inv_q++;
     #1;
     #(1 + $urandom % 100);
     por_n = 1'b0;
     #1;
     judged = 1'b1;
-    #($urandom % 400);
+    #($urandom % 200);
+    inv = state[14];
+    #($urandom % 200);
     if ($time % (Period / 2) == 0)
       #1;
     por_n = 1'b1;
     #(WakeTime + 4 * Period);
     if (ready === 1'b1)
       power_readies++;
+    if (inv_q === 1'b1)
+      power_inv++;
     en = 1'b0;
     #(SleepTime + 100 + $urandom % 100);
   endtask
@@ -261,6 +316,7 @@ module sequencer_tb;
       power_up(32'd7919 * (number + 1));
     if (power_readies != PowerUps)
       fail($sformatf("power-up: ready reached after %0d of %0d releases", power_readies, PowerUps));
+    inv_free = 1'b1;
 
     // en back high at every clock of the sleep entry and a little beyond,
     // on either clock phase
@@ -309,6 +365,7 @@ module sequencer_tb;
       #(low_time);
     end
 
+    inv_free = 1'b0;
     #(SleepTime + 200);
     if (readies < MinReady)
       fail($sformatf("coverage: ready reached in %0d bursts, expected at least %0d", readies, MinReady));
@@ -321,10 +378,28 @@ module sequencer_tb;
     if (returns_holding < MinReturns || returns_winding < MinReturns)
       fail($sformatf("coverage: en back high %0d times before and %0d times after bias_en fell, expected %0d each",
                      returns_holding, returns_winding, MinReturns));
+    foreach (inv_changes[index]) begin
+      phase_t which;
+      which = phase_t'(index);
+      if (inv_changes[index] < MinToggles)
+        fail($sformatf("coverage: inv changed %0d times in %s, expected at least %0d",
+                       inv_changes[index], which.name(), MinToggles));
+    end
+    if (wake_flips < MinFlips || restart_flips < MinFlips)
+      fail($sformatf("coverage: polarity changed at %0d wakes and %0d restarts, expected %0d each",
+                     wake_flips, restart_flips, MinFlips));
+    if (power_inv_q < MinPowerInv || power_inv < MinPowerInv)
+      fail($sformatf("coverage: inv_q drawn high at %0d power-ups and loaded high at %0d, expected %0d each",
+                     power_inv_q, power_inv, MinPowerInv));
     $display("checked %0d points, %0d power-ups, %0d bursts reached ready, %0d runt pulses, %0d runt clocks",
              checks, PowerUps, readies, runts, cuts);
     $display("%0d sleep entries, %0d whole, en back high %0d times before and %0d times after bias_en fell",
              entries, sleeps, returns_holding, returns_winding);
+    $display("inv changed %0d, %0d, %0d, %0d, %0d and %0d times asleep, clamping, settling, ready, holding and winding",
+             inv_changes[Asleep], inv_changes[Clamping], inv_changes[Settling], inv_changes[Ready],
+             inv_changes[Holding], inv_changes[Winding]);
+    $display("polarity changed at %0d wakes and %0d restarts, inv_q drawn high at %0d power-ups and loaded high at %0d",
+             wake_flips, restart_flips, power_inv_q, power_inv);
     $display("failures = %0d", failures);
     $finish;
   end
