@@ -26,6 +26,23 @@ if {[llength $registers] == 0 || [llength $clocked] != [llength $registers]} {
   error "sta.tcl: [llength $clocked] of [llength $registers] registers are clocked from clk"
 }
 
+# nothing left unconstrained
+# check_setup only warns, and it passes an output with no output delay, so
+# every input, output and register data pin must also show a timed path
+with_output_to_variable warnings { check_setup -verbose }
+if {[string trim $warnings] ne ""} {
+  error "sta.tcl: [string trim $warnings]"
+}
+foreach {side objects} [list -from [all_inputs -no_clocks] -to [all_outputs] -to [all_registers -data_pins]] {
+  foreach object $objects {
+    # the body runs inside the procedure, so the command is built first
+    with_output_to_variable path [list report_checks $side $object -path_delay max -format end]
+    if {![regexp {\((MET|VIOLATED)\)} $path]} {
+      error "sta.tcl: no timed path $side [get_full_name $object]"
+    }
+  }
+}
+
 # report_units takes no redirection
 with_output_to_variable units { report_units }
 set stream [open $report w]
