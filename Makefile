@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture flow mismatch crossings model-sweeps response-picture loop-views clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture flow mismatch crossings model-sweeps response-picture loop-views inverted clean
 
 all: sequencer
 
@@ -66,6 +66,7 @@ JOBS ?= 2
 MISMATCH_CSV ?= doc/mismatch.csv
 CROSSINGS_CSV ?= doc/crossings.csv
 LOOP_VIEWS_CSV ?= doc/loop_views.csv
+INVERTED_CSV ?= doc/inverted.csv
 ONLY ?=
 
 mismatch: sequencer layout $(PYTHON)
@@ -83,6 +84,12 @@ loop-views: sequencer layout $(PYTHON)
 	-signoff sim signoff/sievra.toml loop --schematic -j $(JOBS) --out build/loop-views/schematic
 	-signoff sim signoff/sievra.toml loop -j $(JOBS) --out build/loop-views/extracted
 	$(PYTHON) benches/loop_views.py build/loop-views/schematic build/loop-views/extracted --out $(LOOP_VIEWS_CSV)
+
+# the inverted-burst bench at every corner on all four loads, where CI runs two
+inverted: sequencer layout $(PYTHON)
+	rm -rf build/inverted
+	-signoff sim signoff/sievra.toml inverted --at rload=500,1500 --at cload=10p,30p -j $(JOBS) --out build/inverted
+	$(PYTHON) benches/inverted_record.py build/inverted --out $(INVERTED_CSV)
 
 # the model bench at tt, then the model's sweeps from its fitted card
 model-sweeps: sequencer layout $(PYTHON)
