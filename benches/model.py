@@ -210,10 +210,12 @@ def transistor_runs(folder, tokens):
     return f3db, hd2
 
 
-def model_driver(osdi, card):
-    """Deck lines that place the Verilog-A model as the driver."""
+def model_driver(osdi, card, inverted=False):
+    """Deck lines that place the Verilog-A model as the driver, its inputs
+    exchanged when inverted, as the exchange switches do ahead of R1."""
+    inputs = "INN INP" if inverted else "INP INN"
     return (f".control\npre_osdi {osdi}\n.endc\n.include {card}\n"
-            "NDUT INP INN VREF OUT sievra_model")
+            f"NDUT {inputs} VREF OUT sievra_model")
 
 
 def model_runs(folder, tokens):
@@ -227,7 +229,7 @@ def model_runs(folder, tokens):
     burst.mkdir(exist_ok=True)
     (burst / ".spiceinit").write_text(SPICEINIT)
     burst_tokens = dict(tokens, STIMULUS=ROOT / "tests" / "cases" / "burst_2mhz.inc",
-                        DELAY="2u", STOP="10u", STEP="1n")
+                        DELAY="2u", STOP="10u", STEP="1n", AMP="0.2", PASSES="6")
     run_deck(burst, write_deck(burst, "burst.sp", DECKS / "burst.sp", burst_tokens))
     return f3db, post.burst_hd2(burst / "burst.txt")
 

@@ -46,8 +46,9 @@ def supplies(header):
     return values
 
 
-def burst(work, files, driver, f0, envelope):
-    """One burst at f0 scaled to 2 Vpp on OUT; returns time and OUT - VREF."""
+def burst(work, files, driver, f0, envelope, amplitude=None):
+    """One burst at f0 scaled to 2 Vpp on OUT, or sent at the given DAC
+    amplitude; returns time, OUT - VREF and the DAC amplitude."""
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(bench.SPICEINIT)
     period = 1 / f0
@@ -57,11 +58,29 @@ def burst(work, files, driver, f0, envelope):
     rails = supplies(files["header.spice"])
     tokens = {"VDD": rails["vdd"], "VDDH": rails["vddh"], "RLOAD": f"{bench.RLOAD:g}", "CLOAD": f"{bench.CLOAD:g}",
               "DELAY": f"{4 * period:.6e}", "STOP": f"{RECORD_CYCLES * period:.6e}",
-              "STEP": f"{period / 500:.6e}", "STIMULUS": include, "DRIVER": driver}
+              "STEP": f"{period / 500:.6e}", "STIMULUS": include, "DRIVER": driver,
+              "AMP": "0.2" if amplitude is None else f"{amplitude:.9g}",
+              "PASSES": "6" if amplitude is None else "1"}
     deck = bench.write_deck(work, "burst.sp", bench.DECKS / "burst.sp", tokens)
-    bench.run_deck(work, deck)
+    log = bench.run_deck(work, deck)
+    found = re.findall(r"^dac_vpp = (\S+)", log, re.MULTILINE)
+    if not found:
+        raise SystemExit(f"error: {work / 'burst.log'} prints no dac_vpp")
     data = measure.read_wrdata(work / "burst.txt", ["time", "v(out)", "v(vref)"])
-    return data["time"], data["v(out)"] - data["v(vref)"]
+    return data["time"], data["v(out)"] - data["v(vref)"], float(found[-1])
+
+
+def pair(work, files, f0):
+    """The model's burst at f0 straight and then exchanged at the same DAC amplitude:
+    HD2 of the straight burst, HD2 of the difference, and the sum's fundamental
+    against the straight burst's."""
+    model = bench.model_driver(files["sievra.osdi"], files["sievra_model.lib"])
+    inverted = bench.model_driver(files["sievra.osdi"], files["sievra_model.lib"], inverted=True)
+    time, straight, amplitude = burst(work / "straight", files, model, f0, "gaussian")
+    other_time, other, _ = burst(work / "inverted", files, inverted, f0, "gaussian", amplitude)
+    exchanged = np.interp(time, other_time, other)
+    return (measure.hd2_dbc(time, straight, f0), measure.hd2_dbc(time, straight - exchanged, f0),
+            measure.fundamental_ratio_db(time, straight + exchanged, straight, f0))
 
 
 def transistor_driver(files):
@@ -107,7 +126,7 @@ def main():
 
     def hd2(job):
         kind, mhz, driver = job
-        t, v = burst(args.work / f"{kind}_{mhz:g}mhz", files, driver, mhz * 1e6, "gaussian")
+        t, v, _ = burst(args.work / f"{kind}_{mhz:g}mhz", files, driver, mhz * 1e6, "gaussian")
         return kind, mhz, measure.hd2_dbc(t, v, mhz * 1e6)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -119,11 +138,19 @@ def main():
     write_csv(args.out / "model_hd2.csv", ["frequency_mhz", "model_hd2_dbc", "extracted_core_hd2_dbc"],
               rows, args.source)
 
+    # a burst and its exchanged copy on the model, their difference and sum
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        pairs = dict(zip(SWEEP_MHZ, pool.map(lambda mhz: pair(args.work / f"pair_{mhz:g}mhz", files, mhz * 1e6),
+                                              SWEEP_MHZ)))
+    pair_rows = [[f"{mhz:g}", *(f"{value:.2f}" for value in pairs[mhz])] for mhz in SWEEP_MHZ]
+    write_csv(args.out / "model_pair.csv",
+              ["frequency_mhz", "straight_hd2_dbc", "pair_hd2_dbc", "pair_sum_residual_db"], pair_rows, args.source)
+
     # spectra of apodized 2 MHz bursts on the model
     spectra = {}
     burst_rows = []
     for envelope in stimulus.ENVELOPES:
-        t, v = burst(args.work / f"model_{envelope}", files, model, 2e6, envelope)
+        t, v, _ = burst(args.work / f"model_{envelope}", files, model, 2e6, envelope)
         freqs, magnitude = measure.burst_spectrum(t, v, 1e-9)
         keep = freqs <= SPECTRUM_MAX
         level = 20 * np.log10(np.maximum(magnitude[keep] / magnitude[keep].max(), 1e-9))
@@ -150,8 +177,19 @@ def main():
     finish_plot(figure, axis, args.out / "model_bursts.png", "frequency (MHz)", "OUT spectrum (dB)",
                 "2 MHz bursts at 2 Vpp on the model, tt, 1 kohm, 20 pF")
 
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for column, label in enumerate(("one burst, HD2", "difference, HD2", "sum, fundamental")):
+        axis.plot(SWEEP_MHZ, [pairs[mhz][column] for mhz in SWEEP_MHZ], "o-", label=label)
+    axis.axhline(-60, color="grey", linestyle="--", linewidth=0.8, label="difference limit")
+    axis.axhline(-40, color="grey", linestyle=":", linewidth=0.8, label="sum limit")
+    finish_plot(figure, axis, args.out / "model_pair.png", "burst frequency (MHz)", "against one burst (dB)",
+                "Burst and exchanged copy, model, 2 Vpp, tt, 1 kohm, 20 pF")
+
     for kind, mhz, value in sorted(results):
         print(f"{kind} {mhz:g} MHz: hd2 {value:.2f} dBc")
+    for mhz in SWEEP_MHZ:
+        print(f"pair {mhz:g} MHz: hd2 {pairs[mhz][0]:.2f} dBc, difference {pairs[mhz][1]:.2f} dBc, "
+              f"sum {pairs[mhz][2]:.2f} dB")
     for envelope, value in burst_rows:
         print(f"{envelope}: second band {value} dBc")
 

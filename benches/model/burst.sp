@@ -8,11 +8,12 @@ model burst: a DAC burst at 2 Vpp on OUT, the driver placed by the script
 .control
 set num_threads=1
 
-* scale the DAC until the burst swings 2 Vpp on OUT, as the transistor bench does
-let scale = 0.2
+* scale the DAC until the burst swings 2 Vpp on OUT, as the transistor bench does;
+* with one pass the burst keeps the given amplitude or fails
+let scale = @AMP@
 let vpp = 0
 let pass = 0
-while pass < 6
+while pass < @PASSES@
   alterparam amp = $&scale
   reset
   save v(out) v(vref) v(code)
