@@ -54,10 +54,13 @@ transmit: sequencer layout $(PYTHON)
 	$(PYTHON) benches/plot_transmit.py build/signoff/sievra.sim.transmit/spec/transmit doc/transmit_tt.png \
 		"transmit bench, tt, 1 kohm and 20 pF, core as extracted (make transmit)"
 
-# the datasheet's response plot, from the bandwidth runs that make signoff leaves
-response-picture: $(PYTHON)
-	$(PYTHON) benches/plot_response.py build/signoff/sievra/spec/bandwidth doc/response.png \
-		"2 Vpp closed-loop response, extracted core, make signoff (bandwidth bench)"
+# the datasheet's response plot; the sign-off's sweeps stop just past -3 dB, so the
+# plot has its own, with every step at every corner and load
+response-picture: layout $(PYTHON)
+	rm -rf build/response
+	-signoff sim signoff/sievra.toml bandwidth --at sweep_past_db=1000 -j $(JOBS) --out build/response
+	$(PYTHON) benches/plot_response.py build/response/spec/bandwidth doc/response.png \
+		"2 Vpp closed-loop response, extracted core, make response-picture (bandwidth bench)"
 
 # records outside CI; a missed row makes signoff exit 1, and the scripts
 # then refuse any run that left no figures

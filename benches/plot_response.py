@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import post  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-RUN = re.compile(r"^(?P<corner>[a-z_]+?)_cload_(?P<cload>[0-9.]+p)_rload_(?P<rload>[0-9.]+)$")
+RUN = re.compile(r"^(?P<corner>[a-z_]+?)_cload_(?P<cload>[0-9.]+p)_rload_(?P<rload>[0-9.]+)(_sweep_past_db_[0-9.]+)?$")
 
 
 def main():

@@ -19,6 +19,7 @@ BIAS_TRACES = ("unit", "unit_h", "v(vcasn)")
 POWERUP_BIAS = ("unit", "unit_h", "v(xdut.xana.vcasn)")
 RAIL_VALID = 0.999
 STARTED_UA = 5.0
+SWEEP_FIT_CYCLES = 2
 
 
 def run_dir():
@@ -43,13 +44,15 @@ def bandwidth_points(folder):
     files = sorted(folder.glob("bandwidth_[0-9]*"), key=lambda path: int(path.name.split("_")[1]))
     if not files:
         raise SystemExit(f"error: no bandwidth_N data in {folder}")
+    if [int(path.name.split("_")[1]) for path in files] != list(range(len(files))):
+        raise SystemExit(f"error: the steps in {folder} are not bandwidth_0 to bandwidth_{len(files) - 1}")
     frequencies, gains = [], []
     for path in files:
         data = measure.read_wrdata(path, ["time", "v(out)", "v(vref)", "v(dp)", "v(dn)", "stimulus_hz"])
         frequency = float(data["stimulus_hz"][0])
         time = data["time"]
-        output = measure.sine_amplitude(time, data["v(out)"] - data["v(vref)"], frequency, 4)
-        source = measure.sine_amplitude(time, data["v(dp)"] - data["v(dn)"], frequency, 4)
+        output = measure.sine_amplitude(time, data["v(out)"] - data["v(vref)"], frequency, SWEEP_FIT_CYCLES)
+        source = measure.sine_amplitude(time, data["v(dp)"] - data["v(dn)"], frequency, SWEEP_FIT_CYCLES)
         frequencies.append(frequency)
         gains.append(20 * math.log10(output / source))
     return frequencies, gains

@@ -124,3 +124,74 @@ def test_startup_rejects_missing_or_short_file(tmp_path):
     (tmp_path / "startup.txt").write_text(" time v(vdd) v(vddh) v(bias_en) v(vcasn) unit\n0 0 0 0 0 0\n1 1 1 1 1 1\n")
     with pytest.raises(ValueError, match="no vector 'unit_h'"):
         post.startup(tmp_path)
+
+
+STEPS = [0.5e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 7e6, 8e6, 10e6, 12e6, 15e6, 20e6]
+POLE = 5e6
+
+
+def pole_gain(frequency):
+    return 10 / np.sqrt(1 + (frequency / POLE) ** 2)
+
+
+def write_step(folder, index, frequency, gain, periods=4, kick=0.5):
+    """One step of the sweep as the deck writes it: 0.2 Vpp from the DAC and OUT at
+    the given gain, its amplitude kicked up at the start and back within two periods."""
+    t = ragged_time(periods / frequency, int(periods * 100), seed=index)
+    dac = 0.1 * np.sin(2 * np.pi * frequency * t)
+    decay = 1 + kick * np.exp(-t * frequency * 5)
+    out = 2.5 + 0.01 + gain * decay * dac
+    columns = [t, out, np.full_like(t, 2.5), 0.9 + dac / 2, 0.9 - dac / 2, np.full_like(t, frequency)]
+    lines = [" time v(out) v(vref) v(dp) v(dn) stimulus_hz"]
+    lines += [" ".join(f"{value:.12g}" for value in row) for row in zip(*columns)]
+    (folder / f"bandwidth_{index}").write_text("\n".join(lines) + "\n")
+
+
+def write_sweep(folder, gains):
+    for index, (frequency, gain) in enumerate(zip(STEPS, gains)):
+        write_step(folder, index, frequency, gain)
+
+
+def test_bandwidth_points_fit_the_last_periods(tmp_path):
+    write_sweep(tmp_path, [pole_gain(frequency) for frequency in STEPS])
+    frequencies, gains = post.bandwidth_points(tmp_path)
+    assert frequencies == STEPS
+    assert gains == pytest.approx([20 * np.log10(pole_gain(frequency)) for frequency in STEPS], abs=0.005)
+
+
+@pytest.mark.parametrize("count", [7, 13])
+def test_bandwidth_of_a_sweep_stopped_past_the_fall(tmp_path, capsys, count):
+    # 5 MHz is 2.97 dB and 6 MHz 3.83 dB under the first step, so the crossing
+    # lies 0.038 of the way from 5 to 6 MHz in log frequency
+    write_sweep(tmp_path, [pole_gain(frequency) for frequency in STEPS[:count]])
+    post.bandwidth(tmp_path)
+    printed = capsys.readouterr().out
+    assert printed.startswith("f3db_mhz = ")
+    assert float(printed.split("=")[1]) == pytest.approx(5.035, abs=0.002)
+
+
+def test_bandwidth_rejects_missing_or_garbled_steps(tmp_path):
+    with pytest.raises(SystemExit, match="no bandwidth_N data"):
+        post.bandwidth_points(tmp_path)
+
+    write_sweep(tmp_path, [pole_gain(frequency) for frequency in STEPS[:4]])
+    (tmp_path / "bandwidth_2").unlink()
+    with pytest.raises(SystemExit, match="bandwidth_0 to bandwidth_2"):
+        post.bandwidth_points(tmp_path)
+
+    write_step(tmp_path, 2, STEPS[2], pole_gain(STEPS[2]))
+    text = (tmp_path / "bandwidth_1").read_text().splitlines()
+    text[5] = text[5].replace(" ", " x", 1)
+    (tmp_path / "bandwidth_1").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError, match="line 6: non-numeric field"):
+        post.bandwidth_points(tmp_path)
+
+    write_step(tmp_path, 1, STEPS[1], pole_gain(STEPS[1]), periods=1.5)
+    with pytest.raises(ValueError, match="fewer than the 2 requested"):
+        post.bandwidth_points(tmp_path)
+
+
+def test_bandwidth_rejects_a_sweep_that_never_falls(tmp_path):
+    write_sweep(tmp_path, [pole_gain(frequency) for frequency in STEPS[:5]])
+    with pytest.raises(ValueError, match="bandwidth lies above the sweep's 4e\\+06 Hz"):
+        post.bandwidth(tmp_path)
