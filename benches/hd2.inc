@@ -19,9 +19,13 @@ set num_threads=1
 
 * scale the DAC until the burst swings exactly 2 Vpp on OUT
 * every tran starts a new plot, so the loop keeps its state in const
-let scale = 0.2
+* The first pass stops at 5.5 us, just after the burst's peak, which is all that the
+* scaling needs. Every later pass runs the whole record, which must itself reach 2 Vpp.
+* The first guess lies within 3% of the scale at every corner and load.
+let scale = 0.21
 let vpp = 0
 let pass = 0
+let record_end = 5.5e-6
 set ana = xdut
 while pass < 4
   alterparam amp = $&scale
@@ -31,18 +35,37 @@ while pass < 4
   save v(out) v(vref) v(xdut.xcore.xdn) v(xdut.xcore.xup) v(probe_d)
   save @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 .include $ROOT/benches/thin_oxide_save.ctl
-  tran 1n 10u 0 2.5n
-  meas tran out_max max v(out) from=2u to=8u
-  meas tran out_min min v(out) from=2u to=8u
+  tran 1n $&record_end 0 2.5n
+
+  * swing from 2 us to 8 us, or to the end of a first pass
+  let window_end = 8e-6
+  if record_end < window_end
+    let window_end = record_end
+  end
+
+  * a failed meas leaves out_max under out_min
+  let out_max = 0
+  let out_min = 10
+  meas tran out_max max v(out) from=2u to=$&window_end
+  meas tran out_min min v(out) from=2u to=$&window_end
   let swing = out_max - out_min
+  if swing <= 0
+    echo "error: no swing measured on OUT in pass $&pass"
+    quit 1
+  end
   set burst_plot = "$curplot"
   setplot const
   let vpp = {$burst_plot}.swing
-  if abs(vpp - 2) < 0.01
-    break
+  let pass = pass + 1
+
+  * only a whole record may end the search
+  if record_end >= 8e-6
+    if abs(vpp - 2) < 0.01
+      break
+    end
   end
   let scale = scale * 2 / vpp
-  let pass = pass + 1
+  let record_end = 10e-6
 end
 if abs(vpp - 2) >= 0.01
   echo "error: OUT did not reach 2 Vpp, last $&vpp V"
