@@ -330,3 +330,8 @@ After the thin-oxide and offset changes the element row held on the extracted co
      - 3.96 MHz
 
 Node-X capacitors of 11 um square (about 0.25 pF) meet the row on the schematic with the bandwidth still above the 3.6 MHz sought. They change the drawn core, and the layout, its checks and the records have not been run on them yet, so the row stands in signoff/pending.
+
+Sequencer kit cells woken at 1 ns steps
+---------------------------------------
+
+The powerdown bench runs the sequencer as kit cells on transistors, and with INV high it first wakes the driver so that INV_Q is high asleep. At ngspice's default step limit (1 ns and longer between clock edges) that wake went wrong at tt and ff_hot: at the second clock edge after EN rose, READY and two counter bits rose with BIAS_EN still low, the clock gate then closed, and INV_Q never loaded. With the method set to gear BIAS_EN rose one edge early instead. With steps of at most 0.25 ns (or 0.5 ns, or reltol 1e-4) the same netlist wakes as the RTL does at every corner, so the cause is the integration, which let one flop's new output reach the next flop within the step of the clock edge. The synthesised netlist has no clock tree, so its flops share one clock node and the hold margin between them is small, which the routed block's clock tree and its hold repair do not share. The powerdown bench now limits the step to 0.25 ns when it wakes the driver, and keeps the default where the driver sleeps throughout.
