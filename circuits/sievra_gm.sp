@@ -10,8 +10,10 @@ XT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=2
 
 * 2 Mohm bleed, about 0.2 uA into each load asleep
 * With no current the loads leave D1 and D2 at VDD, and the pair's channel charge at wake
-* lifted them 0.11 V past VDD at ff_hot, over the thin-oxide range
-XTB TAIL VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=270
+* lifted them 0.11 V past VDD at ff_hot, over the thin-oxide range. The bleed is
+* res_high_po because the kit's res_xhigh_po gave TAIL a false operating point of 9.3 kV
+* (transmit, ff_hot, 500 ohm).
+XTB TAIL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * input pair, 300 um2 each for offset
 * 0.19 uA/um gives gm/ID 22.6 and VGS 0.46 V (nfet_01v8_lvt_tt, L 1 um)
