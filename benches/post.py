@@ -294,8 +294,46 @@ def powerup_figures(data):
             "vdd_final_v": vdd_final}
 
 
+FIRST_SHIFTERS = {"bias_en": ("v(xfirst.bias_en_h)", "v(xfirst.bias_enb_h)"),
+                  "clamp": ("v(xfirst.clamp_h)", "v(xfirst.clampb_h)"),
+                  "inv_q": ("v(xfirst.inv_h)", "v(xfirst.invb_h)")}
+FIRST_TRACES = ("v(vddh_first)", "v(vdd_late)", "v(xfirst.vip)", "v(xfirst.vin)",
+                *(name for pair in FIRST_SHIFTERS.values() for name in pair))
+RAIL_ABSENT = 0.05
+ASLEEP_OUT = 0.1
+ASLEEP_OUTB = 0.75
+
+
+def vddh_first_figures(data):
+    """The copy whose VDDH rises before VDD: the highest voltage on the input pair's
+    gates over the record, and how many level shifters do not read asleep when VDD
+    starts to rise. Asleep, OUT is within a tenth of VDDH of VSS and OUTB above three
+    quarters of VDDH, a quarter of VDDH above the sources of the pfet switches at VREF.
+
+    The record must show the order: VDDH valid before VDD starts to rise.
+    """
+    time = data["time"]
+    vddh = data["v(vddh_first)"]
+    vddh_valid = crossing(time, vddh, RAIL_VALID * vddh[-1], time[0], True)
+    vdd_start = crossing(time, data["v(vdd_late)"], RAIL_ABSENT, time[0], True)
+    if vdd_start <= vddh_valid:
+        raise ValueError(f"VDD passes {RAIL_ABSENT} V at {vdd_start * 1e6:.3g} us, before VDDH is "
+                         f"valid at {vddh_valid * 1e6:.3g} us, so the record is not a VDDH-first power-up")
+    level = float(np.interp(vdd_start, time, vddh))
+    awake = 0
+    for out, outb in FIRST_SHIFTERS.values():
+        low = np.interp(vdd_start, time, data[out]) < ASLEEP_OUT * level
+        high = np.interp(vdd_start, time, data[outb]) > ASLEEP_OUTB * level
+        awake += not (low and high)
+    vip = float(data["v(xfirst.vip)"].max())
+    vin = float(data["v(xfirst.vin)"].max())
+    return {"vip_max_v": vip, "vin_max_v": vin, "input_gate_max_v": max(vip, vin),
+            "vddh_first_awake_shifters": awake, "vddh_lead_us": (vdd_start - vddh_valid) * 1e6}
+
+
 def powerup(folder):
     figures = powerup_figures(measure.read_wrdata(folder / "powerup.txt", POWERUP_TRACES))
+    figures.update(vddh_first_figures(measure.read_wrdata(folder / "powerup_first.txt", FIRST_TRACES)))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 

@@ -1,12 +1,12 @@
 * largest voltage across a thin-oxide device over the run, body included: for each device
 * the highest terminal less the lowest. Devices whose every terminal is a VDD-domain node
-* span at most VDD and are left out. Needs the variable ana, and thin_oxide_save.ctl
-* before the tran
+* span at most VDD and are left out. Needs the variables ana and thin_vdd, and
+* thin_oxide_save.ctl before the tran, which sets thin_vdd to vdd unless the deck sets it
 define to_hi(x, y) (x + y + abs(x - y)) / 2
 define to_lo(x, y) (x + y - abs(x - y)) / 2
 
 * VSS is node 0 in every deck
-let to_vss = 0 * v(vdd)
+let to_vss = 0 * v({$thin_vdd})
 let to_vgn = v({$ana}.xcore.vgn)
 let to_vgp = v({$ana}.xcore.vgp)
 let to_arep = v({$ana}.xcore.arep)
@@ -22,7 +22,7 @@ let to_xcgp = to_hi(to_hi(v({$ana}.xcore.bd), to_vgp), to_a) - to_lo(to_lo(v({$a
 * input pair XM1 XM2 and sourcing copy XM5
 let to_xm1 = to_hi(to_hi(v({$ana}.xgm.d1), v({$ana}.vip)), to_hi(v({$ana}.xgm.tail), to_vss)) - to_lo(to_lo(v({$ana}.xgm.d1), v({$ana}.vip)), to_lo(v({$ana}.xgm.tail), to_vss))
 let to_xm2 = to_hi(to_hi(v({$ana}.xgm.d2), v({$ana}.vin)), to_hi(v({$ana}.xgm.tail), to_vss)) - to_lo(to_lo(v({$ana}.xgm.d2), v({$ana}.vin)), to_lo(v({$ana}.xgm.tail), to_vss))
-let to_xm5 = to_hi(to_hi(to_a, v({$ana}.xgm.d2)), v(vdd)) - to_lo(to_lo(to_a, v({$ana}.xgm.d2)), v(vdd))
+let to_xm5 = to_hi(to_hi(to_a, v({$ana}.xgm.d2)), v({$thin_vdd})) - to_lo(to_lo(to_a, v({$ana}.xgm.d2)), v({$thin_vdd}))
 
 * bias XNP under its 5 V cascode, and XCN of the cascode-gate stack
 let to_xnp = to_hi(to_hi(v({$ana}.xbias.np1), v({$ana}.xbias.nq)), to_vss) - to_lo(to_lo(v({$ana}.xbias.np1), v({$ana}.xbias.nq)), to_vss)

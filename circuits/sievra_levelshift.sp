@@ -8,8 +8,15 @@ XIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 
 * pull-downs overpower the long cross-coupled loads at VDD = 1.62 V
 XN1 LATB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2 LAT INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1 LATB LAT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2 LAT LATB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* skewed loads
+* With VDD absent neither pull-down conducts, so the loads alone decide the latch as VDDH
+* rises. XP1 carries 3.5 times the current of XP2, which sets LATB high and LAT low as
+* though IN were low: switches open and the straight exchange pair closed. Their gate
+* areas are equal, so VDDH couples into both nodes alike. The pull-downs still flip
+* the latch at VDD = 1.2 V at ss_cold.
+XP1 LATB LAT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.68 ps=2.68
+XP2 LAT LATB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slow output inverters
 * Long devices ramp the switch gates over some 30 ns, so the charge that the

@@ -169,3 +169,68 @@ def test_powerup_catches_ready_in_clamp_and_slow_bias():
 def test_powerup_rejects_missing_file(tmp_path):
     with pytest.raises(ValueError, match="no such data file"):
         post.powerup(tmp_path)
+
+
+# the powerup bench's copy with VDDH first
+
+def vddh_first_record(vddh_start=0.0, vdd_start=5 * US, vip_peak=0.35, vin_peak=0.5, awake=()):
+    """Each shifter's OUT low and OUTB at VDDH, except those named in awake, whose
+    OUT follows VDDH and OUTB stays low."""
+    t = np.linspace(0, 8 * US, 8001)
+    vddh = ramp(t, vddh_start, vddh_start + 1 * US, 5.0)
+    vdd = ramp(t, vdd_start, vdd_start + 1 * US, 1.8)
+    bump = np.exp(-((t - 0.5 * US) / (0.1 * US)) ** 2)
+    data = {"time": t, "v(vddh_first)": vddh, "v(vdd_late)": vdd,
+            "v(xfirst.vip)": vip_peak * bump + 0.2 * vdd / 1.8,
+            "v(xfirst.vin)": vin_peak * bump + 0.2 * vdd / 1.8}
+    for name, (out, outb) in post.FIRST_SHIFTERS.items():
+        data[out] = vddh if name in awake else np.zeros_like(t)
+        data[outb] = np.zeros_like(t) if name in awake else vddh
+    return data
+
+
+def test_vddh_first_figures():
+    figures = post.vddh_first_figures(vddh_first_record())
+    assert figures["vip_max_v"] == pytest.approx(0.35, abs=1e-3)
+    assert figures["vin_max_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["input_gate_max_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["vddh_first_awake_shifters"] == 0
+    assert figures["vddh_lead_us"] == pytest.approx(5 + 0.05 / 1.8 - 0.999, abs=2e-3)
+    swapped = post.vddh_first_figures(vddh_first_record(vip_peak=0.5, vin_peak=0.35))
+    assert swapped["input_gate_max_v"] == pytest.approx(0.5, abs=1e-3)
+    assert swapped["vip_max_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_vddh_first_catches_a_high_input_gate_and_awake_shifters():
+    figures = post.vddh_first_figures(vddh_first_record(vin_peak=2.5, awake=("clamp", "bias_en")))
+    assert figures["input_gate_max_v"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["vddh_first_awake_shifters"] == 2
+    for name in post.FIRST_SHIFTERS:
+        assert post.vddh_first_figures(vddh_first_record(awake=(name,)))["vddh_first_awake_shifters"] == 1
+
+    # both outputs low, as a latch left with both nodes high gives them, and OUTB
+    # short of three quarters of VDDH
+    record = vddh_first_record()
+    record["v(xfirst.invb_h)"] = np.zeros_like(record["time"])
+    record["v(xfirst.clampb_h)"] = 0.7 * record["v(vddh_first)"]
+    record["v(xfirst.bias_enb_h)"] = 0.8 * record["v(vddh_first)"]
+    record["v(xfirst.bias_en_h)"] = 0.05 * record["v(vddh_first)"]
+    assert post.vddh_first_figures(record)["vddh_first_awake_shifters"] == 2
+
+
+def test_vddh_first_rejects_vdd_first_and_missing_data(tmp_path):
+    with pytest.raises(ValueError, match="not a VDDH-first power-up"):
+        post.vddh_first_figures(vddh_first_record(vddh_start=5 * US, vdd_start=0.0))
+    with pytest.raises(ValueError, match="not a VDDH-first power-up"):
+        post.vddh_first_figures(vddh_first_record(vdd_start=0.5 * US))
+
+    # a whole powerup record with the VDDH-first file missing, then garbled
+    record = powerup_record()
+    names = ["time", *post.POWERUP_TRACES]
+    np.savetxt(tmp_path / "powerup.txt", np.column_stack([record[name] for name in names]),
+               header=" ".join(names), comments="")
+    with pytest.raises(ValueError, match="powerup_first.txt: no such data file"):
+        post.powerup(tmp_path)
+    (tmp_path / "powerup_first.txt").write_text("time v(vddh_first) v(vdd_late)\n0 0 0\n1e-6 5 0\n")
+    with pytest.raises(ValueError, match=r"no vector 'v\(xfirst.vip\)'"):
+        post.powerup(tmp_path)
