@@ -103,6 +103,7 @@ def transmit(folder):
     phase_excursions = {phase: measure.signed_excursion(time, output, 0.0, windows)
                         for phase, windows in phases.items()}
     at_ready = float(np.interp(edges["t_ready"], time, output))
+    kick = measure.release_kick(time, output, phases["release"][0][0], edges["t_ready"])
 
     # clock edges of each step, from the sequencer's outputs on transistors
     clock = data["v(clk)"]
@@ -127,6 +128,7 @@ def transmit(folder):
     print(f"sleep_hold_mv = {hold * 1e3:.3f}")
     print(f"sleep_left_mv = {abs(left) * 1e3:.3f}")
     print(f"out_at_ready_mv = {at_ready * 1e3:.3f}")
+    print(f"release_kick_mv = {kick * 1e3:.3f}")
     print(f"gain_db = {gain:.3f}")
     for name, value in clocks.items():
         print(f"{name} = {value}")

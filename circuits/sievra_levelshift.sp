@@ -21,9 +21,15 @@ XP2 LAT LATB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 p
 * slow output inverters
 * Long devices ramp the switch gates over some 30 ns, so the charge that the
 * clamp and sleep switches move reaches OUT while a conducting path can return it.
+* The switches open at half the rate at which they close: XONS and XOBPS, always on,
+* halve the pull-down of OUT and the pull-up of OUTB. The loop then follows the clamp's
+* release, which kicked OUT 1.5 mV further at the full rate (ff_hot, 1.5 kohm, 10 pF).
+* Their gates are tied off so that LAT and LATB carry no more load.
 XOP OUT LATB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XON OUT LATB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOBP OUTB LAT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XON OUT LATB ONS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XONS ONS VDDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOBP OUTB LAT OBPS VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOBPS OBPS VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOBN OUTB LAT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends sievra_levelshift

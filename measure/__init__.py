@@ -1,7 +1,8 @@
 from .spectrum import band_ratio_db, burst_spectrum, f3db_hz, gain_db, hd2_dbc
 from .supply import VALID_VDD, power_down, power_up, release_edges, released, rising_edges, violations
 from .records import netlist_views, read_figures, run_load, sample_statistics
-from .sequence import PHASES, crossing_times, sleep_entry_edges, sleep_entry_figures, wake_phases
+from .sequence import (PHASES, crossing_times, release_kick, sleep_entry_edges, sleep_entry_figures,
+                       wake_phases)
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
                        signed_excursion, sine_amplitude)
 from .wrdata import read_wrdata
@@ -20,6 +21,7 @@ __all__ = [
     "wake_phases",
     "sleep_entry_edges",
     "sleep_entry_figures",
+    "release_kick",
     "PHASES",
     "read_figures",
     "netlist_views",

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .checks import as_number, as_trace
+from .waveform import signed_excursion
 
 PHASES = ("asleep", "wake_edge", "clamp", "release", "sleep_entry")
 
@@ -144,3 +145,19 @@ def sleep_entry_figures(t, output, close, opening, asleep_end,
     hold = float(np.abs(output[held]).max())
     left = mean(opening + span - average, opening + span) - mean(asleep_end - average, asleep_end)
     return hold, left
+
+
+def release_kick(t, output, release, ready):
+    """How far OUT - VREF moves once the clamp opens, as a magnitude.
+
+    The value of largest magnitude from release to ready, less the value at
+    ready, so that the offset that the loop settles to does not count.
+    """
+    t, output = as_trace(t, output, "output")
+    release = as_number(release, "release")
+    ready = as_number(ready, "ready")
+    if not t[0] <= release < ready <= t[-1]:
+        raise ValueError(f"the release at {release:.9g} s must come before READY at "
+                         f"{ready:.9g} s, both within the record ({t[0]:.9g} to {t[-1]:.9g})")
+    extreme = signed_excursion(t, output, 0.0, [(release, ready)])
+    return abs(extreme - float(np.interp(ready, t, output)))

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 import measure
-from measure import PHASES, crossing_times, signed_excursion, sleep_entry_edges, wake_phases
+from measure import (PHASES, crossing_times, release_kick, signed_excursion, sleep_entry_edges,
+                     wake_phases)
 
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
@@ -144,6 +145,42 @@ def test_signed_excursion_rejects():
         signed_excursion(t, np.zeros(11), 0.0, [(0.5, 1.5)])
 
 
+# release_kick
+
+def release_record(kick, settled):
+    """OUT - VREF held at 0 by the clamp, a 50 mV step before its release at 1 us that
+    must not count, a kick 40 ns after it, then the loop's settled level up to READY
+    at 2 us and a 30 mV burst after it."""
+    t = np.arange(0, 3000) * NS
+    output = np.zeros_like(t)
+    output[(t > 200 * NS) & (t < 300 * NS)] = -0.050
+    output[(t > 1030 * NS) & (t < 1050 * NS)] = kick
+    output[t >= 1200 * NS] = settled
+    output[t > 2100 * NS] = 0.030
+    return t, output
+
+
+@pytest.mark.parametrize("kick, settled, expected", [
+    (0.010, 0.004, 0.006), (-0.010, -0.004, 0.006), (0.010, -0.004, 0.014),
+    (-0.010, 0.004, 0.014), (0.002, 0.004, 0.0)])
+def test_release_kick(kick, settled, expected):
+    t, output = release_record(kick, settled)
+    assert release_kick(t, output, 1000 * NS, 2000 * NS) == pytest.approx(expected, abs=1e-9)
+
+
+def test_release_kick_rejects():
+    t, output = release_record(0.010, 0.004)
+    with pytest.raises(ValueError, match="must come before READY"):
+        release_kick(t, output, 2000 * NS, 1000 * NS)
+    with pytest.raises(ValueError, match="must come before READY"):
+        release_kick(t, output, 1000 * NS, 4000 * NS)
+    output[1500] = np.nan
+    with pytest.raises(ValueError, match="output holds NaN"):
+        release_kick(t, output, 1000 * NS, 2000 * NS)
+    with pytest.raises(ValueError, match="output has 10 points"):
+        release_kick(t, output[:10], 1000 * NS, 2000 * NS)
+
+
 # the transmit post-processing on a synthetic run
 
 def load_post():
@@ -189,7 +226,7 @@ def test_transmit_figures(tmp_path, capsys):
     # the step between EN falling and the clamp closing counts in ref_error
     # alone, and nothing after the sleep entry's window counts at all
     expected = {"asleep_mv": -10, "wake_edge_mv": 20, "clamp_mv": -30, "release_mv": 6,
-                "sleep_entry_mv": -6, "out_at_ready_mv": 2, "ref_error_mv": 35,
+                "sleep_entry_mv": -6, "out_at_ready_mv": 2, "release_kick_mv": 4, "ref_error_mv": 35,
                 "wake_us": 3.652 - 1.521}
     for name, value in expected.items():
         assert float(figures[name]) == pytest.approx(value, abs=1e-3), name
