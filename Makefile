@@ -68,11 +68,15 @@ CROSSINGS_CSV ?= doc/crossings.csv
 LOOP_VIEWS_CSV ?= doc/loop_views.csv
 ONLY ?=
 
+# the hold at 4.5 sigma is judged at both loads, where the offset and the release differ
 mismatch: sequencer layout $(PYTHON)
 	rm -rf build/mismatch
 	-signoff sim signoff/sievra.toml transmit --corner tt,ff_hot --at rload=1000 --at cload=20p \
-		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch
-	$(PYTHON) benches/mismatch.py build/mismatch/spec --samples $(SAMPLES) --out $(MISMATCH_CSV)
+		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch/1000_20p
+	-signoff sim signoff/sievra.toml transmit --corner tt,ff_hot --at rload=1500 --at cload=10p \
+		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch/1500_10p
+	$(PYTHON) benches/mismatch.py build/mismatch/1000_20p/spec build/mismatch/1500_10p/spec \
+		--samples $(SAMPLES) --out $(MISMATCH_CSV)
 
 crossings: sequencer layout $(PYTHON)
 	$(PYTHON) benches/crossings.py --jobs $(JOBS) --out $(CROSSINGS_CSV) $(if $(ONLY),--only $(ONLY))

@@ -1,6 +1,6 @@
 from .spectrum import band_ratio_db, burst_spectrum, f3db_hz, gain_db, hd2_dbc
 from .supply import VALID_VDD, power_down, power_up, release_edges, released, rising_edges, violations
-from .records import netlist_views, read_figures, run_load, sample_statistics
+from .records import hold_at_sigmas, netlist_views, read_figures, run_load, sample_statistics
 from .sequence import (PHASES, crossing_times, release_kick, sleep_entry_edges, sleep_entry_figures,
                        wake_phases)
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
@@ -27,6 +27,7 @@ __all__ = [
     "netlist_views",
     "run_load",
     "sample_statistics",
+    "hold_at_sigmas",
     "gaussian_burst",
     "VALID_VDD",
     "released",

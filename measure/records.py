@@ -51,6 +51,30 @@ def sample_statistics(values, worst):
             "worst": float(extreme)}
 
 
+def hold_at_sigmas(at_ready, ref_error, sigmas):
+    """The hold over mismatch: |mean| + sigmas x sigma of the offset at READY, plus the
+    largest excess of ref_error over |offset at READY| in any one sample.
+
+    at_ready and ref_error hold one value a sample, in the same order and unit.
+    """
+    at_ready = np.asarray(at_ready, dtype=float)
+    ref_error = np.asarray(ref_error, dtype=float)
+    if at_ready.ndim != 1 or at_ready.shape != ref_error.shape:
+        raise ValueError(f"needs one ref_error a sample, got {at_ready.shape} and {ref_error.shape}")
+    if at_ready.size < 2:
+        raise ValueError(f"needs at least 2 samples, got {at_ready.size}")
+    if not (np.all(np.isfinite(at_ready)) and np.all(np.isfinite(ref_error))):
+        raise ValueError("values hold NaN or inf")
+    sigmas = float(sigmas)
+    if not sigmas > 0:
+        raise ValueError(f"sigmas must be positive, got {sigmas}")
+    mean = float(at_ready.mean())
+    sigma = float(at_ready.std(ddof=1))
+    excess = float((ref_error - np.abs(at_ready)).max())
+    return {"mean": mean, "sigma": sigma, "excess": excess,
+            "hold": abs(mean) + sigmas * sigma + excess}
+
+
 def netlist_views(*folders):
     """Which cells signoff runs simulated extracted and which as schematics,
     from the netlists folders that they wrote, as text for a record's first line."""

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 import measure
-from measure import read_figures, sample_statistics
+from measure import hold_at_sigmas, read_figures, sample_statistics
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -71,13 +71,48 @@ def test_statistics_rejects(values, worst, match):
         sample_statistics(values, worst)
 
 
+# hold_at_sigmas
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_at_sigmas(order, sign):
+    at_ready = [sign * value for value in (2.0, 4.0, 6.0)]
+    ref_error = [3.0, 10.0, 6.0]
+    result = hold_at_sigmas([at_ready[i] for i in order], [ref_error[i] for i in order], 4.5)
+    assert result["mean"] == pytest.approx(sign * 4.0)
+    assert result["sigma"] == pytest.approx(2.0)
+    assert result["excess"] == pytest.approx(6.0)
+    assert result["hold"] == pytest.approx(4.0 + 9.0 + 6.0)
+
+
+def test_hold_at_sigmas_excess_may_be_negative():
+    result = hold_at_sigmas([10.0, -10.0], [8.0, 9.0], 1)
+    assert result["excess"] == pytest.approx(-1.0)
+    assert result["hold"] == pytest.approx(0.0 + 14.142136 - 1.0)
+
+
+@pytest.mark.parametrize("at_ready, ref_error, sigmas, match", [
+    ([1.0], [2.0], 4.5, "at least 2 samples"),
+    ([1.0, 2.0], [2.0], 4.5, "one ref_error a sample"),
+    ([1.0, float("nan")], [2.0, 3.0], 4.5, "NaN or inf"),
+    ([1.0, 2.0], [2.0, 3.0], 0, "sigmas must be positive"),
+])
+def test_hold_at_sigmas_rejects(at_ready, ref_error, sigmas, match):
+    with pytest.raises(ValueError, match=match):
+        hold_at_sigmas(at_ready, ref_error, sigmas)
+
+
 # mismatch record
 
-def make_runs(root, corners, samples, figures):
+LOADS = {"1000_20p": ("1000.0", "20p"), "1500_10p": ("1500.0", "10p")}
+
+
+def make_runs(root, corners, samples, figures, rload="1000.0", cload="20p"):
     for corner in corners:
         for sample in range(1, samples + 1):
-            folder = root / "transmit" / f"{corner}_cload_20p_rload_1000.0_sample_{sample}"
+            folder = root / "transmit" / f"{corner}_cload_{cload}_rload_{rload}_sample_{sample}"
             folder.mkdir(parents=True)
+            (folder / "run.sp").write_text(f"* run\n.param cload={cload}\n.param rload={rload}\n")
             at_ready, ref_error = figures[corner][sample - 1]
             (folder / "post.log").write_text(
                 f"wake_us = 2.12\nref_error_mv = {ref_error}\nout_at_ready_mv = {at_ready}\n")
@@ -87,28 +122,56 @@ def make_runs(root, corners, samples, figures):
 
 FIGURES = {"tt": [(-19.0, 26.0), (5.0, 30.0), (1.0, 28.0)],
            "ff_hot": [(8.0, 20.0), (-2.0, 24.0), (0.0, 22.0)]}
+OTHER_LOAD = {"tt": [(-20.0, 31.0), (4.0, 30.0), (0.0, 35.0)],
+              "ff_hot": [(7.0, 12.0), (-3.0, 13.0), (1.0, 9.0)]}
+
+
+def two_loads(tmp_path):
+    make_runs(tmp_path / "1000_20p", FIGURES, 3, FIGURES)
+    make_runs(tmp_path / "1500_10p", OTHER_LOAD, 3, OTHER_LOAD, "1500.0", "10p")
+    return [tmp_path / "1000_20p", tmp_path / "1500_10p"]
 
 
 def test_mismatch_record(tmp_path):
-    make_runs(tmp_path, FIGURES, 3, FIGURES)
     mismatch = load_script("mismatch")
-    table = mismatch.collect(tmp_path, ["tt", "ff_hot"], 3)
+    table = mismatch.collect(two_loads(tmp_path), ["tt", "ff_hot"], 3)
     out = tmp_path / "mismatch.csv"
     mismatch.write_record(out, table, "written by a test")
     lines = out.read_text().splitlines()
     assert lines[0] == "# written by a test"
-    assert lines[1] == "corner,sample,out_at_ready_mv,ref_error_mv"
-    assert lines[2] == "tt,1,-19.000,26.000"
-    assert "tt,worst,-19.000,30.000" in lines
-    assert "ff_hot,worst,8.000,24.000" in lines
-    assert "ff_hot,mean,2.000,22.000" in lines
-    assert "tt,sigma,12.858,2.000" in lines
+    assert lines[1] == "corner,rload,cload,sample,out_at_ready_mv,ref_error_mv,excess_mv"
+    assert lines[2] == "tt,1000.0,20p,1,-19.000,26.000,7.000"
+    assert "tt,1500.0,10p,3,0.000,35.000,35.000" in lines
+    assert "tt,1000.0,20p,worst,-19.000,30.000,27.000" in lines
+    assert "ff_hot,1000.0,20p,worst,8.000,24.000,22.000" in lines
+    assert "ff_hot,1000.0,20p,mean,2.000,22.000,18.667" in lines
+    assert "tt,1000.0,20p,sigma,12.858,2.000,11.015" in lines
+    assert "ff_hot,1500.0,10p,worst,7.000,13.000,10.000" in lines
+
+
+def test_mismatch_hold_report(tmp_path):
+    mismatch = load_script("mismatch")
+    table = mismatch.collect(two_loads(tmp_path), ["tt", "ff_hot"], 3)
+    holds = mismatch.hold_summary(table)
+    tt = holds[("tt", "rload=1000.0 cload=20p")]
+    assert tt["mean"] == pytest.approx(-13 / 3)
+    assert tt["sigma"] == pytest.approx(12.858, abs=1e-3)
+    assert tt["excess"] == pytest.approx(27.0)
+    assert tt["hold"] == pytest.approx(13 / 3 + 4.5 * 12.8582 + 27.0, abs=1e-3)
+    ff_hot = holds[("ff_hot", "rload=1500.0 cload=10p")]
+    assert ff_hot["excess"] == pytest.approx(10.0)
+    assert ff_hot["hold"] == pytest.approx(5 / 3 + 4.5 * 5.0332 + 10.0, abs=1e-3)
+    lines = mismatch.report(table)
+    assert len(lines) == 4
+    assert lines[0].startswith("tt rload=1000.0 cload=20p: out_at_ready_mv mean -4.333 sigma 12.858")
+    assert lines[0].endswith("hold at 4.5 sigma 89.195 mV, over 50 mV")
+    assert lines[-1].endswith("hold at 4.5 sigma 34.316 mV, within 50 mV")
 
 
 def test_mismatch_rejects_missing_sample(tmp_path):
     make_runs(tmp_path, FIGURES, 3, FIGURES)
     with pytest.raises(ValueError, match="0 folders for sample 4 at tt"):
-        load_script("mismatch").collect(tmp_path, ["tt"], 4)
+        load_script("mismatch").collect([tmp_path], ["tt"], 4)
 
 
 def test_mismatch_rejects_missing_figure(tmp_path):
@@ -116,7 +179,25 @@ def test_mismatch_rejects_missing_figure(tmp_path):
     post = tmp_path / "transmit" / "ff_hot_cload_20p_rload_1000.0_sample_2" / "post.log"
     post.write_text("ref_error_mv = 24\nout_at_ready_mv = garbled\n")
     with pytest.raises(ValueError, match="no out_at_ready_mv"):
-        load_script("mismatch").collect(tmp_path, ["tt", "ff_hot"], 3)
+        load_script("mismatch").collect([tmp_path], ["tt", "ff_hot"], 3)
+
+
+def test_mismatch_rejects_mixed_loads(tmp_path):
+    make_runs(tmp_path, FIGURES, 3, FIGURES)
+    deck = tmp_path / "transmit" / "tt_cload_20p_rload_1000.0_sample_3" / "run.sp"
+    deck.write_text(".param cload=20p\n.param rload=1500.0\n")
+    with pytest.raises(ValueError, match="samples at tt ran at 2 loads"):
+        load_script("mismatch").collect([tmp_path], ["tt"], 3)
+    deck.unlink()
+    with pytest.raises(ValueError, match="no such deck"):
+        load_script("mismatch").collect([tmp_path], ["tt"], 3)
+
+
+def test_mismatch_rejects_one_load_twice(tmp_path):
+    make_runs(tmp_path / "one", FIGURES, 3, FIGURES)
+    make_runs(tmp_path / "two", FIGURES, 3, FIGURES)
+    with pytest.raises(ValueError, match="also in another runs folder"):
+        load_script("mismatch").collect([tmp_path / "one", tmp_path / "two"], ["tt"], 3)
 
 
 def test_netlist_views(tmp_path):
