@@ -335,3 +335,23 @@ Sequencer kit cells woken at 1 ns steps
 ---------------------------------------
 
 The powerdown bench runs the sequencer as kit cells on transistors, and with INV high it first wakes the driver so that INV_Q is high asleep. At ngspice's default step limit (1 ns and longer between clock edges) that wake went wrong at tt and ff_hot: at the second clock edge after EN rose, READY and two counter bits rose with BIAS_EN still low, the clock gate then closed, and INV_Q never loaded. With the method set to gear BIAS_EN rose one edge early instead. With steps of at most 0.25 ns (or 0.5 ns, or reltol 1e-4) the same netlist wakes as the RTL does at every corner, so the cause is the integration, which let one flop's new output reach the next flop within the step of the clock edge. The synthesised netlist has no clock tree, so its flops share one clock node and the hold margin between them is small, which the routed block's clock tree and its hold repair do not share. The powerdown bench now limits the step to 0.25 ns when it wakes the driver, and keeps the default where the driver sleeps throughout.
+
+Clamp release
+-------------
+
+When CLAMP fell at the end of the clamp phase, OUT kicked by +13.2 mV at ff_hot, 1.5 kohm, 10 pF (transmit bench), always in the positive direction. The clamp's pfet opened after its nfet and is twice as wide, so its channel charge was taken for the cause. Clamp devices sized for equal charge at VREF, with equal edges on CLAMP_H and CLAMPB_H, took the kick only to 12.4 mV, and ideal switches that carry no charge still gave 13.0 mV. The cause was XMID. In the running follower XMID sits 5.6 mV below OUT, and XNX and XPX held it on OUT, so the pulls drove about 58 uA into the clamp, which charged the load once the clamp opened. XMID is now held on VREF, which left 5.7 mV at ff_hot and 5.4 mV at tt. A stronger clamp shifter made it worse (8.3 mV), which showed that a slower release lets the loop follow. A device that is always on now sits in series with the pull-down of each shifter's OUT and the pull-up of its OUTB, so every switch opens at half the rate at which it closes, and the kick is 4.14 mV at worst. An RC delay on the XMID switches gave 4.6 mV but a wake step of -22 mV. Output inverters sized for equal edges took the wake step from -12.2 to -17.9 mV with no gain on the kick, because the clamp then closed after the bias shifter had released XMID, so the inverters kept their sizes. The clamp devices were sized for equal charge all the same (XNO 90 um, XPO 130 um), with a conductance at least that of the 80 and 160 um pair at every corner (27 to 41 ohm, which an earlier comment gave as 100 ohm).
+
+Level-shifter latch with VDD absent
+-----------------------------------
+
+With VDDH rising 5 us before VDD, the symmetric cross-coupled latches came up in a wrong state in two or three of the three shifters at each corner, and in 7 of 20 mismatch samples of the shifter alone at tt, so the sleep switches, the clamp or the exchange switches could close. A weak XP2 alone (0.42/4) fixed the state but slowed LAT at wake, so CLAMPB_H fell later and the wake step grew by 4 mV. A wide XP1 alone (0.84/1) let VDDH's rise couple into LAT through XP1's gate, and the latch came up wrong at tt and ss_cold. XP1 0.84/1 with XP2 0.42/2 gives 3.5 times the current at equal gate area, so VDDH couples into both nodes alike, and every shifter comes up as if its input were low at every corner and in 30 mismatch samples. The shifters still flip at VDD = 1.2 V at ss_cold.
+
+Tail bleed on res_xhigh_po
+--------------------------
+
+After the shifter change the transmit bench at ff_hot, 500 ohm, converged with the transconductor's tail node at 9.3 kV, which gave a kick of 137 mV and 9,306 V on the thin-oxide probe. The 2 Mohm bleed from TAIL was res_xhigh_po, whose model can give such a false operating point in ngspice. The bleed is now res_high_po (0.35 by 2000 um, about 2 Mohm), and power-down current at ff_hot is 1.21 uA.
+
+Unconstrained paths in the sequencer's timing
+---------------------------------------------
+
+With INV added, OpenSTA's check_setup only warned of an unconstrained path, and it says nothing of an output with no output delay or of a false path into a flop, while report_checks -unconstrained without -to listed no group either. flow/sta.tcl now stops on any check_setup warning and on any input, output or flop data pin without a timed path, which stopped each of four broken copies of the SDC. OpenROAD's with_output_to_variable runs its body inside the procedure, so a body that used the script's own variables captured nothing, and the command is now built with list before it is passed in.

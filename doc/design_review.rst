@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who were given only the specification, the limits and the plan. They worked cases through it by hand on the kit's model cards and Liberty files. A second reading of the plan added cases R1 and R2. The review of the first cut on transistors, run at every corner, added R3 to R9. A review of the drawn core, run on the extracted netlist and the layout script, added R10 to R18, and a second review of the plan that followed added R19 to R23. R19 concerns the inverted-burst mode, which is not built yet. Every finding below was shown with a failing case, and the plan was changed as stated. No limit was eased.
+The plan was reviewed before any circuit was designed, by reviewers who were given only the specification, the limits and the plan. They worked cases through it by hand on the kit's model cards and Liberty files. A second reading of the plan added cases R1 and R2. The review of the first cut on transistors, run at every corner, added R3 to R9. A review of the drawn core, run on the extracted netlist and the layout script, added R10 to R18, and a second review of the plan that followed added R19 to R23. A review of the design with its margins chosen on the schematic, run with `signoff sim` and a timed CI run, added R24 and R25, and a review of the plan for the inverted-burst mode and the drawn transconductor added R26 to R29. R26 to R28 belong to the transconductor's drawing and are entered as planned there. Every finding below was shown with a failing case, and the plan was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - layout. The follower rows had no dummies, offsets held only for one set of sizes, and a branch of the resistor array was never called.
      - Dummies at both ends of each follower row, offsets derived from the size table in layout/sievra_core.py, and the dead branch removed.
      - lvs of signoff/core.toml, which passed again when the replica diode went from 3 to 6 um through the size table alone.
+   * - R19
+     - high
+     - Power-up with VDDH before VDD. With VDD absent the cross-coupled level shifters were left to their loads, so the exchange switches and the network's sleep switches could take any state and the thin input pair's gates could follow VREF through R2.
+     - The loads of every shifter's latch are skewed (XP1 0.84/1 against XP2 0.42/2, 3.5 times the current at equal gate area), so with VDD absent each reads as if its input were low: the network open at VREF and OUT, the clamp open and the straight pair of the exchange closed. With a 1 us VDDH ramp the symmetric latch came up in a wrong state rather than with both nodes high (two or three of the three shifters at each corner, and 7 of 20 mismatch samples of the shifter alone at tt), with VIP and VIN near 0.25 V while only VDDH was up. The shifters still flip at VDD = 1.2 V at ss_cold.
+     - powerup bench, a copy of the analog blocks with VDDH rising 5 us before VDD: rows powerup_vddh_first_asleep (no shifter reads awake), powerup_vddh_first_inputs (highest voltage on VIP and VIN, 0.99 V at ff_hot, VDD/2 once VDD is up) and powerup_vddh_first_thin_oxide (1.85 V at ff_hot).
    * - R20
      - medium
      - Offset at READY over mismatch. The pair, the TIA mirrors and the feedback ratio alone hold 5.7 mV sigma, and 6 mV would need mirrors of about 2,000 um2 or 0.5 V of degeneration.
@@ -157,3 +162,33 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - ss_cold at wake. The replica gate VGN reached 2.00 V above its body.
      - The replica's lower diode XRB went from 3 to 6 um, which lowers A and VGN by about 60 mV at ss_cold. A wider diode lowers the margin at ff_hot, where the common-gate pfet XCGP then leaves saturation.
      - transmit prints thin_xrn_v and thin_xcgn_v through the wake, row thin_oxide_wake; quiescent prints vgn_v.
+   * - R24
+     - high
+     - transmit, ff_hot, 1.5 kohm, 10 pF. OUT kicked by +13.2 mV when CLAMP fell at the end of the wake, always positive, and the kick added to a positive offset at READY.
+     - The kick was not the clamp's channel charge. With the clamp devices sized for equal charge and the shifter's edges made equal it fell only to 12.4 mV, and ideal switches carrying no charge still gave 13.0 mV. XNX and XPX held XMID on OUT, 5.6 mV from its running level, so the follower drove about 58 uA into the clamp, which charged the load as the clamp opened. XMID is now held on VREF, XNO and XPO are 90 and 130 um for equal charge at VREF, and the shifters open every switch at half the rate at which they close it (design notes, "Clamp release"). Equal edges were tried and not kept, because they took the wake step at ff_hot, 1.5 kohm, 10 pF from -12.2 to -17.9 mV with no gain on the kick.
+     - transmit prints release_kick_mv at every corner and load, held to 5 mV by the row release_kick (4.14 mV at worst, ff_hot, 1.5 kohm, 10 pF); `make mismatch` at 1 kohm, 20 pF and at 1.5 kohm, 10 pF prints the mean, the sigma and the largest excess of ref_error over the offset at READY.
+   * - R25
+     - medium
+     - CI on a clean clone took 26.9 minutes, half of it two planted faults that reran the bandwidth and hd2 benches at every corner and load, and the mode was to add about 5 minutes.
+     - The bandwidth sweep settles each step for two periods, records two at 100 points a period and stops once a step is 4 dB down (f3db within 0.03% of the 13-step sweep, 10 to 15 s a run against 46 to 51 s). The hd2 bench starts from a DAC setting of 0.21 and its first pass stops after the burst's peak (HD2 within 0.02 dB, 24 s against 29 s). The narrow-diode fault is caught by a new row on the quiescent bench, thin_oxide_quiescent (2.01 V at ss_cold on the patched copy, 1.93 V in the design). The tail fault is still caught by bandwidth_2vpp (2.57 MHz at ss_hot, 500 ohm, 10 pF on the patched copy) on the cheaper sweep. The mode's rows run on two loads a corner, and `make inverted` records all four.
+     - CI's wall time on a clean clone, written in the README.
+   * - R26
+     - high
+     - ff_hot, 1.5 kohm, 30 pF. Capacitance on the transconductor's internal nodes of 50 and 200 fF each takes the loop's margin from 52.4 to 51.5 and 48.8 degrees, and the element row has 0.9 degree of room.
+     - Planned with the transconductor's drawing: a trial extraction sets its estimated wire loads, and the margin, the element row with it, is recovered on the schematic before it is drawn.
+     - planned: the gm bench's excess phase at 10 MHz, held by a row of the project's own at every corner; loop and element on the schematic and with the transconductor extracted.
+   * - R27
+     - high
+     - The offset target of 8 mV sigma cannot come from drawing, because the kit's mismatch follows device area alone.
+     - Planned with the transconductor's drawing: the target becomes the hold at 4.5 sigma (the mean offset at READY, plus 4.5 sigma of it, plus the largest excess of ref_error over it, at most 50 mV), with its lever chosen on the schematic. The kick of R24 is removed first, and `make mismatch` already prints the three terms at both loads.
+     - planned: `make mismatch` at tt and ff_hot, 1 kohm, 20 pF and 1.5 kohm, 10 pF.
+   * - R28
+     - medium
+     - A locked loop row for the transconductor's configuration cannot run as the benches stand, because signoff supplies only the listed cell and loop.sp never defined sievra_core.
+     - Planned with the transconductor's drawing: signoff/gm.toml includes the locked gm.limits.toml, and the loop deck includes the schematic of every block that a configuration may not list. loop.sp and element.sp already include the exchange switches' schematic for signoff/core.toml.
+     - planned: gm.toml's row gm_phase_margin; cells.spice of each run.
+   * - R29
+     - medium
+     - Every wake with INV changed while asleep. A synchroniser on INV would see the runt edge that the and3 can cut when EN rises, and a stale polarity would turn the pair's sum from -40 dB into +6 dB.
+     - INV_Q is loaded straight from the INV pin on the clock edge that starts the clamp phase of a wake, or of a restart during the sleep entry, and is held until the next wake. INV must be stable from EN rising until CLAMP rises. Only the power-on reset clears INV_Q.
+     - tb/sequencer_tb.sv (INV changed in each phase with a count for each, at power-up and during restarts), the reset test, the planted fault inv_loaded_in_sleep_entry.patch, and the inverted bench's two frames (rows pair_sum_residual and pair_hd2).
