@@ -15,19 +15,11 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 def collect(runs):
     """Figures of every run of the inverted bench, as rows of corner, load and FIGURES."""
-    folders = sorted(path for path in (pathlib.Path(runs) / "inverted").glob("*") if path.is_dir())
-    if not folders:
-        raise ValueError(f"{runs}: no inverted runs")
     rows = []
-    for folder in folders:
-        corner, separator, _ = folder.name.partition("_cload_")
-        if not separator or corner not in CORNERS:
-            raise ValueError(f"{folder}: not a corner and load folder")
-        figures = measure.read_figures(folder / "post.log")
-        missing = [name for name in FIGURES if name not in figures]
-        if missing:
-            raise ValueError(f"{folder}/post.log: no {', '.join(missing)}")
-        rows.append([corner, measure.run_load(folder), *(figures[name] for name in FIGURES)])
+    for corner, load, figures in measure.bench_runs(runs, "inverted", "post.log", FIGURES):
+        if corner not in CORNERS:
+            raise ValueError(f"{runs}: a run at {corner}, which is no corner of the record")
+        rows.append([corner, load, *(figures[name] for name in FIGURES)])
     rows.sort(key=lambda row: (CORNERS.index(row[0]), row[1]))
     return rows
 

@@ -14,20 +14,8 @@ COMPARED = ("phase_margin_deg", "phase_margin_min_deg")
 
 def view_figures(spec_folder):
     """Figures of every loop run in one signoff sim run, keyed by corner and load."""
-    folders = sorted(path for path in (pathlib.Path(spec_folder) / "loop").glob("*") if path.is_dir())
-    if not folders:
-        raise ValueError(f"{spec_folder}: no loop runs")
-    table = {}
-    for folder in folders:
-        corner, separator, _ = folder.name.partition("_cload_")
-        if not separator:
-            raise ValueError(f"{folder}: not a corner and load folder")
-        figures = measure.read_figures(folder / "run.log")
-        missing = [name for name in FIGURES if name not in figures]
-        if missing:
-            raise ValueError(f"{folder}/run.log: no {', '.join(missing)}")
-        table[(corner, measure.run_load(folder))] = figures
-    return table
+    return {(corner, load): figures
+            for corner, load, figures in measure.bench_runs(spec_folder, "loop", "run.log", FIGURES)}
 
 
 def compare(schematic, extracted):

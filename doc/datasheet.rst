@@ -17,7 +17,8 @@ The amplifier is a class-B transimpedance stage closed by an on-chip resistor ne
    INN ------/\/\---+---------------/\/\/\------------------------------------+
              R1                       R2, CF
 
-   EN, CLK, POR_N --> sequencer --> BIAS_EN, CLAMP --> level shifters --> bias, clamp;  READY
+   INP, INN --> exchange switches (INV_Q) --> R1
+   EN, CLK, INV, POR_N --> sequencer --> BIAS_EN, CLAMP, INV_Q --> level shifters --> bias, clamp, exchange;  READY
    VDD, VDDH --> power-on reset --> POR_N
 
 Every figure in this datasheet names the run that made it and the netlist it ran on. In the sign-off runs sievra_core (transimpedance stage, follower and feedback network) is simulated as extracted from its layout, with capacitance, and the other blocks as schematics with estimated wire loads. Figures marked as model come from the Verilog-A model of the driver.
@@ -64,6 +65,10 @@ Ports
      - input
      - VDD logic
      - 20 MHz clock, free-running
+   * - INV
+     - input
+     - VDD logic
+     - high to send the next transmission inverted, sampled when the wake starts
    * - READY
      - output
      - VDD logic
@@ -74,12 +79,12 @@ The transfer is OUT - VREF = 10 (INP - INN), with the 500 ohm DAC source counted
 Conditions of use
 -----------------
 
-EN may be tied high, or be high while the rails rise, because a power-on reset holds the sequencer until both rails are valid (see Power-on reset). EN may fall only after a burst has ended, with the DAC held at its common mode VDD/2. While the driver sleeps, switches open the feedback network at its VREF and OUT ends, so the DAC's level does not reach OUT. The record of `make crossings` includes the asleep window with the DAC at 0 V.
+EN may be tied high, or be high while the rails rise, because a power-on reset holds the sequencer until both rails are valid (see Power-on reset). EN may fall only after a burst has ended, with the DAC held at its common mode VDD/2. INV must be stable from EN rising until CLAMP rises, 2 to 3 clocks later (see Inverted-burst mode). While the driver sleeps, switches open the feedback network at its VREF and OUT ends, so the DAC's level does not reach OUT. The record of `make crossings` includes the asleep window with the DAC at 0 V.
 
 Wake-up sequence
 ----------------
 
-EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT is held on VREF and XMID on OUT through 5 V transmission gates. The level shifters ramp every switch gate over some 30 ns, so the switches' channel charge returns through the switch itself. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. POR_N low clears every flop at once, and the wake then starts from its release, with the same count.
+EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT and XMID are held on VREF through 5 V transmission gates. The level shifters close every switch over some 30 ns and open it over some 60 ns, so the switches' channel charge returns through the switch itself and the loop follows the clamp's release. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. POR_N low clears every flop at once, and the wake then starts from its release, with the same count.
 
 .. list-table::
    :header-rows: 1
@@ -152,11 +157,11 @@ Sequencer implementation
 
 `make flow` (flow/run.sh) takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd, from Yosys synthesis to the routed GDS, and checks the GDS with the platform's KLayout DRC deck. The three kit cells of the RTL (clock_hold, clock_enable and clock_gate) are kept as instantiated, the clock tree is built behind the clock gate, and setup and hold are repaired at a slow corner (ss_100C_1v60) and a fast corner (ff_n40C_1v95) with 0.2 ns of hold margin. The SDC, flow/sequencer.sdc, defines a 50 ns clock on CLK with 0.25 ns of setup and 0.1 ns of hold uncertainty, derates every delay by 5% (0.95 early, 1.05 late), and leaves a fifth of the period outside the block on every input and output.
 
-The clock reaches the flops through a kit and3 (clock_enable), enabled by POR_N and by EN or AWAKE (a kit or2, clock_hold), and a kit clock gate (clock_gate) that closes at READY. AWAKE is a flop on the falling edge of the gated clock. It is set while the synchronised EN, BIAS_EN or CLAMP is high, so the clock runs through the sleep entry, and it changes only while CLK is low. Asleep, EN and AWAKE are low and only the and3's CLK input toggles. No flop is clocked while the driver sleeps or transmits, and the power-down current with the clock running is 0.243 uA at ff_hot (powerdown bench, sequencer as kit cells). POR_N alone clears AWAKE, BIAS_EN, CLAMP and the counter. EN low clears READY, and the synchroniser is held cleared only while its clock is stopped.
+The clock reaches the flops through a kit and3 (clock_enable), enabled by POR_N and by EN or AWAKE (a kit or2, clock_hold), and a kit clock gate (clock_gate) that closes at READY. AWAKE is a flop on the falling edge of the gated clock. It is set while the synchronised EN, BIAS_EN or CLAMP is high, so the clock runs through the sleep entry, and it changes only while CLK is low. Asleep, EN and AWAKE are low and only the and3's CLK input toggles. No flop is clocked while the driver sleeps or transmits, and the power-down current with the clock running is 0.243 uA at ff_hot (powerdown bench, sequencer as kit cells). POR_N alone clears AWAKE, BIAS_EN, CLAMP, INV_Q and the counter. EN low clears READY, and the synchroniser is held cleared only while its clock is stopped.
 
 Because EN and AWAKE gate CLK in the and3, the SDC times the inputs from the falling edge of CLK, as if EN changed while CLK is low. In use EN stays asynchronous. A rise while the driver sleeps and CLK is high gives one runt edge, on which only the synchroniser's first flop sees a changing input. AWAKE is set a half clock before BIAS_EN and CLAMP rise, so EN cannot cut the clock on an edge that changes them. Because AWAKE is clocked through the and3 that it enables, the timing graph holds a loop. The SDC cuts the loop at the and3's enable input and times that input with two data checks against CLK at the and3, which take the place of the clock gating check that OpenSTA infers for a plain gate.
 
-The final database is then timed once for each corner in its own OpenSTA session (flow/sta.tcl), with parasitics extracted by OpenRCX from the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast one, the same SDC and derate, and propagated clocks. The session stops unless every flop is clocked from CLK through the and3 and the clock gate. The bench flow of signoff/sievra.toml runs the script, and measure/flow.py reads its three figures from the flow's reports.
+The final database is then timed once for each corner in its own OpenSTA session (flow/sta.tcl), with parasitics extracted by OpenRCX from the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast one, the same SDC and derate, and propagated clocks. The session stops unless every flop is clocked from CLK through the and3 and the clock gate, and on any input, output or flop data pin without a timed path. The bench flow of signoff/sievra.toml runs the script, and measure/flow.py reads its three figures from the flow's reports.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +237,7 @@ For rails that rise in some tens of microseconds or more, POR_N is released, and
 Design
 ------
 
-The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail at tt) with push-pull output mirrors into node A. Its load and output mirrors are pfet_01v8_lvt 50/1.5 with 830 ohm of res_high_po in each source (50 mV), and its sinking mirror is nfet_01v8_lvt 25/2 with 2.5 kohm in each source (0.15 V) under native nfet_05v0_nvt cascodes, so that both output copies see their diodes' drain voltages. The source resistors cut the mirrors' share of the offset, and the native cascodes keep G6, and with it node A, low. A 2 Mohm res_xhigh_po from the tail to VSS keeps the pair's loads conducting while asleep, so that the pair's channel charge at wake cannot lift its drains above VDD.
+The transconductor is an nfet_01v8_lvt pair (300/1 each, 120 uA tail at tt) with push-pull output mirrors into node A. Its load and output mirrors are pfet_01v8_lvt 50/1.5 with 830 ohm of res_high_po in each source (50 mV), and its sinking mirror is nfet_01v8_lvt 25/2 with 2.5 kohm in each source (0.15 V) under native nfet_05v0_nvt cascodes, so that both output copies see their diodes' drain voltages. The source resistors cut the mirrors' share of the offset, and the native cascodes keep G6, and with it node A, low. A 2 Mohm res_high_po from the tail to VSS keeps the pair's loads conducting while asleep, so that the pair's channel charge at wake cannot lift its drains above VDD.
 
 Node A is held by a thin-oxide common-gate pair (nfet_01v8_lvt and pfet_01v8_lvt) that carries 20 uA standing current. A half-size replica sets their gates. Its lower diode is a thin nfet (6/1), so A sits near the gate of the sinking cascodes, where the transconductor's two outputs see equal drains, and the replica gate VGN stays inside the thin-oxide range at ss_cold. An nfet_g5v0d10v5 cascode keeps VDDH off the thin nfet's drain. Its gate VCASN is a copy of the replica under one 5 V diode, so the thin drain follows VGN over the corners. Unity pfet_g5v0d10v5 and nfet_g5v0d10v5 mirrors (70/1.4) rebuild each half-wave at XUP and XDN, the ends of the level-shift diode chain. Each of XUP and XDN carries a 0.17 pF cap_mim_m3_1 to VSS through 38 kohm of res_high_po, which sets the loop's dominant pole and puts a zero above the crossover. The follower is 600 um of nfet_05v0_nvt as pull-up and 2.4 mm of pfet_g5v0d10v5 as pull-down in its own well on OUT. Its level-shift diodes are 85% of a pull unit, which sets about 182 uA of quiescent current at tt.
 
@@ -241,6 +246,12 @@ The power-on reset compares the current of six 5 V pfets in series (gates on VSS
 Every bias current comes from a constant-gm reference on res_high_po, gated by BIAS_EN and with its own start-up circuit. It holds the gm of the input pair, and of the devices that run in weak inversion, to the spread of the resistor. Its enable inverter releases slowly, so at sleep entry the transconductor runs on while the 5 V side winds down.
 
 The feedback network is 46 res_high_po units of 4.75 kohm (w = 2.85 um), two in each R1 and 21 in each R2, with a 0.2 pF cap_mim_m3_1 across each R2. Matched 5 V transmission gates at the VREF end of R2P and the OUT end of R2N open it while the driver sleeps. Asleep, small devices pull the pull-up's gate to VSS and hold the pull-down's gate and XMID on OUT.
+
+Four nfet_g5v0d10v5 switches of 100/0.5 (sievra_swap) take INP and INN to the two R1 ends, straight while INV_Q is low and exchanged while it is high. Each has about 22 ohm at tt and 29 ohm at ss_hot at the DAC's common mode with its gate at VDDH, and either polarity passes through one switch of the same size, so both see the same source resistance.
+
+The clamp is a 5 V transmission gate from OUT to VREF (nfet 90 um, pfet 130 um, 27 to 41 ohm over the corners) and a smaller one from XMID to VREF (14 and 20 um). At VREF the pfet moves 0.65 to 0.72 times the nfet's channel and overlap charge per um, so it is 1.45 times as wide and the two charges cancel as the clamp opens. XMID is held on VREF rather than on OUT, because the running follower keeps XMID some 6 mV below OUT and a clamp to OUT drove the follower's offset current into the load at the release.
+
+Each level shifter is a cross-coupled 5 V latch with slow output inverters. Its loads are skewed 3.5 to 1 at equal gate area, so that with VDDH up and VDD absent it reads as if its input were low, and a device that is always on, in series with the pull-down of OUT and the pull-up of OUTB, makes every switch open at half the rate at which it closes.
 
 Verilog-A model
 ---------------

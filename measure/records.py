@@ -117,3 +117,22 @@ def run_load(folder):
         if name not in values:
             raise ValueError(f"{path}: no {name} parameter")
     return f"rload={values['rload']} cload={values['cload']}"
+
+
+def bench_runs(spec_folder, bench, log, names):
+    """Figures of every corner-and-load run of one bench in the spec folder of a
+    signoff sim run, as (corner, load, figures), each run holding every one of names."""
+    folders = sorted(path for path in (Path(spec_folder) / bench).glob("*") if path.is_dir())
+    if not folders:
+        raise ValueError(f"{spec_folder}: no {bench} runs")
+    runs = []
+    for folder in folders:
+        corner, separator, _ = folder.name.partition("_cload_")
+        if not separator:
+            raise ValueError(f"{folder}: not a corner and load folder")
+        figures = read_figures(folder / log)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise ValueError(f"{folder}/{log}: no {', '.join(missing)}")
+        runs.append((corner, run_load(folder), figures))
+    return runs
