@@ -1,9 +1,9 @@
 Sievra datasheet
 ================
 
-Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.6 dBc at tt and -38.5 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 1.27 uA at ff_hot, and it wakes to a settled, ready output in 2.13 us. Enabled and quiescent it takes 1.70 mW from both rails.
+Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.6 dBc at tt and -38.5 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 1.21 uA at ff_hot, and it wakes to a settled, ready output in 2.13 us. Enabled and quiescent it takes 1.70 mW from both rails. An input INV sends the next frame inverted, and the difference of a straight and an inverted frame carries its second harmonic -72.1 dBc under its fundamental at worst. These figures are from `make signoff` as CI ran it on a clean clone on 2026-12-23, which every figure below names as `make signoff` unless it says otherwise.
 
-The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down. A power-on reset holds the sequencer until both rails are valid.
+The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. Four 5 V switches ahead of the input resistors exchange INP and INN for an inverted frame. A SystemVerilog sequencer wakes the bias, holds a clamp, loads the frame's polarity from INV, releases the clamp after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down. A power-on reset holds the sequencer until both rails are valid.
 
 ::
 
@@ -84,14 +84,14 @@ EN may be tied high, or be high while the rails rise, because a power-on reset h
 Wake-up sequence
 ----------------
 
-EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT and XMID are held on VREF through 5 V transmission gates. The level shifters close every switch over some 30 ns and open it over some 60 ns, so the switches' channel charge returns through the switch itself and the loop follows the clamp's release. After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. POR_N low clears every flop at once, and the wake then starts from its release, with the same count.
+EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT and XMID are held on VREF through 5 V transmission gates. The level shifters close every switch over some 30 ns and open it over some 60 ns, so the switches' channel charge returns through the switch itself and the loop follows the clamp's release. On the same clock edge the sequencer loads INV_Q from INV (see Inverted-burst mode). After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. The clamp's release moves OUT by at most 4.14 mV from its level at READY (row release_kick, transmit bench, ff_hot, 1.5 kohm, 10 pF; 0.88 to 4.14 mV over the corners and loads). Over the 8 mismatch samples at tt, 1 kohm and 20 pF it reaches 5.16 mV (sample 2), which the row, judged on the nominal netlist, does not cover. POR_N low clears every flop at once, and the wake then starts from its release, with the same count.
 
 .. list-table::
    :header-rows: 1
 
    * - Event
      - Time after the last EN rise, or the release of POR_N
-   * - BIAS_EN and CLAMP rise
+   * - BIAS_EN and CLAMP rise, INV_Q loaded
      - 2 to 3 clocks, the synchroniser
    * - CLAMP falls
      - 24 clocks later
@@ -101,7 +101,7 @@ EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While
 Sleep entry
 -----------
 
-EN low clears READY at once. Once the synchroniser has passed EN low on, CLAMP rises while the loop still holds OUT, and BIAS_EN falls 4 clocks later, so the clamp holds OUT on VREF through about 100 ohm while the bias and the core wind down. CLAMP falls 20 clocks after BIAS_EN, and the driver then sleeps with OUT high-impedance. The sequencer stops its own clock on the falling clock edge after CLAMP falls.
+EN low clears READY at once. Once the synchroniser has passed EN low on, CLAMP rises while the loop still holds OUT, and BIAS_EN falls 4 clocks later, so the clamp holds OUT on VREF through 27 to 41 ohm while the bias and the core wind down. CLAMP falls 20 clocks after BIAS_EN, and the driver then sleeps with OUT high-impedance. The sequencer stops its own clock on the falling clock edge after CLAMP falls.
 
 .. list-table::
    :header-rows: 1
@@ -130,34 +130,34 @@ The wind-down count comes from the transmit bench with the clamp held 31 clocks 
      - Left after it
      - Asleep level
    * - tt
-     - 3.32 mV
-     - 3.20 mV
-     - 0.015 mV
+     - 3.47 mV
+     - 2.48 mV
+     - 0.013 mV
      - -2.6 mV
    * - ss_cold
-     - 6.07 mV
-     - 2.63 mV
-     - 0.003 mV
-     - -0.9 mV
+     - 6.22 mV
+     - 2.05 mV
+     - 0.005 mV
+     - -0.8 mV
    * - ss_hot
      - -2.78 mV
-     - 2.70 mV
-     - 0.012 mV
+     - 2.09 mV
+     - 0.010 mV
      - -2.9 mV
    * - ff_hot
      - -6.17 mV
-     - 4.03 mV
-     - 0.027 mV
+     - 3.08 mV
+     - 0.024 mV
      - -6.4 mV
 
-The largest figure has three parts. At ss_cold OUT carries the loop's offset when the clamp closes. While the clamp holds OUT, the core's current as the bias stops gives up to 4.03 mV through the clamp's 100 ohm at ff_hot, 1.5 kohm and 10 pF, within the 5 mV of the row sleep_entry_hold. Once the clamp opens, OUT settles at the level that the asleep leakage of the follower gives across the load, -6.4 mV at ff_hot and 1.5 kohm, as it does before the wake, so the sleep entry itself leaves at most 0.027 mV (row sleep_entry_left). Over the 8 mismatch samples at tt (1 kohm, 20 pF) the largest OUT - VREF, asleep, waking and through the sleep entry, is 30.5 mV (sample 4).
+The largest figure has three parts. At ss_cold OUT carries the loop's offset when the clamp closes. While the clamp holds OUT, the core's current as the bias stops gives up to 3.08 mV through the clamp at ff_hot, 1.5 kohm and 10 pF, within the 5 mV of the row sleep_entry_hold. Once the clamp opens, OUT settles at the level that the asleep leakage of the follower gives across the load, -6.4 mV at ff_hot and 1.5 kohm, as it does before the wake, so the sleep entry itself leaves at most 0.024 mV (row sleep_entry_left). Over the 8 mismatch samples at tt (1 kohm, 20 pF) the largest OUT - VREF, asleep, waking and through the sleep entry, is 27.1 mV (sample 7), most of it the sample's offset at READY (23.8 mV).
 
 Sequencer implementation
 ------------------------
 
 `make flow` (flow/run.sh) takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd, from Yosys synthesis to the routed GDS, and checks the GDS with the platform's KLayout DRC deck. The three kit cells of the RTL (clock_hold, clock_enable and clock_gate) are kept as instantiated, the clock tree is built behind the clock gate, and setup and hold are repaired at a slow corner (ss_100C_1v60) and a fast corner (ff_n40C_1v95) with 0.2 ns of hold margin. The SDC, flow/sequencer.sdc, defines a 50 ns clock on CLK with 0.25 ns of setup and 0.1 ns of hold uncertainty, derates every delay by 5% (0.95 early, 1.05 late), and leaves a fifth of the period outside the block on every input and output.
 
-The clock reaches the flops through a kit and3 (clock_enable), enabled by POR_N and by EN or AWAKE (a kit or2, clock_hold), and a kit clock gate (clock_gate) that closes at READY. AWAKE is a flop on the falling edge of the gated clock. It is set while the synchronised EN, BIAS_EN or CLAMP is high, so the clock runs through the sleep entry, and it changes only while CLK is low. Asleep, EN and AWAKE are low and only the and3's CLK input toggles. No flop is clocked while the driver sleeps or transmits, and the power-down current with the clock running is 0.243 uA at ff_hot (powerdown bench, sequencer as kit cells). POR_N alone clears AWAKE, BIAS_EN, CLAMP, INV_Q and the counter. EN low clears READY, and the synchroniser is held cleared only while its clock is stopped.
+The clock reaches the flops through a kit and3 (clock_enable), enabled by POR_N and by EN or AWAKE (a kit or2, clock_hold), and a kit clock gate (clock_gate) that closes at READY. AWAKE is a flop on the falling edge of the gated clock. It is set while the synchronised EN, BIAS_EN or CLAMP is high, so the clock runs through the sleep entry, and it changes only while CLK is low. Asleep, EN and AWAKE are low and only the and3's CLK input toggles. No flop is clocked while the driver sleeps or transmits. With the clock running the whole driver draws 1.21 uA asleep at ff_hot, 1.19 uA of it from VDD (powerdown bench, sequencer as kit cells on transistors). POR_N alone clears AWAKE, BIAS_EN, CLAMP, INV_Q and the counter. EN low clears READY, and the synchroniser is held cleared only while its clock is stopped.
 
 Because EN and AWAKE gate CLK in the and3, the SDC times the inputs from the falling edge of CLK, as if EN changed while CLK is low. In use EN stays asynchronous. A rise while the driver sleeps and CLK is high gives one runt edge, on which only the synchroniser's first flop sees a changing input. AWAKE is set a half clock before BIAS_EN and CLAMP rise, so EN cannot cut the clock on an edge that changes them. Because AWAKE is clocked through the and3 that it enables, the timing graph holds a loop. The SDC cuts the loop at the and3's enable input and times that input with two data checks against CLK at the and3, which take the place of the clock gating check that OpenSTA infers for a plain gate.
 
@@ -176,14 +176,14 @@ The final database is then timed once for each corner in its own OpenSTA session
      - detailed routing and KLayout DRC of the final GDS
    * - Worst slack, slow corner
      - at least 0 ns
-     - 0.888 ns
+     - 0.883 ns
      - hold
    * - Worst slack, fast corner
      - at least 0 ns
-     - 0.207 ns
+     - 0.205 ns
      - hold
 
-The worst setup slack is 14.2 ns at the slow corner and 14.6 ns at the fast one, on the data check of EN at the and3. AWAKE changes 0.54 ns after CLK falls at the and3 at the fast corner and 1.81 ns after it at the slow one. These figures are from `signoff sim signoff/sievra.toml flow`, whose flow run took about a minute and a half on two cores.
+The worst hold slack at both corners is on INV_Q's flop, whose data input returns its own output while the load is not enabled. The worst setup slack is 14.2 ns at the slow corner, on the data check of EN at the and3, and 14.6 ns at the fast one, on the gating check of POR_N at the and3, with EN's data check at 14.6 ns as well. These figures are from the flow run of `make signoff` (flow/sta.tcl's reports sta_slow.rpt and sta_fast.rpt), which took about a minute and a half on two cores.
 
 Power-on reset
 --------------
@@ -234,6 +234,95 @@ The same bench ramps both rails in 1 us and in 100 us, together and in either or
 
 For rails that rise in some tens of microseconds or more, POR_N is released, and READY rises 40 clocks later, while the rails are still under their operating minimum. Bursts must then wait until both rails are valid. In the powerup bench (VDD in 1 us, VDDH from 2 to 3 us, EN high, the whole driver with the sequencer through d_cosim), READY rises 1.9 us after both rails reach 99.9% at tt, with the bias currents and the cascode gate within 1% of their operating point.
 
+Inverted-burst mode
+-------------------
+
+INV selects the polarity of the next transmission. The sequencer loads INV_Q from the INV pin on the clock edge where CLAMP rises at the wake and holds it until the next wake. INV is not synchronised, because the first clock edge after EN rises can be a runt that the and3 cuts, so INV must be stable from EN rising until CLAMP rises, 2 to 3 clocks later. Outside that window INV may change at any time, also while the driver sleeps or transmits; a change waits for the next wake. A restart during the sleep entry reloads INV_Q on its own CLAMP edge, and POR_N clears it. The sequencer testbench changes INV in each phase of the wake and the sleep entry, at power-up and during a restart.
+
+INV_Q drives, through a level shifter to VDDH, four nfet_g5v0d10v5 switches (sievra_swap) that take INP and INN to the two R1 ends, straight while INV_Q is low and exchanged while it is high, so that OUT - VREF = -10 (INP - INN) in an inverted frame. The exchange happens while the clamp holds OUT on VREF. Either polarity passes through one switch of the same size, about 22 ohm at tt and 29 ohm at ss_hot, so both see the same source resistance. The exchange bench drives a DC input through both polarities at every corner, and the sum of the two gains is under -40 dB of either (row exchange_balance). It is -185 dB at worst (ss_hot), as equal as the simulator resolves, because the same switches carry either polarity.
+
+A burst and its inverse, sent in two frames, cancel the driver's even-order distortion in their difference and its fundamental in their sum. The inverted bench runs the whole driver through two 14 us frames in one transient: a wake with INV low, the 2 MHz Gaussian burst at 2 Vpp, sleep, then a wake with INV high, the same burst and sleep. INV rises during the first sleep entry, after that frame's CLAMP edge. `make signoff` runs the bench on 500 ohm with 30 pF and on 1.5 kohm with 10 pF at every corner, and holds its figures by rows of the project's own. The first table gives their worst figures, the second the worst of each figure over all four loads at each corner from `make inverted` (doc/inverted.csv). Both ran with the core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Corner and load of the worst
+   * - hd2_inverted_500ohm, hd2_inverted_1500ohm
+     - HD2 of the inverted frame
+     - at most -32 dBc
+     - -38.1 dBc
+     - ss_cold, 500 ohm, 30 pF
+   * - pair_hd2_500ohm, pair_hd2_1500ohm
+     - second harmonic of the two frames' difference, against its fundamental
+     - at most -60 dBc
+     - -72.1 dBc
+     - ss_hot, 500 ohm, 30 pF
+   * - pair_sum_residual_500ohm, pair_sum_residual_1500ohm
+     - fundamental of the two frames' sum, against one frame's
+     - at most -40 dB
+     - -72.7 dB
+     - ss_cold, 500 ohm, 30 pF
+   * - inverted_hold_500ohm, inverted_hold_1500ohm
+     - OUT - VREF asleep and waking, both frames and both sleep entries
+     - at most 50 mV
+     - 12.6 mV
+     - ff_hot, 1.5 kohm, 10 pF
+   * - inverted_wake_500ohm, inverted_wake_1500ohm
+     - wake of either frame
+     - at most 3 us
+     - 2.11 us
+     - every corner and load
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, worst of four loads
+     - HD2, straight frame
+     - HD2, inverted frame
+     - Difference, second harmonic
+     - Sum, fundamental
+     - OUT - VREF
+   * - tt
+     - -40.4 dBc
+     - -40.4 dBc
+     - -77.5 dBc
+     - -80.2 dB
+     - 8.5 mV
+   * - ss_cold
+     - -38.1 dBc
+     - -38.0 dBc
+     - -74.1 dBc
+     - -72.7 dB
+     - 8.6 mV
+   * - ss_hot
+     - -39.25 dBc
+     - -39.18 dBc
+     - -72.1 dBc
+     - -75.0 dB
+     - 9.9 mV
+   * - ff_hot
+     - -42.2 dBc
+     - -42.1 dBc
+     - -82.0 dBc
+     - -84.2 dB
+     - 12.6 mV
+
+The straight and inverted frames' HD2 differ by at most 0.11 dB, and the difference carries its second harmonic 33 to 46 dB under either frame's. What is left is largest on 500 ohm at every corner, and on 30 pF at each resistance. The wake is 2.111 us in every case, READY's count.
+
+With the driver asleep after a wake with INV high, and with INV toggling at 10 MHz while it sleeps, the power-down current is 1.28 uA and 1.65 uA at ff_hot, against 1.21 uA with INV low (powerdown bench, rows powerdown_inv_high and powerdown_inv_toggling, limit 2 uA). The toggling adds 0.37 uA, all of it from VDD, where the sequencer's input logic follows INV.
+
+Every level shifter comes up in a known state while VDD is absent. Its cross-coupled loads are skewed, so with VDDH up first the driver reads as asleep: the feedback network open at its VREF and OUT ends, the clamp open and the straight pair of exchange switches closed. The powerup bench also runs a copy of the analog blocks with VDDH ramped in 1 us and VDD 4 us after it, the DAC powered from VDD and the copy's logic inputs held low, as the power-on reset holds them. At every corner no level shifter reads awake (row powerup_vddh_first_asleep), the highest voltage on VIP and VIN is 0.99 V (ff_hot, row powerup_vddh_first_inputs, at most 1.98 V), reached once VDD and the DAC are up, and the largest voltage across a thin-oxide device is 1.85 V (ff_hot, row powerup_vddh_first_thin_oxide, at most 1.98 V).
+
+.. figure:: model_pair.png
+
+   The pair's difference and sum against burst frequency, on the model at tt, 1 kohm and 20 pF: HD2 of one burst, the second harmonic of the difference against its fundamental, and the fundamental of the sum against one burst's. Made by `make model-sweeps` (doc/model_pair.csv).
+
+On the model (doc/model_pair.csv) the difference keeps its second harmonic 90.8 dB under its fundamental at 2 MHz and 70.2 dB under at 5 MHz, and the sum's fundamental is 88.2 dB under one burst's at 2 MHz. The model has no exchange switches and no wake: its inverted frame is a run of its own with INP and INN exchanged at its inputs, so what remains shows how far the model's own asymmetries and the record's numerics let the pair cancel, not the circuit's figures in the tables above.
+
 Design
 ------
 
@@ -274,12 +363,12 @@ The model bench of signoff/sievra.toml (benches/model.py) takes every parameter 
      - 9.51 kohm, 100 kohm, 220 fF, 422 fF along each R2
    * - Core with a current into A and a slow servo that holds OUT on VREF: AC
      - rx, cx, tau_mirror, g0, ro
-     - 663 kohm, 2.20 pF, 2.71 ns, 0.969, 112 ohm
+     - 662 kohm, 2.20 pF, 2.71 ns, 0.968, 111 ohm
    * - The same, driven by 2 MHz sines that swing X by 0.1 to 1.15 V
      - g1 and vd from the follower's describing function, dcx from the second harmonic of X, dg and dro from the follower model driven by the recorded X until it gives the second harmonic on OUT
      - 1.022, 0.198 V, -117 fF, -0.032, -0.62
 
-The follower's describing-function gain (open circuit) rises from 0.981 at 0.1 V on X to 1.014 at 1.15 V, as the class-B follower's output resistance falls with its current. Open loop, X carries HD2 of -40.0 dBc at 2 Vpp on OUT. The bench then runs the model and the extracted core through the same 2 Vpp stepped-sine sweep and the same 2 MHz burst, at 1 kohm and 20 pF, and prints both.
+The follower's describing-function gain (open circuit) rises from 0.981 at 0.1 V on X to 1.013 at 1.15 V, as the class-B follower's output resistance falls with its current. Open loop, X carries HD2 of -40.0 dBc at 2 Vpp on OUT. The bench then runs the model and the extracted core through the same 2 Vpp stepped-sine sweep and the same 2 MHz burst, at 1 kohm and 20 pF, and prints both.
 
 .. list-table::
    :header-rows: 1
@@ -288,13 +377,13 @@ The follower's describing-function gain (open circuit) rises from 0.981 at 0.1 V
      - Extracted core
      - Model
    * - 2 Vpp bandwidth
-     - 7.15 MHz
-     - 7.10 MHz (0.76% low, limit 10%)
+     - 7.16 MHz
+     - 7.09 MHz (0.88% low, limit 10%)
    * - HD2, 2 MHz burst at 2 Vpp
      - -41.9 dBc
      - -43.5 dBc
 
-These figures are from `signoff sim signoff/sievra.toml model --corner tt`. The model runs a sweep in 0.2 s, where the core takes 45 s.
+These figures are from the model bench of `make signoff`. The model runs a sweep in 0.2 s, where the core takes 45 s.
 
 `make model-sweeps` runs the model bench at tt and then, on its fitted card, HD2 against burst frequency from 0.5 to 5 MHz with the extracted core at 1, 2 and 4 MHz beside it, and the spectra of 2 MHz bursts under Gaussian, Hann and Tukey envelopes (doc/model_hd2.csv, doc/model_bursts.csv and their plots under Curves). The model's HD2 rises by 18 dB from 1 to 4 MHz where the core's rises by 26 dB (-57.0 to -31.3 dBc), so the model reads 4.4 dB high at 1 MHz, 1.6 dB low at 2 MHz and 3.2 dB low at 4 MHz. Its asymmetries are fitted at 2 MHz from the open-loop X and the follower alone. The two agreed at 2 MHz (-40.9 dBc) before the transconductor's mirrors were degenerated and the replica lowered. The second band of the three bursts is -43.6 dBc on the model for each envelope.
 
@@ -413,7 +502,7 @@ The feedback network's 46 units form one array. R1 of both sides sits at its cen
 Results
 -------
 
-The table holds every row of the specification. Unless the source says otherwise, the figures come from `make signoff`, the run that CI makes, with the core extracted and the other blocks as schematics (printed by the tool as "on the schematic"). Typical is the range at tt over the four corners of the load (500 and 1500 ohm, 10 and 30 pF), worst is the worst over every corner and load.
+The table holds every row of the specification. Unless the source says otherwise, the figures come from `make signoff` as CI ran it on 2026-12-23, with the core extracted and the other blocks as schematics (printed by the tool as "on the schematic"). Typical is the range at tt over the four corners of the load (500 and 1500 ohm, 10 and 30 pF), worst is the worst over every corner and load.
 
 .. list-table::
    :header-rows: 1
@@ -438,8 +527,8 @@ The table holds every row of the specification. Unless the source says otherwise
      - extracted core, hd2 bench
    * - Loop phase margin at quiescence
      - at least 45 deg
-     - 60.2 to 75.4 deg
-     - 52.4 deg
+     - 60.1 to 75.3 deg
+     - 52.3 deg
      - ff_hot, 1.5 kohm, 30 pF
      - extracted core, loop bench
    * - Enable to a ready, settled output
@@ -450,9 +539,9 @@ The table holds every row of the specification. Unless the source says otherwise
      - extracted core with the sequencer through d_cosim, transmit bench
    * - Output from VREF, asleep and waking
      - at most 50 mV
-     - 12.1 to 16.5 mV
-     - 16.5 mV
-     - tt, 1.5 kohm, 10 pF
+     - 6.2 to 8.5 mV
+     - 12.6 mV
+     - ff_hot, 1.5 kohm, 10 pF
      - transmit bench
    * - Enabled quiescent power (tt only)
      - at most 1.8 mW
@@ -463,38 +552,38 @@ The table holds every row of the specification. Unless the source says otherwise
    * - Power-down current, both rails (ff_hot only)
      - at most 2 uA
      - 
-     - 1.27 uA
+     - 1.21 uA
      - ff_hot, 1 kohm, 20 pF, clock running
      - powerdown bench, sequencer as kit cells on transistors, with the power-on reset
    * - Model against the core, 2 Vpp bandwidth (tt only)
      - at most 10%
-     - 0.76%
-     - 0.76%
+     - 0.88%
+     - 0.88%
      - tt, 1 kohm, 20 pF
      - model and extracted core, model bench
    * - Burst gain, typical corner
      - 17 to 23 dB
-     - 19.69 to 19.93 dB
-     - 19.69 dB
+     - 19.67 to 19.92 dB
+     - 19.67 dB
      - tt, 500 ohm, 10 pF
      - transmit bench
    * - Burst gain, every corner
      - 17 to 23 dB
-     - 19.69 to 19.93 dB
-     - 19.33 dB
+     - 19.67 to 19.92 dB
+     - 19.31 dB
      - ss_hot, 500 ohm, 10 pF
      - transmit bench
    * - Output from VREF, 8 mismatch samples
      - at most 50 mV
      - 
-     - 30.5 mV
-     - tt, 1 kohm, 20 pF, sample 4
+     - 27.1 mV
+     - tt, 1 kohm, 20 pF, sample 7
      - transmit bench
    * - HD2, 8 mismatch samples
      - at most -32 dBc
      - 
-     - -39.4 dBc
-     - tt, 1 kohm, 20 pF, sample 4
+     - -40.0 dBc
+     - tt, 1 kohm, 20 pF, sample 7
      - hd2 bench
    * - Sequencer testbench failures
      - 0
@@ -517,13 +606,13 @@ The table holds every row of the specification. Unless the source says otherwise
    * - Sequencer worst slack, slow corner, 5% derate
      - at least 0 ns
      - 
-     - 0.888 ns
+     - 0.883 ns
      - hold
      - OpenSTA on the routed block, flow bench
    * - Sequencer worst slack, fast corner, 5% derate
      - at least 0 ns
      - 
-     - 0.207 ns
+     - 0.205 ns
      - hold
      - OpenSTA on the routed block, flow bench
    * - HD2 at tt (stretch, gates nothing)
@@ -540,19 +629,19 @@ The table holds every row of the specification. Unless the source says otherwise
      - bandwidth_3vpp bench
    * - Core loop phase margin (signoff/core.toml)
      - at least 45 deg
-     - 60.2 to 75.4 deg
-     - 52.4 deg
+     - 60.1 to 75.3 deg
+     - 52.3 deg
      - ff_hot, 1.5 kohm, 30 pF
      - extracted core, loop bench
 
-The project's own rows hold as well (`make signoff`), among them the power-on reset's rows of the por and powerup benches (see Power-on reset). The bias settles within 0.47 us of BIAS_EN (ss_hot), within 0.26 us of both rails rising with BIAS_EN high, and within 0.47 us when EN returns during a sleep entry. The transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest margin over the swing is 49.8 deg and into the element with C0 30 pF 45.9 deg (ff_hot; 42.6 deg on the schematic, listed in signoff/pending), HD2 into the element with C0 20 pF is -39.7 dBc at worst (ss_cold), the clamp holds the sleep entry within 4.03 mV and leaves 0.027 mV (ff_hot, 1.5 kohm, 10 pF), and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). The phase margin on the schematic (50.8 deg at quiescence and 47.2 deg over the swing at ff_hot, 1.5 kohm, 30 pF) is short of the 52 and 48 deg sought, and HD2 at tt of the -42 dBc sought. Both targets are listed in signoff/pending.
+The project's own rows hold as well (`make signoff`), among them the power-on reset's rows of the por and powerup benches (see Power-on reset) and the inverted-burst mode's (see Inverted-burst mode). The bias settles within 0.47 us of BIAS_EN (ss_hot), within 0.26 us of both rails rising with BIAS_EN high, and within 0.47 us when EN returns during a sleep entry. The transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest margin over the swing is 49.7 deg and into the element with C0 30 pF 45.9 deg (ff_hot; 42.5 deg on the schematic, listed in signoff/pending), and HD2 into the element with C0 20 pF is -39.7 dBc at worst (ss_cold). The clamp holds the sleep entry within 3.08 mV and leaves 0.024 mV, and its release at the wake moves OUT by at most 4.14 mV (ff_hot, 1.5 kohm, 10 pF). No thin-oxide device sees more than 1.93 V (ss_cold, quiescent and at wake). The phase margin on the schematic (50.7 deg at quiescence and 47.2 deg over the swing at ff_hot, 1.5 kohm, 30 pF, `make loop-views`) is short of the 52 and 48 deg sought, and HD2 at tt of the -42 dBc sought. Both targets are listed in signoff/pending.
 
 Curves
 ------
 
 .. figure:: response.png
 
-   Closed-loop response at 2 Vpp on OUT, every corner and load, extracted core. Made by `make response-picture` from the bandwidth runs of `make signoff`. The dashed line is 17 dB, 3 dB under the gain of 10.
+   Closed-loop response at 2 Vpp on OUT, every corner and load, extracted core. Made by `make response-picture`, which runs the bandwidth bench's stepped sine on to 20 MHz rather than stopping 4 dB down as the sign-off run does. The dashed line is 17 dB, 3 dB under the gain of 10.
 
 .. figure:: transmit_tt.png
 
@@ -566,7 +655,7 @@ Curves
 
    Spectra on OUT of 2 MHz bursts at 2 Vpp under three envelopes, on the model at tt. Made by `make model-sweeps`.
 
-The layout of the core is shown under Layout.
+The pair's difference and sum on the model are shown under Inverted-burst mode, and the layout of the core under Layout.
 
 Changes from the BCD-SOI original
 ---------------------------------
@@ -593,7 +682,7 @@ The design follows chapter 3 of the thesis *High Voltage Integrated Class-B Ampl
      - 19.7 to 19.9 dB
    * - -3 dB bandwidth
      - 6.5 MHz at 80 Vpp, 5.5 MHz at 1 V peak (chapter 4, Figure 4.3)
-     - 7.15 MHz at 2 Vpp, 4.31 MHz at worst
+     - 7.16 MHz at 2 Vpp, 4.31 MHz at worst
    * - HD2
      - better than -35 dB at 90 Vpp
      - -41.9 dBc at 2 Vpp, -38.5 dBc at worst
@@ -613,4 +702,4 @@ The input pair is an nfet_01v8_lvt MOS pair, in place of the pMOS-npn composite 
 
 The transimpedance stage and the follower use 5 V MOS devices (pfet_g5v0d10v5, nfet_g5v0d10v5 and the native nfet_05v0_nvt) in place of the 50 V DMOS devices. The 5 V rail bounds the swing to a few volts and the element's reference sits at its middle, so the driver is sized for 2 mA peaks rather than the original's 700 mA. The devices are slow at the standing current (the mirror path has a 6.4 ns time constant), but node X carries only 2 pF, so the gain-bandwidth still exceeds what the loop needs. The native pull-up has body effect, which unbalances the follower's halves and adds to HD2. Its pull-down pfet sits in its own well on OUT to avoid the same.
 
-The feedback resistors and lead capacitors are on chip (res_high_po and cap_mim_m3_1), in place of the original's external network. This removes the patch's discrete parts and the pins for them, and the four resistors match as one array. The cost is the resistor's spread and temperature coefficient, which move the loop's crossover over the corners, and the network's own capacitance. Each R2 carries about 0.37 pF of body capacitance along its length beside the 0.26 pF lead capacitance (model fit), and the lowest phase margin is 48.8 deg at ff_hot. The network also sleeps through switches at its VREF and OUT ends, which an external network would not need.
+The feedback resistors and lead capacitors are on chip (res_high_po and cap_mim_m3_1), in place of the original's external network. This removes the patch's discrete parts and the pins for them, and the four resistors match as one array. The cost is the resistor's spread and temperature coefficient, which move the loop's crossover over the corners, and the network's own capacitance. Each R2 carries about 0.37 pF of body capacitance along its length beside the 0.26 pF lead capacitance (model fit), and the lowest phase margin is 49.7 deg over the swing at ff_hot. The network also sleeps through switches at its VREF and OUT ends, which an external network would not need.

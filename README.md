@@ -1,24 +1,25 @@
 # Sievra
 
-Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to a reference at half the 5 V rail, with second-harmonic distortion of at most -32 dBc for a 2 Vpp, 2 MHz Gaussian burst. It sleeps between frames with its output high-impedance and wakes within 3 us. On the extracted core it reaches -40.6 dBc at tt and -38.5 dBc at worst, a 2 Vpp bandwidth of 4.31 MHz at worst, 1.70 mW enabled and 1.27 uA asleep, and READY 2.13 us after EN.
+Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to a reference at half the 5 V rail, with second-harmonic distortion of at most -32 dBc for a 2 Vpp, 2 MHz Gaussian burst. It sleeps between frames with its output high-impedance and wakes within 3 us. An input INV sends the next frame inverted, so that a burst and its inverse, sent in two frames, cancel the driver's second harmonic in their difference. On the extracted core it reaches -40.6 dBc at tt and -38.5 dBc at worst, a 2 Vpp bandwidth of 4.31 MHz at worst, 1.70 mW enabled and 1.21 uA asleep, READY 2.13 us after EN, and -72.1 dBc of second harmonic in the difference of a straight and an inverted frame at worst (`make signoff`, CI's run of 2026-12-23).
 
-The amplifier is a class-B transimpedance driver after the BCD-SOI amplifier of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology* (chapter 3). A 1.8 V transconductor on an nfet_01v8_lvt pair pushes its error current into node A, where thin-oxide common-gate devices take it. A 5 V cascode shields the thin nfet, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A native nfet and pfet_g5v0d10v5 source follower, biased near threshold through level-shift diodes, drives the element. The feedback network is res_high_po on chip, with a cap_mim_m3_1 lead capacitor across each feedback resistor. A SystemVerilog sequencer wakes the bias, holds a clamp, releases it after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down, and a power-on reset holds it until both rails are valid. The Verilog-A model of the driver (model/sievra.va) is fitted to block simulations of the extracted core and runs the long sweeps. The [datasheet](doc/datasheet.rst) is the reference manual of the IP.
+The amplifier is a class-B transimpedance driver after the BCD-SOI amplifier of the thesis *High Voltage Integrated Class-B Amplifier for Ultra-Sound Transducers in BCD-SOI Technology* (chapter 3). A 1.8 V transconductor on an nfet_01v8_lvt pair pushes its error current into node A, where thin-oxide common-gate devices take it. A 5 V cascode shields the thin nfet, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A native nfet and pfet_g5v0d10v5 source follower, biased near threshold through level-shift diodes, drives the element. The feedback network is res_high_po on chip, with a cap_mim_m3_1 lead capacitor across each feedback resistor. Four 5 V switches ahead of R1 exchange INP and INN while INV_Q is high. A SystemVerilog sequencer wakes the bias, holds a clamp, loads INV_Q from INV, releases the clamp after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down, and a power-on reset holds it until both rails are valid. The Verilog-A model of the driver (model/sievra.va) is fitted to block simulations of the extracted core and runs the long sweeps. The [datasheet](doc/datasheet.rst) is the reference manual of the IP.
 
 ```
-           R1                       R2 (CF)
- INP ------/\/\---+---------------/\/\/\----------- VREF
-                  |
-               +--+--+   A   +------+  5 V  +---------+  X  +----------+
-               | gm  |------>| CG   |------>| unity   |---->| follower |---+--- OUT
-               +--+--+ 1.8 V | pair |cascode| mirrors |     +----------+   |
-                  |          +------+       +---------+                    |
- INN ------/\/\---+---------------/\/\/\-----------------------------------+
-           R1                       R2 (CF)
+       +-----+     R1                       R2 (CF)
+ INP --|     |-----/\/\---+---------------/\/\/\----------- VREF
+       |     |            |
+       |     |         +--+--+   A   +------+  5 V  +---------+  X  +----------+
+       |swap |         | gm  |------>| CG   |------>| unity   |---->| follower |---+--- OUT
+       |     |         +--+--+ 1.8 V | pair |cascode| mirrors |     +----------+   |
+       |     |            |          +------+       +---------+                    |
+ INN --|     |-----/\/\---+---------------/\/\/\-----------------------------------+
+       +--+--+     R1                       R2 (CF)
+          INV_Q
 
- EN, CLK --> sequencer --> BIAS_EN, CLAMP --> level shifters --> bias, clamp;  READY
+ EN, CLK, INV --> sequencer --> BIAS_EN, CLAMP, INV_Q --> level shifters --> bias, clamp, exchange;  READY
 ```
 
-OUT - VREF = 10 (INP - INN) with R1 = 9.5 kohm plus the 500 ohm DAC source and R2 = 99.75 kohm.
+OUT - VREF = 10 (INP - INN) in a straight frame and -10 (INP - INN) in an inverted one, with R1 = 9.5 kohm plus the 500 ohm DAC source and R2 = 99.75 kohm.
 
 ![transmit bench at tt](doc/transmit_tt.png)
 
@@ -26,33 +27,56 @@ The plot is the transmit bench at tt, 1 kohm and 20 pF, with the core as extract
 
 ## Results
 
-Every figure below comes from `make signoff`, the run that CI makes: `signoff run signoff/core.toml`, then `signoff run signoff/sievra.toml` at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). sievra_core is simulated as extracted from its layout (Magic, capacitance only) and the other blocks (bias, transconductor, clamp, level shifters, and the sequencer as kit cells or through d_cosim) as schematics with estimated wire loads. The tool prints such mixed runs as "on the schematic". Rows not met stand in [signoff/pending](signoff/pending).
+Every figure below comes from `make signoff` as CI ran it on a clean clone on 2026-12-23: `signoff run signoff/core.toml`, then `signoff run signoff/sievra.toml` at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). sievra_core is simulated as extracted from its layout (Magic, capacitance only) and the other blocks (bias, transconductor, clamp, level shifters, and the sequencer as kit cells or through d_cosim) as schematics with estimated wire loads. The tool prints such mixed runs as "on the schematic". Rows not met stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Closed-loop -3 dB bandwidth, 2 Vpp | at least 3 MHz | 4.31 MHz | ss_hot, 500 ohm, 10 pF | met |
 | HD2, 2 MHz burst, 2 Vpp on OUT | at most -32 dBc | -38.5 dBc | ss_cold, 1.5 kohm, 30 pF | met |
-| Loop phase margin at quiescence | at least 45 deg | 52.4 deg | ff_hot, 1.5 kohm, 30 pF | met |
+| Loop phase margin at quiescence | at least 45 deg | 52.3 deg | ff_hot, 1.5 kohm, 30 pF | met |
 | Wake-up to a settled, ready output | at most 3 us | 2.13 us | every corner | met |
-| Output from VREF, asleep and waking | at most 50 mV | 16.5 mV | tt, 1.5 kohm, 10 pF | met |
+| Output from VREF, asleep and waking | at most 50 mV | 12.6 mV | ff_hot, 1.5 kohm, 10 pF | met |
 | Enabled quiescent power | at most 1.8 mW | 1.70 mW | tt, 1 kohm, 20 pF | met |
-| Power-down current, both rails | at most 2 uA | 1.27 uA | ff_hot, clock running, with the power-on reset | met |
-| Burst gain at tt (function) | 17 to 23 dB | 19.69 dB | tt, 500 ohm, 10 pF | met |
-| Burst gain at every corner | 17 to 23 dB | 19.33 dB | ss_hot, 500 ohm, 10 pF | met |
-| Output from VREF, 8 mismatch samples | at most 50 mV | 30.5 mV | tt, sample 4 | met |
-| HD2, 8 mismatch samples | at most -32 dBc | -39.4 dBc | tt, sample 4 | met |
+| Power-down current, both rails | at most 2 uA | 1.21 uA | ff_hot, clock running, with the power-on reset | met |
+| Burst gain at tt (function) | 17 to 23 dB | 19.67 dB | tt, 500 ohm, 10 pF | met |
+| Burst gain at every corner | 17 to 23 dB | 19.31 dB | ss_hot, 500 ohm, 10 pF | met |
+| Output from VREF, 8 mismatch samples | at most 50 mV | 27.1 mV | tt, sample 7 | met |
+| HD2, 8 mismatch samples | at most -32 dBc | -40.0 dBc | tt, sample 7 | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | met |
-| Verilog-A model against the extracted core, 2 Vpp bandwidth | at most 10% | 0.76% (7.10 against 7.15 MHz) | tt, 1 kohm, 20 pF | met |
+| Verilog-A model against the extracted core, 2 Vpp bandwidth | at most 10% | 0.88% (7.09 against 7.16 MHz) | tt, 1 kohm, 20 pF | met |
 | Sequencer flow violations | 0 | 0 | detailed routing and KLayout DRC | met |
-| Sequencer slack, setup and hold, 5% derate | at least 0 ns | 0.207 ns | fast corner, hold | met |
+| Sequencer slack, setup and hold, 5% derate | at least 0 ns | 0.205 ns | fast corner, hold | met |
 | HD2 at tt (stretch) | at most -40 dBc | -40.6 dBc | tt, 500 ohm, 30 pF | met |
 | Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.98 MHz | tt, 500 ohm, 10 pF | met |
-| Core phase margin (signoff/core.toml) | at least 45 deg | 52.4 deg | ff_hot, 1.5 kohm, 30 pF | met |
+| Core phase margin (signoff/core.toml) | at least 45 deg | 52.3 deg | ff_hot, 1.5 kohm, 30 pF | met |
 
-The project's own rows, in signoff/sievra.toml, hold as well, among them the power-on reset's (por and powerup benches, described in the datasheet): the bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.04 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.8 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF 45.9 deg (ff_hot), 42.6 deg on the schematic, which stands in signoff/pending. The clamp holds the sleep entry within 4.03 mV, and no thin-oxide device sees more than 1.93 V (ss_cold, at wake). signoff/core.toml passes DRC and LVS on the drawn core (119,290 um2, 2.73 pF of extracted wiring capacitance) and its planted fault. The design targets still missed (the loop and element margins on the schematic, HD2 at tt against -42 dBc, the offset's sigma) and the thin-oxide lift with the DAC at 0 V asleep stand in signoff/pending with their records.
+The project's own rows in signoff/sievra.toml hold as well in the same run, among them the power-on reset's (por and powerup benches, described in the datasheet). The bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.7 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF it is 45.9 deg (ff_hot). On the schematic the element's margin is 42.5 deg, which stands in signoff/pending. The clamp holds the sleep entry within 3.08 mV, and its release moves OUT by at most 4.14 mV from its level at READY (row release_kick, ff_hot, 1.5 kohm, 10 pF). No thin-oxide device sees more than 1.93 V (ss_cold, quiescent and at wake). With VDDH up 4 us before VDD rises, every level shifter reads asleep at every corner, VIP and VIN stay within 0.99 V and the thin-oxide devices within 1.85 V (ff_hot). The sum of the two polarities' DC gains is under -185 dB of either at every corner (row exchange_balance, limit -40 dB), which is as equal as the simulator resolves. Asleep with INV_Q high the driver draws 1.28 uA, and with INV toggling at 10 MHz while it sleeps 1.65 uA (ff_hot, limit 2 uA). signoff/core.toml passes DRC and LVS on the drawn core (119,288 um2, 2.73 pF of extracted wiring capacitance) and its two planted faults, and signoff/sievra.toml catches its seven.
 
-Three records are made outside CI on the same netlists. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot (1 kohm, 20 pF) into [doc/mismatch.csv](doc/mismatch.csv): every sample stays within 50 mV, with 39.0 mV at worst (tt), and OUT - VREF at READY has a sigma of 9.20 mV at tt and 8.74 mV at ff_hot. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there but thin_oxide_wake with the DAC at 0 V asleep at ff_hot, where the input pair's drains reach 2.14 V at wake (in signoff/pending). The tt-only rows miss at those crossings as expected (quiescent power is 1.90 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc). `make loop-views` ran the loop bench on the core's schematic and on its extracted layout at every corner and load into [doc/loop_views.csv](doc/loop_views.csv). At ff_hot, 1.5 kohm, 30 pF the margin is 50.8 deg at quiescence and 47.2 deg over the swing on the schematic, and 52.4 and 49.8 deg extracted.
+The inverted-burst mode has rows of its own on the inverted bench, which runs the whole driver through a straight and an inverted frame of the 2 MHz burst in one transient, on 500 ohm with 30 pF and on 1.5 kohm with 10 pF at every corner.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| HD2 of the inverted frame | at most -32 dBc | -38.1 dBc | ss_cold, 500 ohm, 30 pF | met |
+| Second harmonic of the two frames' difference, against its fundamental | at most -60 dBc | -72.1 dBc | ss_hot, 500 ohm, 30 pF | met |
+| Fundamental of the two frames' sum, against one frame's | at most -40 dB | -72.7 dB | ss_cold, 500 ohm, 30 pF | met |
+| Output from VREF over both frames, asleep and waking | at most 50 mV | 12.6 mV | ff_hot, 1.5 kohm, 10 pF | met |
+| Wake of either frame | at most 3 us | 2.11 us | every corner | met |
+
+`make inverted` runs the same bench on all four loads at every corner into [doc/inverted.csv](doc/inverted.csv), with the same worst figures. The straight frame's HD2 there is within 0.12 dB of the inverted frame's at every corner and load.
+
+The design targets still missed (the loop and element margins on the schematic, HD2 at tt against -42 dBc, the hold at 4.5 sigma of the offset), the thin-oxide lift with the DAC at 0 V asleep, the transconductor's own configuration and the views for a chip's top level stand in signoff/pending with their records.
+
+Four records are made outside CI on the same netlists, each from the present design, with the core extracted and the other blocks as schematics. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot, on 1 kohm with 20 pF and on 1.5 kohm with 10 pF, into [doc/mismatch.csv](doc/mismatch.csv). Every one of the 1,200 samples stays within the 50 mV limit, with 31.0 mV at worst (tt, 1 kohm, 20 pF). The hold at 4.5 sigma is the mean offset at READY, plus 4.5 times its sigma, plus the largest excess of ref_error over the offset in any sample, against 50 mV:
+
+| Corner, load | Mean at READY | Sigma | Largest excess | Hold at 4.5 sigma |
+|---|---|---|---|---|
+| tt, 1 kohm, 20 pF | 3.71 mV | 9.83 mV | 5.48 mV | 53.4 mV |
+| ff_hot, 1 kohm, 20 pF | 1.33 mV | 9.23 mV | 8.23 mV | 51.1 mV |
+| tt, 1.5 kohm, 10 pF | 3.71 mV | 9.83 mV | 8.59 mV | 56.5 mV |
+| ff_hot, 1.5 kohm, 10 pF | 1.33 mV | 9.23 mV | 12.79 mV | 55.7 mV |
+
+The hold at 4.5 sigma is over 50 mV at each, so the design target stands in signoff/pending (offset_sigma_target). `make inverted` is described above. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there but thin_oxide_wake with the DAC at 0 V asleep at ff_hot, where the input pair's drains reach 2.15 V at wake (in signoff/pending). The thin-oxide rows come within 7 mV of their 1.98 V at ss_cold with the passives low (1.973 V quiescent). The tt-only rows miss at those crossings as expected: quiescent power is 1.90 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc there. `make loop-views` ran the loop bench on the core's schematic and on its extracted layout at every corner and load into [doc/loop_views.csv](doc/loop_views.csv). At ff_hot, 1.5 kohm, 30 pF the margin is 50.7 deg at quiescence and 47.2 deg over the swing on the schematic, and 52.3 and 49.7 deg extracted. The two views differ by at most 3.09 deg (ss_hot, 500 ohm, 10 pF).
 
 Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. A row of signoff/pending that names a check of the run makes it end with SIGNOFF OPEN instead. The design targets still missed and the parts not built yet stand there under keys of the project's own, which CI prints ahead of the run.
 
@@ -75,7 +99,7 @@ sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make 
 | Feedback | R1 and R2 of both sides, 46 res_high_po units | R2 ABBA, R1P R1N R1N R1P, R2 ABBA, an unmarked dummy strip at each end |
 | Lead capacitors | XCFP, XCFN | 10 by 10 um at the top of the channel, each on the ends of its own two tracks, mirror images |
 
-The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 57.6 deg (ff_hot, 1.5 kohm, 30 pF), and runs two planted faults. LVS catches the sleep switch's drain drawn on the wrong net. LVS also catches the other fault, a diode unit dropped from the follower's schematic.
+The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 52.3 deg (ff_hot, 1.5 kohm, 30 pF, CI's run of 2026-12-23), and runs two planted faults. LVS catches the sleep switch's drain drawn on the wrong net. LVS also catches the other fault, a diode unit dropped from the follower's schematic.
 
 ![sievra_core layout](doc/sievra_core_layout.png)
 
@@ -85,15 +109,18 @@ The follower halves face each other across XMID, with their gates outwards towar
 make transmit   # the whole circuit at tt and 1 kohm, 20 pF; writes doc/transmit_tt.png
 make test       # the Python tests, then the whole sign-off run (core, then driver)
 make layout     # draws the core into build/gds/sievra_core.gds
-make mismatch   # 300 mismatch samples of transmit at tt and ff_hot; writes doc/mismatch.csv
+make mismatch   # 300 mismatch samples of transmit at tt and ff_hot, two loads; writes doc/mismatch.csv
 make crossings  # each block's shortest bench at the crossings; writes doc/crossings.csv
 make loop-views # the loop bench on the core's schematic and its extracted layout; writes doc/loop_views.csv
-make model-sweeps     # the model bench at tt, then HD2 against frequency and burst spectra on the model
-make response-picture # doc/response.png from the bandwidth runs of make signoff
+make inverted   # the inverted bench at every corner on all four loads; writes doc/inverted.csv
+make model-sweeps     # the model bench at tt, then HD2, burst spectra and the inverted pair against frequency on the model
+make response-picture # doc/response.png from a bandwidth sweep of its own to 20 MHz
 make flow       # the sequencer through the OpenROAD flow into build/flow, with its violations and slack
 ```
 
-The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch`, `make crossings` and `make loop-views` run outside CI and take about an hour on 7 cores, half an hour on 3 and 15 minutes on 1 (JOBS sets the parallel runs).
+The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch`, `make crossings`, `make loop-views` and `make inverted` run outside CI (JOBS sets the parallel runs). `make mismatch` simulates 1,200 transients and took about two hours with 7 parallel runs; the others take minutes.
+
+CI (`.ci/run`, which calls `make test`) took 14 minutes 24 seconds on a clean clone on an 8-core machine on 2026-12-23, with an empty HOME and nothing else running, and 85 CPU-minutes in all: about 20 seconds of Python tests, then the core's and the driver's sign-off runs. The driver's rows took 10 minutes 13 seconds of it and its seven planted faults 2 minutes 39 seconds.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
