@@ -32,12 +32,9 @@ def collect(runs_folders, corners, samples):
             for sample in range(1, samples + 1):
                 folder = sample_folder(runs, corner, sample)
                 loads.add(measure.run_load(folder))
-                figures = measure.read_figures(folder / "post.log")
-                missing = [name for name in FIGURES if name not in figures]
-                if missing:
-                    raise ValueError(f"{folder}/post.log: no {', '.join(missing)}")
+                figures = measure.read_figures(folder / "post.log", required=FIGURES)
                 at_ready, ref_error = (figures[name] for name in FIGURES)
-                rows.append([at_ready, ref_error, ref_error - abs(at_ready)])
+                rows.append([at_ready, ref_error, float(measure.excess_over_offset(at_ready, ref_error))])
             if len(loads) != 1:
                 raise ValueError(f"{runs}: samples at {corner} ran at {len(loads)} loads "
                                  f"({'; '.join(sorted(loads))})")

@@ -1,6 +1,7 @@
 from .spectrum import band_ratio_db, burst_spectrum, f3db_hz, fundamental_ratio_db, gain_db, hd2_dbc
 from .supply import VALID_VDD, power_down, power_up, release_edges, released, rising_edges, violations
-from .records import bench_runs, hold_at_sigmas, netlist_views, read_figures, run_load, sample_statistics
+from .records import (bench_runs, excess_over_offset, hold_at_sigmas, netlist_views, read_figures, run_load,
+                      sample_statistics)
 from .sequence import (PHASES, crossing_times, release_kick, sleep_entry_edges, sleep_entry_figures,
                        wake_phases)
 from .waveform import (gaussian_burst, max_excursion, resample, settling_time,
@@ -30,6 +31,7 @@ __all__ = [
     "run_load",
     "sample_statistics",
     "hold_at_sigmas",
+    "excess_over_offset",
     "gaussian_burst",
     "VALID_VDD",
     "released",

@@ -7,11 +7,12 @@ import numpy as np
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
-def read_figures(*paths):
+def read_figures(*paths, required=()):
     """Figures printed as 'name = number' lines in the given logs.
 
     A name printed more than once keeps its last value, as a bench that loops
-    prints its trial measures before the final ones.
+    prints its trial measures before the final ones. Every name in required
+    must be among them.
     """
     figures = {}
     for path in paths:
@@ -27,6 +28,9 @@ def read_figures(*paths):
                 if not math.isfinite(value):
                     raise ValueError(f"{path}: {match.group(1)} is {value}")
                 figures[match.group(1)] = value
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise ValueError(f"{', '.join(map(str, paths))}: no {', '.join(missing)}")
     return figures
 
 
@@ -51,6 +55,12 @@ def sample_statistics(values, worst):
             "worst": float(extreme)}
 
 
+def excess_over_offset(at_ready, ref_error):
+    """How far ref_error goes beyond the offset at READY: ref_error - |at_ready|,
+    a sample each (or one sample's two numbers)."""
+    return np.asarray(ref_error, dtype=float) - np.abs(np.asarray(at_ready, dtype=float))
+
+
 def hold_at_sigmas(at_ready, ref_error, sigmas):
     """The hold over mismatch: |mean| + sigmas x sigma of the offset at READY, plus the
     largest excess of ref_error over |offset at READY| in any one sample.
@@ -70,7 +80,7 @@ def hold_at_sigmas(at_ready, ref_error, sigmas):
         raise ValueError(f"sigmas must be positive, got {sigmas}")
     mean = float(at_ready.mean())
     sigma = float(at_ready.std(ddof=1))
-    excess = float((ref_error - np.abs(at_ready)).max())
+    excess = float(excess_over_offset(at_ready, ref_error).max())
     return {"mean": mean, "sigma": sigma, "excess": excess,
             "hold": abs(mean) + sigmas * sigma + excess}
 
@@ -130,9 +140,6 @@ def bench_runs(spec_folder, bench, log, names):
         corner, separator, _ = folder.name.partition("_cload_")
         if not separator:
             raise ValueError(f"{folder}: not a corner and load folder")
-        figures = read_figures(folder / log)
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise ValueError(f"{folder}/{log}: no {', '.join(missing)}")
+        figures = read_figures(folder / log, required=names)
         runs.append((corner, run_load(folder), figures))
     return runs

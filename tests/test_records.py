@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 import measure
-from measure import hold_at_sigmas, read_figures, sample_statistics
+from measure import excess_over_offset, hold_at_sigmas, read_figures, sample_statistics
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -42,6 +42,22 @@ def test_read_figures_rejects(tmp_path):
     bad.write_text("hd2_dbc = 1e999\n")
     with pytest.raises(ValueError, match="hd2_dbc is inf"):
         read_figures(bad)
+
+
+def test_read_figures_required(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("out_at_ready_mv = -4.0\nref_error_mv = 7.5\n")
+    figures = read_figures(log, required=("ref_error_mv", "out_at_ready_mv"))
+    assert figures == {"out_at_ready_mv": -4.0, "ref_error_mv": 7.5}
+    with pytest.raises(ValueError, match=r"post.log: no wake_us, gain_db$"):
+        read_figures(log, required=("ref_error_mv", "wake_us", "gain_db"))
+
+
+def test_excess_over_offset():
+    # the offset's sign does not count, and ref_error below the offset gives a negative excess
+    assert excess_over_offset(-4.0, 7.5) == pytest.approx(3.5)
+    assert excess_over_offset(4.0, 7.5) == pytest.approx(3.5)
+    assert list(excess_over_offset([10.0, -2.0], [8.0, 9.0])) == pytest.approx([-2.0, 7.0])
 
 
 # sample_statistics
