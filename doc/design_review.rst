@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - medium
      - CI on a clean clone took 26.9 minutes, half of it two planted faults that reran the bandwidth and hd2 benches at every corner and load, and the mode was to add about 5 minutes.
      - The bandwidth sweep settles each step for two periods, records two at 100 points a period and stops once a step is 4 dB down (f3db within 0.03% of the 13-step sweep, 10 to 15 s a run against 46 to 51 s). The hd2 bench starts from a DAC setting of 0.21 and its first pass stops after the burst's peak (HD2 within 0.02 dB, 24 s against 29 s). The narrow-diode fault is caught by a new row on the quiescent bench, thin_oxide_quiescent (2.01 V at ss_cold on the patched copy, 1.93 V in the design). The tail fault is still caught by bandwidth_2vpp (2.57 MHz at ss_hot, 500 ohm, 10 pF on the patched copy) on the cheaper sweep. The mode's rows run on two loads a corner, and `make inverted` records all four.
-     - CI's wall time on a clean clone, written in the README: 14 minutes 24 seconds on 8 cores and 85 CPU-minutes on 2026-12-23, with the mode in.
+     - CI's wall time on a clean clone, written in the README: 14 minutes 24 seconds and 85 CPU-minutes, and again 15 minutes 40 seconds and 91 CPU-minutes, on 8 cores on 2026-12-23, with the mode in.
    * - R26
      - high
      - ff_hot, 1.5 kohm, 30 pF. Capacitance on the transconductor's internal nodes of 50 and 200 fF each takes the loop's margin from 52.4 to 51.5 and 48.8 degrees, and the element row has 0.9 degree of room.

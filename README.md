@@ -76,7 +76,7 @@ Four records are made outside CI on the same netlists, each from the present des
 | tt, 1.5 kohm, 10 pF | 3.71 mV | 9.83 mV | 8.59 mV | 56.5 mV |
 | ff_hot, 1.5 kohm, 10 pF | 1.33 mV | 9.23 mV | 12.79 mV | 55.7 mV |
 
-The hold at 4.5 sigma is over 50 mV at each, so the design target stands in signoff/pending (offset_sigma_target). `make inverted` is described above. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there but thin_oxide_wake with the DAC at 0 V asleep at ff_hot, where the input pair's drains reach 2.15 V at wake (in signoff/pending). The thin-oxide rows come within 7 mV of their 1.98 V at ss_cold with the passives low (1.973 V quiescent). The tt-only rows miss at those crossings as expected: quiescent power is 1.90 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc there. `make loop-views` ran the loop bench on the core's schematic and on its extracted layout at every corner and load into [doc/loop_views.csv](doc/loop_views.csv). At ff_hot, 1.5 kohm, 30 pF the margin is 50.7 deg at quiescence and 47.2 deg over the swing on the schematic, and 52.3 and 49.7 deg extracted. The two views differ by at most 3.09 deg (ss_hot, 500 ohm, 10 pF).
+The hold at 4.5 sigma is over 50 mV at each, so the design target stands in signoff/pending (offset_sigma_target). `make inverted` is described above. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there but thin_oxide_wake with the DAC at 0 V asleep at ff_hot, where the input pair's drains reach 2.15 V at wake (in signoff/pending). The thin-oxide rows come within 7 mV of their 1.98 V at ss_cold with the passives low (1.973 V quiescent). The tt-only rows miss at those crossings as expected: quiescent power is 1.90 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc there. `make loop-views` ran the loop bench on the core's schematic and on its extracted layout at every corner and load into [doc/loop_views.csv](doc/loop_views.csv). At ff_hot, 1.5 kohm, 30 pF the margin is 50.7 deg at quiescence and 47.2 deg over the swing on the schematic, and 52.3 and 49.7 deg extracted. The two views differ by at most 3.09 deg (ss_hot, 500 ohm, 10 pF). The rows added with the mode and the clamp were also run once on the schematic at their worst corner and load (`signoff sim ... --schematic`): release_kick gives 3.56 mV against 4.14 extracted (ff_hot, 1.5 kohm, 10 pF), and the inverted bench at ss_hot, 500 ohm, 30 pF gives -72.97 dBc for the difference's second harmonic against -72.14 extracted. The same transmit run on the schematic gives 24.2 mV for the output's excursion at the wake edge, against 12.6 mV extracted, still within the 50 mV limit.
 
 Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. A row of signoff/pending that names a check of the run makes it end with SIGNOFF OPEN instead. The design targets still missed and the parts not built yet stand there under keys of the project's own, which CI prints ahead of the run.
 
@@ -120,7 +120,7 @@ make flow       # the sequencer through the OpenROAD flow into build/flow, with 
 
 The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch`, `make crossings`, `make loop-views` and `make inverted` run outside CI (JOBS sets the parallel runs). `make mismatch` simulates 1,200 transients and took about two hours with 7 parallel runs; the others take minutes.
 
-CI (`.ci/run`, which calls `make test`) took 14 minutes 24 seconds on a clean clone on an 8-core machine on 2026-12-23, with an empty HOME and nothing else running, and 85 CPU-minutes in all: about 20 seconds of Python tests, then the core's and the driver's sign-off runs. The driver's rows took 10 minutes 13 seconds of it and its seven planted faults 2 minutes 39 seconds.
+CI (`.ci/run`, which calls `make test`) took 15 minutes 40 seconds on a clean clone on an 8-core machine on 2026-12-23 (commit 37a9231), with an empty HOME and nothing else running, and 91 CPU-minutes in all: about 20 seconds of Python tests, then the core's and the driver's sign-off runs. The driver's rows took 11 minutes 9 seconds of it and its seven planted faults 2 minutes 46 seconds. An earlier run of the same design (commit 643d666) took 14 minutes 24 seconds and gave the same figures.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
