@@ -1,6 +1,7 @@
 * largest voltage across a thin-oxide device over the run, body included: for each device
 * the highest terminal less the lowest. Devices whose every terminal is a VDD-domain node
-* span at most VDD and are left out. Needs the variables ana and thin_vdd, and
+* are left out, and the figures say nothing of them: an edge can take such a node below
+* VSS (the datasheet's Results name one). Needs the variables ana and thin_vdd, and
 * thin_oxide_save.ctl before the tran, which sets thin_vdd to vdd unless the deck sets it
 define to_hi(x, y) (x + y + abs(x - y)) / 2
 define to_lo(x, y) (x + y - abs(x - y)) / 2

@@ -315,7 +315,7 @@ The straight and inverted frames' HD2 differ by at most 0.11 dB, and the differe
 
 With the driver asleep after a wake with INV high, and with INV toggling at 10 MHz while it sleeps, the power-down current is 1.28 uA and 1.65 uA at ff_hot, against 1.21 uA with INV low (powerdown bench, rows powerdown_inv_high and powerdown_inv_toggling, limit 2 uA). The toggling adds 0.37 uA, all of it from VDD, where the sequencer's input logic follows INV.
 
-Every level shifter comes up in a known state while VDD is absent. Its cross-coupled loads are skewed, so with VDDH up first the driver reads as asleep: the feedback network open at its VREF and OUT ends, the clamp open and the straight pair of exchange switches closed. The powerup bench also runs a copy of the analog blocks with VDDH ramped in 1 us and VDD 4 us after it, the DAC powered from VDD and the copy's logic inputs held low, as the power-on reset holds them. At every corner no level shifter reads awake (row powerup_vddh_first_asleep), the highest voltage on VIP and VIN is 0.99 V (ff_hot, row powerup_vddh_first_inputs, at most 1.98 V), reached once VDD and the DAC are up, and the largest voltage across a thin-oxide device is 1.85 V (ff_hot, row powerup_vddh_first_thin_oxide, at most 1.98 V).
+Every level shifter comes up in a known state while VDD is absent. Its cross-coupled loads are skewed, so with VDDH up first the driver reads as asleep: the feedback network open at its VREF and OUT ends, the clamp open and the straight pair of exchange switches closed. The powerup bench also runs a copy of the analog blocks with VDDH ramped in 1 us and VDD 4 us after it, the DAC powered from VDD and the copy's logic inputs held low, as the power-on reset holds them. At every corner no level shifter reads awake (row powerup_vddh_first_asleep), the highest voltage on VIP and VIN is 0.99 V (ff_hot, row powerup_vddh_first_inputs, at most 1.98 V), reached once VDD and the DAC are up, and the largest voltage across a thin-oxide device that the probe reads is 1.85 V (ff_hot, row powerup_vddh_first_thin_oxide, at most 1.98 V). The probe reads only the devices named under Results.
 
 .. figure:: model_pair.png
 
@@ -634,7 +634,7 @@ The table holds every row of the specification. Unless the source says otherwise
      - ff_hot, 1.5 kohm, 30 pF
      - extracted core, loop bench
 
-The project's own rows hold as well (`make signoff`), among them the power-on reset's rows of the por and powerup benches (see Power-on reset) and the inverted-burst mode's (see Inverted-burst mode). The bias settles within 0.47 us of BIAS_EN (ss_hot), within 0.26 us of both rails rising with BIAS_EN high, and within 0.47 us when EN returns during a sleep entry. The transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest margin over the swing is 49.7 deg and into the element with C0 30 pF 45.9 deg (ff_hot; 42.5 deg on the schematic, listed in signoff/pending), and HD2 into the element with C0 20 pF is -39.7 dBc at worst (ss_cold). The clamp holds the sleep entry within 3.08 mV and leaves 0.024 mV, and its release at the wake moves OUT by at most 4.14 mV (ff_hot, 1.5 kohm, 10 pF). No thin-oxide device sees more than 1.93 V (ss_cold, quiescent and at wake). The phase margin on the schematic (50.7 deg at quiescence and 47.2 deg over the swing at ff_hot, 1.5 kohm, 30 pF, `make loop-views`) is short of the 52 and 48 deg sought, and HD2 at tt of the -42 dBc sought. Both targets are listed in signoff/pending.
+The project's own rows hold as well (`make signoff`), among them the power-on reset's rows of the por and powerup benches (see Power-on reset) and the inverted-burst mode's (see Inverted-burst mode). The bias settles within 0.47 us of BIAS_EN (ss_hot), within 0.26 us of both rails rising with BIAS_EN high, and within 0.47 us when EN returns during a sleep entry. The transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest margin over the swing is 49.7 deg and into the element with C0 30 pF 45.9 deg (ff_hot; 42.5 deg on the schematic, listed in signoff/pending), and HD2 into the element with C0 20 pF is -39.7 dBc at worst (ss_cold). The clamp holds the sleep entry within 3.08 mV and leaves 0.024 mV, and its release at the wake moves OUT by at most 4.14 mV (ff_hot, 1.5 kohm, 10 pF). The thin-oxide devices that the probe reads (benches/thin_oxide.ctl: the common-gate pair and its replica, the input pair and its sourcing copy, and the bias devices XNP and XCN under 5 V devices) see at most 1.93 V (ss_cold, quiescent and at wake). The probe leaves out every device whose terminals are all VDD-domain nodes. Of those, the bias block's start-up nfet XSUK fails the thin-oxide rows' limit: as BIAS_EN rises, its gate S is pulled below VSS while its drain P is still at VDD, and it exceeds 1.98 V from gate to drain for some nanoseconds at each wake at tt and at ff_hot. The other VDD-domain devices, those of the power-on reset among them, are not probed. The excursion is listed in signoff/pending. The phase margin on the schematic (50.7 deg at quiescence and 47.2 deg over the swing at ff_hot, 1.5 kohm, 30 pF, `make loop-views`) is short of the 52 and 48 deg sought, and HD2 at tt of the -42 dBc sought. Both targets are listed in signoff/pending.
 
 Curves
 ------

@@ -270,7 +270,7 @@ Once every bench printed the largest voltage between two terminals of each thin-
 
 The replica gate VGN itself reached 1.98 V at ss_cold at quiescence and 2.00 V at wake. It sits a thin V_GS above node A, so A had to come down, and A sits at G6 of the transconductor so that its sourcing and sinking outputs see equal drains. Lowering A alone moved the systematic offset at OUT by about 60 mV per volt of A - G6. The sinking mirror's cascodes are now native nfet_05v0_nvt, which lowers G6 by about 0.3 V, and the replica's lower diode XRB went from 3 to 6 um, which lowers A and VGN by about 60 mV at ss_cold. A wider XRB cost margin at ff_hot, 1.5 kohm, 30 pF (47.4 degrees at 24 um, 49.6 at 10 um and 50.8 at 6 um, schematic), because the common-gate pfet XCGP runs out of drain room there. At 6 um it has 0.12 V from A to its drain BD against 0.16 V of V_DSAT at ff_hot at quiescence.
 
-Two more nodes were found at wake. The bias node NP1, between XNP and its 5 V cascode, floats asleep at about 1.7 V, and the channel charge of XNP as it turned on kicked it to 2.5 V at ff_hot. Pulling NP1 to VSS while asleep pulled VBP down at sleep entry and raised sleep_hold_mv from 3.5 to 7.0 mV, so NP1 now has a 0.2 pF capacitor instead. The pair's drains D1 and D2 also rose 0.11 V above VDD at ff_hot as the tail turned on, because the load diodes carry no current while the pair's channel forms. A slower tail start brought this down only to 2.04 V. A 2 Mohm res_xhigh_po from the tail to VSS now keeps about 0.2 uA in each load asleep, so D1 and D2 start some 0.12 V under VDD, and the power-down current at ff_hot rose from 0.24 to 1.27 uA. The largest thin-oxide voltage is now 1.93 V at ss_cold in the transmit bench and 1.92 V through a burst there, and 1.94 V over the mismatch samples of either bench.
+Two more nodes were found at wake. The bias node NP1, between XNP and its 5 V cascode, floats asleep at about 1.7 V, and the channel charge of XNP as it turned on kicked it to 2.5 V at ff_hot. Pulling NP1 to VSS while asleep pulled VBP down at sleep entry and raised sleep_hold_mv from 3.5 to 7.0 mV, so NP1 now has a 0.2 pF capacitor instead. The pair's drains D1 and D2 also rose 0.11 V above VDD at ff_hot as the tail turned on, because the load diodes carry no current while the pair's channel forms. A slower tail start brought this down only to 2.04 V. A 2 Mohm res_xhigh_po from the tail to VSS now keeps about 0.2 uA in each load asleep, so D1 and D2 start some 0.12 V under VDD, and the power-down current at ff_hot rose from 0.24 to 1.27 uA. The largest voltage on the probed thin-oxide devices is now 1.93 V at ss_cold in the transmit bench and 1.92 V through a burst there, and 1.94 V over the mismatch samples of either bench.
 
 `make crossings` then found the same lift at ff_hot with the DAC at 0 V while asleep, where the pair's gates are low and the tail bleed draws nothing: D1 and D2 reached 2.14 V (transmit bench). Bleeds from each drain to VSS instead keep the loads conducting whatever the gates do, but at ff_hot res_xhigh_po is low and the power-down limit of 2 uA leaves too little for them. 4 Mohm from each drain gave 1.95 V and 2.77 uA of power-down current, and 8 Mohm gave 2.00 V and 1.55 uA (transmit and powerdown benches, ff_hot). The tail bleed stays, and the case stands in signoff/pending.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who were given only the specification, the limits and the plan. They worked cases through it by hand on the kit's model cards and Liberty files. A second reading of the plan added cases R1 and R2. The review of the first cut on transistors, run at every corner, added R3 to R9. A review of the drawn core, run on the extracted netlist and the layout script, added R10 to R18, and a second review of the plan that followed added R19 to R23. A review of the design with its margins chosen on the schematic, run with `signoff sim` and a timed CI run, added R24 and R25, and a review of the plan for the inverted-burst mode and the drawn transconductor added R26 to R29. R26 to R28 belong to the transconductor's drawing and are entered as planned there. Every finding below was shown with a failing case, and the plan was changed as stated. No limit was eased.
+The plan was reviewed before any circuit was designed, by reviewers who were given only the specification, the limits and the plan. They worked cases through it by hand on the kit's model cards and Liberty files. A second reading of the plan added cases R1 and R2. The review of the first cut on transistors, run at every corner, added R3 to R9. A review of the drawn core, run on the extracted netlist and the layout script, added R10 to R18, and a second review of the plan that followed added R19 to R23. A review of the design with its margins chosen on the schematic, run with `signoff sim` and a timed CI run, added R24 and R25, and a review of the plan for the inverted-burst mode and the drawn transconductor added R26 to R29, and a reading of the thin-oxide probe added R30. R26 to R28 belong to the transconductor's drawing and are entered as planned there. Every finding below was shown with a failing case, and the plan was changed as stated. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The plan was reviewed before any circuit was designed, by reviewers who were giv
      - Every wake with INV changed while asleep. A synchroniser on INV would see the runt edge that the and3 can cut when EN rises, and a stale polarity would turn the pair's sum from -40 dB into +6 dB.
      - INV_Q is loaded straight from the INV pin on the clock edge that starts the clamp phase of a wake, or of a restart during the sleep entry, and is held until the next wake. INV must be stable from EN rising until CLAMP rises. Only the power-on reset clears INV_Q.
      - tb/sequencer_tb.sv (INV changed in each phase with a count for each, at power-up and during restarts), the reset test, the planted fault inv_loaded_in_sleep_entry.patch, and the inverted bench's two frames (rows pair_sum_residual and pair_hd2).
+   * - R30
+     - low
+     - Every wake, tt and ff_hot: the bias start-up nfet XSUK passes 1.98 V gate to drain for nanoseconds.
+     - None in the circuit yet; the documents name the devices the figures cover.
+     - None: thin_oxide.ctl leaves out VDD-domain devices (signoff/pending).

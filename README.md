@@ -51,7 +51,7 @@ Every figure below comes from `make signoff` as CI ran it on a clean clone on 20
 | Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.98 MHz | tt, 500 ohm, 10 pF | met |
 | Core phase margin (signoff/core.toml) | at least 45 deg | 52.3 deg | ff_hot, 1.5 kohm, 30 pF | met |
 
-The project's own rows in signoff/sievra.toml hold as well in the same run, among them the power-on reset's (por and powerup benches, described in the datasheet). The bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.7 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF it is 45.9 deg (ff_hot). On the schematic the element's margin is 42.5 deg, which stands in signoff/pending. The clamp holds the sleep entry within 3.08 mV, and its release moves OUT by at most 4.14 mV from its level at READY (row release_kick, ff_hot, 1.5 kohm, 10 pF). No thin-oxide device sees more than 1.93 V (ss_cold, quiescent and at wake). With VDDH up 4 us before VDD rises, every level shifter reads asleep at every corner, VIP and VIN stay within 0.99 V and the thin-oxide devices within 1.85 V (ff_hot). The sum of the two polarities' DC gains is under -185 dB of either at every corner (row exchange_balance, limit -40 dB), which is as equal as the simulator resolves. Asleep with INV_Q high the driver draws 1.28 uA, and with INV toggling at 10 MHz while it sleeps 1.65 uA (ff_hot, limit 2 uA). signoff/core.toml passes DRC and LVS on the drawn core (119,288 um2, 2.73 pF of extracted wiring capacitance) and its two planted faults, and signoff/sievra.toml catches its seven.
+The project's own rows in signoff/sievra.toml hold as well in the same run, among them the power-on reset's (por and powerup benches, described in the datasheet). The bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.7 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF it is 45.9 deg (ff_hot). On the schematic the element's margin is 42.5 deg, which stands in signoff/pending. The clamp holds the sleep entry within 3.08 mV, and its release moves OUT by at most 4.14 mV from its level at READY (row release_kick, ff_hot, 1.5 kohm, 10 pF). The thin-oxide devices that the probe reads (benches/thin_oxide.ctl: the common-gate pair and its replica, the input pair and its sourcing copy, and the bias devices XNP and XCN under 5 V devices) see at most 1.93 V (ss_cold, quiescent and at wake). The probe leaves out every device whose terminals are all VDD-domain nodes. Of those, the bias block's start-up nfet XSUK fails the thin-oxide rows' limit: it exceeds 1.98 V from gate to drain for some nanoseconds at each wake at tt and at ff_hot. The others, those of the power-on reset among them, are not probed. With VDDH up 4 us before VDD rises, every level shifter reads asleep at every corner, VIP and VIN stay within 0.99 V and the probed thin-oxide devices within 1.85 V (ff_hot). The sum of the two polarities' DC gains is under -185 dB of either at every corner (row exchange_balance, limit -40 dB), which is as equal as the simulator resolves. Asleep with INV_Q high the driver draws 1.28 uA, and with INV toggling at 10 MHz while it sleeps 1.65 uA (ff_hot, limit 2 uA). signoff/core.toml passes DRC and LVS on the drawn core (119,288 um2, 2.73 pF of extracted wiring capacitance) and its two planted faults, and signoff/sievra.toml catches its seven.
 
 The inverted-burst mode has rows of its own on the inverted bench, which runs the whole driver through a straight and an inverted frame of the 2 MHz burst in one transient, on 500 ohm with 30 pF and on 1.5 kohm with 10 pF at every corner.
 
@@ -65,7 +65,7 @@ The inverted-burst mode has rows of its own on the inverted bench, which runs th
 
 `make inverted` runs the same bench on all four loads at every corner into [doc/inverted.csv](doc/inverted.csv), with the same worst figures. The straight frame's HD2 there is within 0.12 dB of the inverted frame's at every corner and load.
 
-The design targets still missed (the loop and element margins on the schematic, HD2 at tt against -42 dBc, the hold at 4.5 sigma of the offset), the thin-oxide lift with the DAC at 0 V asleep, the transconductor's own configuration and the views for a chip's top level stand in signoff/pending with their records.
+The design targets still missed (the loop and element margins on the schematic, HD2 at tt against -42 dBc, the hold at 4.5 sigma of the offset), the thin-oxide lift with the DAC at 0 V asleep, the start-up nfet's excursion at wake, the transconductor's own configuration and the views for a chip's top level stand in signoff/pending with their records.
 
 Four records are made outside CI on the same netlists, each from the present design, with the core extracted and the other blocks as schematics. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot, on 1 kohm with 20 pF and on 1.5 kohm with 10 pF, into [doc/mismatch.csv](doc/mismatch.csv). Every one of the 1,200 samples stays within the 50 mV limit, with 31.0 mV at worst (tt, 1 kohm, 20 pF). The hold at 4.5 sigma is the mean offset at READY, plus 4.5 times its sigma, plus the largest excess of ref_error over the offset in any sample, against 50 mV:
 
