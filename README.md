@@ -120,7 +120,7 @@ make flow       # the sequencer through the OpenROAD flow into build/flow, with 
 
 The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch`, `make crossings`, `make loop-views` and `make inverted` run outside CI (JOBS sets the parallel runs). `make mismatch` simulates 1,200 transients and took about two hours with 7 parallel runs; the others take minutes.
 
-CI (`.ci/run`, which calls `make test`) took 15 minutes 40 seconds on a clean clone on an 8-core machine on 2026-12-23 (commit 37a9231), with an empty HOME and nothing else running, and 91 CPU-minutes in all: about 20 seconds of Python tests, then the core's and the driver's sign-off runs. The driver's rows took 11 minutes 9 seconds of it and its seven planted faults 2 minutes 46 seconds. An earlier run of the same design (commit 643d666) took 14 minutes 24 seconds and gave the same figures.
+CI (`.ci/run`, which calls `make test`, with CI=true) took 13 minutes 13 seconds on a clean clone of commit 1cfc831 beside the locked limits, on an 8-core machine on 2026-12-23, with an empty HOME and nothing else running, and 79 CPU-minutes in all: about 20 seconds of Python tests, then the core's and the driver's sign-off runs, both SIGNOFF PASS with the lock check run. The driver's rows took 9 minutes 11 seconds of it and its seven planted faults 2 minutes 36 seconds. Earlier runs of the same circuits took 13 minutes 1 second (commit 02b4548), 14 minutes 24 seconds (643d666) and 15 minutes 40 seconds (37a9231).
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
