@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-picture flow mismatch crossings model-sweeps response-picture loop-views inverted clean
+.PHONY: all venv sizing sequencer stimulus pytest signoff test transmit layout layout-rules layout-picture flow mismatch crossings model-sweeps response-picture loop-views inverted clean
 
 all: sequencer
 
@@ -30,6 +30,10 @@ stimulus: $(PYTHON)
 layout: $(PYTHON)
 	$(PYTHON) layout/sievra_core.py --out build/gds/sievra_core.gds
 
+# kit rules that the kit's KLayout deck leaves out (hvi against diffusion and taps)
+layout-rules: layout
+	$(PYTHON) -m measure.layout_rules build/gds/sievra_core.gds --report build/layout_rules/sievra_core.lyrdb
+
 layout-picture: layout
 	$(PYTHON) layout/plot_layout.py build/gds/sievra_core.gds doc/sievra_core_layout.png
 
@@ -44,7 +48,7 @@ signoff: sequencer layout $(PYTHON)
 	signoff run signoff/core.toml
 	signoff run signoff/sievra.toml
 
-test: pytest signoff
+test: pytest layout-rules signoff
 
 # the run also judges its rows, so a missed row does not stop the plot;
 # the old run folder goes first so that a failed run cannot be plotted

@@ -390,7 +390,7 @@ These figures are from the model bench of `make signoff`. The model runs a sweep
 Layout
 ------
 
-The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 247 by 484 um (119,290 um2) and carries 2.73 pF of extracted wiring capacitance (`signoff run signoff/core.toml`).
+The core (sievra_tia, sievra_follower and sievra_feedback) is drawn by layout/sievra_core.py and checked by signoff/core.toml (DRC, LVS and the loop on the extracted netlist). Every row of signoff/sievra.toml simulates the core as extracted, with its capacitance, and the other blocks as schematics with estimated wire loads. The drawn core is 247 by 484 um (119,400 um2) and carries 2.73 pF of extracted wiring capacitance (`signoff run signoff/core.toml`). The kit's KLayout deck, which signoff/core.toml runs, has no rule for where hvi (75/20) may lie against diffusion and taps, so layout/hvi_rules.drc checks hvdifftap.21 to .23 of the SKY130 periphery rules on the drawn core (`make layout-rules`, part of `make test`): every diffusion or tap that hvi marks lies inside it by at least 0.18 um, and every other keeps 0.18 um from it.
 
 Each group is a row of multi-finger units inside its tap rings. Gate bands run below a row and source/drain bands above it, and each band reaches from the channel only as far as the last unit that uses it, so no band lies over a device. Where a unit sends a single net upwards (the level-shift diodes' XMID, the dummies), its strips are joined above the diffusion and leave in one trunk. The channel on the left holds one metal3 track for each net, ordered by net class: feedback inputs and R2 ends, the lead capacitors' nets, supplies, bias and control, and the node-X nets nearest the groups. Every size comes from the table at the top of the script (finger width, length and count of each group, follower, resistor and node-X chain unit counts, resistor and capacitor sides), and the drawing, the interleaves and the resistor contacts follow from it.
 

@@ -355,3 +355,8 @@ Unconstrained paths in the sequencer's timing
 ---------------------------------------------
 
 With INV added, OpenSTA's check_setup only warned of an unconstrained path, and it says nothing of an output with no output delay or of a false path into a flop, while report_checks -unconstrained without -to listed no group either. flow/sta.tcl now stops on any check_setup warning and on any input, output or flop data pin without a timed path, which stopped each of four broken copies of the SDC. OpenROAD's with_output_to_variable runs its body inside the procedure, so a body that used the script's own variables captured nothing, and the command is now built with list before it is passed in.
+
+hvi short of the p+ rings
+-------------------------
+
+Around a group of 5 V devices whose outermost ring is a p+ tap, layout/sievra_core.py drew hvi (75/20) only as far as the ring's p+ implant, 0.125 um beyond the tap. The periphery rule hvdifftap.22 asks for 0.18 um. The kit's KLayout deck (sky130A_mr.drc) has no such rule, and the sign-off's drc check, which runs that deck and Magic's rules, passed the core with 16 short edges. Such a group now reserves at least 0.18 um beyond its outer ring (HVI_ENCLOSURE in the script), which made the core 0.44 um taller (119,396 um2). layout/hvi_rules.drc checks hvdifftap.21 to .23 on the drawn core in `make test` (`make layout-rules`), and a planted fault in signoff/core.toml puts the hvi back on the implant's edge.

@@ -72,6 +72,7 @@ GUARD_GAP = 1.5    # between the rings of one group
 LEVEL_GAP = 1.0    # ring to a band outside it
 TAP = 0.29
 GROUP_GAP = 3.0
+HVI_ENCLOSURE = 0.18  # hvi beyond the diffusion and taps that it marks (hvdifftap.22)
 TRACK_GAP = 0.6
 
 Unit = namedtuple("Unit", "name kind width length nets gate tie")
@@ -414,8 +415,9 @@ def draw_ring(lay, box, net, kind, hv, splits=(), gaps=((), ())):
 
 
 def ring_margin(kind, hv):
-    """How far a ring's well or implant reaches beyond its tap."""
-    return well_margin(hv) if kind in ("ntap", "nwell") else 0.125
+    """How far a ring's well, implant or hvi reaches beyond its tap."""
+    reach = well_margin(hv) if kind in ("ntap", "nwell") else 0.125
+    return max(reach, HVI_ENCLOSURE) if hv else reach
 
 
 def draw_group(lay, rows, x, y, rings, outer=(), rail_band=BAND, hug=False):

@@ -2,8 +2,9 @@ import argparse
 import math
 import re
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from measure.lyrdb import read_report
 
 TOP = "sievra_sequencer"
 STAGE = Path("sky130hd") / "sequencer" / "base"
@@ -62,22 +63,8 @@ def route_violations(report, log):
 
 def layout_violations(lyrdb, top=TOP):
     """Items in the KLayout DRC report of the final layout."""
-    text = read_text(lyrdb, "KLayout DRC report")
-    try:
-        root = ElementTree.fromstring(text)
-    except ElementTree.ParseError as error:
-        raise ValueError(f"{lyrdb}: unreadable report database ({error})") from None
-    if root.tag != "report-database":
-        raise ValueError(f"{lyrdb}: not a report database")
-    cell = root.findtext("top-cell")
-    if cell != top:
-        raise ValueError(f"{lyrdb}: top cell is {cell!r}, not {top!r}")
-    if not root.findall("categories/category"):
-        raise ValueError(f"{lyrdb}: no rule was run")
-    items = root.find("items")
-    if items is None:
-        raise ValueError(f"{lyrdb}: no items section")
-    return len(items.findall("item"))
+    _, items = read_report(lyrdb, top)
+    return len(items)
 
 
 def worst_slack(report):

@@ -51,7 +51,7 @@ Every figure below comes from `make signoff` as CI ran it on a clean clone on 20
 | Bandwidth at 3 Vpp on 5.5 V (stretch) | at least 3 MHz | 5.98 MHz | tt, 500 ohm, 10 pF | met |
 | Core phase margin (signoff/core.toml) | at least 45 deg | 52.3 deg | ff_hot, 1.5 kohm, 30 pF | met |
 
-The project's own rows in signoff/sievra.toml hold as well in the same run, among them the power-on reset's (por and powerup benches, described in the datasheet). The bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.7 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF it is 45.9 deg (ff_hot). On the schematic the element's margin is 42.5 deg, which stands in signoff/pending. The clamp holds the sleep entry within 3.08 mV, and its release moves OUT by at most 4.14 mV from its level at READY (row release_kick, ff_hot, 1.5 kohm, 10 pF). The thin-oxide devices that the probe reads (benches/thin_oxide.ctl: the common-gate pair and its replica, the input pair and its sourcing copy, and the bias devices XNP and XCN under 5 V devices) see at most 1.93 V (ss_cold, quiescent and at wake). The probe leaves out every device whose terminals are all VDD-domain nodes. Of those, the bias block's start-up nfet XSUK fails the thin-oxide rows' limit: it exceeds 1.98 V from gate to drain for some nanoseconds at each wake at tt and at ff_hot. The others, those of the power-on reset among them, are not probed. With VDDH up 4 us before VDD rises, every level shifter reads asleep at every corner, VIP and VIN stay within 0.99 V and the probed thin-oxide devices within 1.85 V (ff_hot). The sum of the two polarities' DC gains is under -185 dB of either at every corner (row exchange_balance, limit -40 dB), which is as equal as the simulator resolves. Asleep with INV_Q high the driver draws 1.28 uA, and with INV toggling at 10 MHz while it sleeps 1.65 uA (ff_hot, limit 2 uA). signoff/core.toml passes DRC and LVS on the drawn core (119,288 um2, 2.73 pF of extracted wiring capacitance) and its two planted faults, and signoff/sievra.toml catches its seven.
+The project's own rows in signoff/sievra.toml hold as well in the same run, among them the power-on reset's (por and powerup benches, described in the datasheet). The bias settles within 0.47 us of BIAS_EN (ss_hot), the transconductor's gm is at least 1.05 mS (ss_hot), and node A stays at least 0.42 V under VDD (ss_cold) and 0.88 V over VSS (ff_hot). The lowest phase margin over the swing is 49.7 deg, and into a Butterworth-Van Dyke element with C0 of 30 pF it is 45.9 deg (ff_hot). On the schematic the element's margin is 42.5 deg, which stands in signoff/pending. The clamp holds the sleep entry within 3.08 mV, and its release moves OUT by at most 4.14 mV from its level at READY (row release_kick, ff_hot, 1.5 kohm, 10 pF). The thin-oxide devices that the probe reads (benches/thin_oxide.ctl: the common-gate pair and its replica, the input pair and its sourcing copy, and the bias devices XNP and XCN under 5 V devices) see at most 1.93 V (ss_cold, quiescent and at wake). The probe leaves out every device whose terminals are all VDD-domain nodes. Of those, the bias block's start-up nfet XSUK fails the thin-oxide rows' limit: it exceeds 1.98 V from gate to drain for some nanoseconds at each wake at tt and at ff_hot. The others, those of the power-on reset among them, are not probed. With VDDH up 4 us before VDD rises, every level shifter reads asleep at every corner, VIP and VIN stay within 0.99 V and the probed thin-oxide devices within 1.85 V (ff_hot). The sum of the two polarities' DC gains is under -185 dB of either at every corner (row exchange_balance, limit -40 dB), which is as equal as the simulator resolves. Asleep with INV_Q high the driver draws 1.28 uA, and with INV toggling at 10 MHz while it sleeps 1.65 uA (ff_hot, limit 2 uA). signoff/core.toml passes DRC and LVS on the drawn core (119,396 um2, 2.73 pF of extracted wiring capacitance) and catches its three planted faults, and signoff/sievra.toml catches its seven. The kit's KLayout deck has no rule for where hvi may lie against diffusion, so `make layout-rules` runs layout/hvi_rules.drc (hvdifftap.21 to .23 of the SKY130 periphery rules) on the drawn core as part of `make test`; it finds no marker.
 
 The inverted-burst mode has rows of its own on the inverted bench, which runs the whole driver through a straight and an inverted frame of the 2 MHz burst in one transient, on 500 ohm with 30 pF and on 1.5 kohm with 10 pF at every corner.
 
@@ -99,7 +99,7 @@ sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make 
 | Feedback | R1 and R2 of both sides, 46 res_high_po units | R2 ABBA, R1P R1N R1N R1P, R2 ABBA, an unmarked dummy strip at each end |
 | Lead capacitors | XCFP, XCFN | 10 by 10 um at the top of the channel, each on the ends of its own two tracks, mirror images |
 
-The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 52.3 deg (ff_hot, 1.5 kohm, 30 pF, CI's run of 2026-12-23), and runs two planted faults. LVS catches the sleep switch's drain drawn on the wrong net. LVS also catches the other fault, a diode unit dropped from the follower's schematic.
+The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 52.3 deg (ff_hot, 1.5 kohm, 30 pF, CI's run of 2026-12-23), and runs three planted faults. LVS catches the sleep switch's drain drawn on the wrong net. LVS also catches a diode unit dropped from the follower's schematic. The third, hvi drawn only to a p+ ring's implant, is caught by `make layout-rules` (hvdifftap.22).
 
 ![sievra_core layout](doc/sievra_core_layout.png)
 
@@ -107,8 +107,9 @@ The follower halves face each other across XMID, with their gates outwards towar
 
 ```
 make transmit   # the whole circuit at tt and 1 kohm, 20 pF; writes doc/transmit_tt.png
-make test       # the Python tests, then the whole sign-off run (core, then driver)
+make test       # the Python tests, the core's hvi rules, then the whole sign-off run (core, then driver)
 make layout     # draws the core into build/gds/sievra_core.gds
+make layout-rules # layout/hvi_rules.drc on the drawn core, with KLayout
 make mismatch   # 300 mismatch samples of transmit at tt and ff_hot, two loads; writes doc/mismatch.csv
 make crossings  # each block's shortest bench at the crossings; writes doc/crossings.csv
 make loop-views # the loop bench on the core's schematic and its extracted layout; writes doc/loop_views.csv
@@ -122,7 +123,7 @@ The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytes
 
 CI (`.ci/run`, which calls `make test`, with CI=true) took 13 minutes 13 seconds on a clean clone of commit 1cfc831 beside the locked limits, on an 8-core machine on 2026-12-23, with an empty HOME and nothing else running, and 79 CPU-minutes in all: about 20 seconds of Python tests, then the core's and the driver's sign-off runs, both SIGNOFF PASS with the lock check run. The driver's rows took 9 minutes 11 seconds of it and its seven planted faults 2 minutes 36 seconds. Earlier runs of the same circuits took 13 minutes 1 second (commit 02b4548), 14 minutes 24 seconds (643d666) and 15 minutes 40 seconds (37a9231).
 
-The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
+The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, KLayout (also for layout/hvi_rules.drc), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
 ## Layout of the project
 
