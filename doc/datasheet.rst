@@ -1,7 +1,7 @@
 Sievra datasheet
 ================
 
-Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.6 dBc at tt and -38.5 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 1.21 uA at ff_hot, and it wakes to a settled, ready output in 2.13 us. Enabled and quiescent it takes 1.70 mW from both rails. An input INV sends the next frame inverted, and the difference of a straight and an inverted frame carries its second harmonic -72.1 dBc under its fundamental at worst. These figures are from `make signoff` as CI ran it on a clean clone on 2026-12-23, which every figure below names as `make signoff` unless it says otherwise.
+Sievra is the linear transmit driver of one channel of a wearable ultrasound patch, on SKY130. It amplifies a 0.2 Vpp differential DAC waveform by 10 into a piezoelectric element (1 kohm parallel to 20 pF, each varied by 50%) that returns to VREF at half the 5 V rail. A 2 Vpp, 2 MHz Gaussian burst leaves it with HD2 of -40.6 dBc at tt and -38.5 dBc at worst. Between frames it sleeps with its output high-impedance, drawing 1.21 uA at ff_hot, and it wakes to a settled, ready output in 2.13 us. Enabled and quiescent it takes 1.70 mW from both rails. An input INV sends the next frame inverted, and the difference of a straight and an inverted frame carries its second harmonic -72.1 dBc under its fundamental at worst. These figures are from `make signoff` as CI ran it on a clean clone of commit 006b8ad on 2026-12-24, which every figure below names as `make signoff` unless it says otherwise.
 
 The amplifier is a class-B transimpedance stage closed by an on-chip resistor network at a gain of 10. A 1.8 V transconductor converts the error voltage into a push-pull current at node A. Thin-oxide common-gate devices take that current, a 5 V cascode shields them, and unity mirrors rebuild each half-wave at the high-impedance node X, where the node capacitance integrates it. A complementary source follower, biased near threshold, copies X onto the element. Four 5 V switches ahead of the input resistors exchange INP and INN for an inverted frame. A SystemVerilog sequencer wakes the bias, holds a clamp, loads the frame's polarity from INV, releases the clamp after a count and raises READY. When EN falls it closes the clamp before the bias stops and opens it once the core has wound down. A power-on reset holds the sequencer until both rails are valid.
 
@@ -84,7 +84,7 @@ EN may be tied high, or be high while the rails rise, because a power-on reset h
 Wake-up sequence
 ----------------
 
-EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT and XMID are held on VREF through 5 V transmission gates. The level shifters close every switch over some 30 ns and open it over some 60 ns, so the switches' channel charge returns through the switch itself and the loop follows the clamp's release. On the same clock edge the sequencer loads INV_Q from INV (see Inverted-burst mode). After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. The clamp's release moves OUT by at most 4.14 mV from its level at READY (row release_kick, transmit bench, ff_hot, 1.5 kohm, 10 pF; 0.88 to 4.14 mV over the corners and loads). Over the 8 mismatch samples at tt, 1 kohm and 20 pF it reaches 5.16 mV (sample 2), which the row, judged on the nominal netlist, does not cover. POR_N low clears every flop at once, and the wake then starts from its release, with the same count.
+EN is synchronised by two flops, and BIAS_EN and CLAMP then rise together. While CLAMP is high, OUT and XMID are held on VREF through 5 V transmission gates. The level shifters close every switch over some 30 ns and open it over some 60 ns, so the switches' channel charge returns through the switch itself and the loop follows the clamp's release. On the same clock edge the sequencer loads INV_Q from INV (see Inverted-burst mode). After 24 clocks CLAMP falls and the loop takes over, and after 16 more READY rises. The clamp's release moves OUT by at most 4.14 mV from its level at READY (row release_kick, transmit bench, ff_hot, 1.5 kohm, 10 pF; 0.88 to 4.14 mV over the corners and loads). Over the 8 mismatch samples at tt, 1 kohm and 20 pF it reaches 5.08 mV (sample 5), which the row, judged on the nominal netlist, does not cover. POR_N low clears every flop at once, and the wake then starts from its release, with the same count.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The wind-down count comes from the transmit bench with the clamp held 31 clocks 
      - 0.024 mV
      - -6.4 mV
 
-The largest figure has three parts. At ss_cold OUT carries the loop's offset when the clamp closes. While the clamp holds OUT, the core's current as the bias stops gives up to 3.08 mV through the clamp at ff_hot, 1.5 kohm and 10 pF, within the 5 mV of the row sleep_entry_hold. Once the clamp opens, OUT settles at the level that the asleep leakage of the follower gives across the load, -6.4 mV at ff_hot and 1.5 kohm, as it does before the wake, so the sleep entry itself leaves at most 0.024 mV (row sleep_entry_left). Over the 8 mismatch samples at tt (1 kohm, 20 pF) the largest OUT - VREF, asleep, waking and through the sleep entry, is 27.1 mV (sample 7), most of it the sample's offset at READY (23.8 mV).
+The largest figure has three parts. At ss_cold OUT carries the loop's offset when the clamp closes. While the clamp holds OUT, the core's current as the bias stops gives up to 3.08 mV through the clamp at ff_hot, 1.5 kohm and 10 pF, within the 5 mV of the row sleep_entry_hold. Once the clamp opens, OUT settles at the level that the asleep leakage of the follower gives across the load, -6.4 mV at ff_hot and 1.5 kohm, as it does before the wake, so the sleep entry itself leaves at most 0.024 mV (row sleep_entry_left). Over the 8 mismatch samples at tt (1 kohm, 20 pF) the largest OUT - VREF, asleep, waking and through the sleep entry, is 25.5 mV (sample 7), most of it the sample's offset at READY (22.4 mV).
 
 Sequencer implementation
 ------------------------
@@ -502,7 +502,7 @@ The feedback network's 46 units form one array. R1 of both sides sits at its cen
 Results
 -------
 
-The table holds every row of the specification. Unless the source says otherwise, the figures come from `make signoff` as CI ran it on 2026-12-23, with the core extracted and the other blocks as schematics (printed by the tool as "on the schematic"). Typical is the range at tt over the four corners of the load (500 and 1500 ohm, 10 and 30 pF), worst is the worst over every corner and load.
+The table holds every row of the specification. Unless the source says otherwise, the figures come from `make signoff` as CI ran it on commit 006b8ad on 2026-12-24, with the core extracted and the other blocks as schematics (printed by the tool as "on the schematic"). Typical is the range at tt over the four corners of the load (500 and 1500 ohm, 10 and 30 pF), worst is the worst over every corner and load.
 
 .. list-table::
    :header-rows: 1
@@ -576,13 +576,13 @@ The table holds every row of the specification. Unless the source says otherwise
    * - Output from VREF, 8 mismatch samples
      - at most 50 mV
      - 
-     - 27.1 mV
+     - 25.5 mV
      - tt, 1 kohm, 20 pF, sample 7
      - transmit bench
    * - HD2, 8 mismatch samples
      - at most -32 dBc
      - 
-     - -40.0 dBc
+     - -40.6 dBc
      - tt, 1 kohm, 20 pF, sample 7
      - hd2 bench
    * - Sequencer testbench failures

@@ -27,7 +27,7 @@ The plot is the transmit bench at tt, 1 kohm and 20 pF, with the core as extract
 
 ## Results
 
-Every figure below comes from `make signoff` as CI ran it on a clean clone on 2026-12-23: `signoff run signoff/core.toml`, then `signoff run signoff/sievra.toml` at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). sievra_core is simulated as extracted from its layout (Magic, capacitance only) and the other blocks (bias, transconductor, clamp, level shifters, and the sequencer as kit cells or through d_cosim) as schematics with estimated wire loads. The tool prints such mixed runs as "on the schematic". Rows not met stand in [signoff/pending](signoff/pending).
+Every figure below comes from `make signoff` as CI ran it on a clean clone of commit 006b8ad on 2026-12-24: `signoff run signoff/core.toml`, then `signoff run signoff/sievra.toml` at the corners of the specification (tt; ss_cold and ss_hot at 1.62 V and 4.5 V; ff_hot at 1.98 V and 5.5 V). sievra_core is simulated as extracted from its layout (Magic, capacitance only) and the other blocks (bias, transconductor, clamp, level shifters, and the sequencer as kit cells or through d_cosim) as schematics with estimated wire loads. The tool prints such mixed runs as "on the schematic". Rows not met stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ Every figure below comes from `make signoff` as CI ran it on a clean clone on 20
 | Power-down current, both rails | at most 2 uA | 1.21 uA | ff_hot, clock running, with the power-on reset | met |
 | Burst gain at tt (function) | 17 to 23 dB | 19.67 dB | tt, 500 ohm, 10 pF | met |
 | Burst gain at every corner | 17 to 23 dB | 19.31 dB | ss_hot, 500 ohm, 10 pF | met |
-| Output from VREF, 8 mismatch samples | at most 50 mV | 27.1 mV | tt, sample 7 | met |
-| HD2, 8 mismatch samples | at most -32 dBc | -40.0 dBc | tt, sample 7 | met |
+| Output from VREF, 8 mismatch samples | at most 50 mV | 25.5 mV | tt, sample 7 | met |
+| HD2, 8 mismatch samples | at most -32 dBc | -40.6 dBc | tt, sample 7 | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | met |
 | Verilog-A model against the extracted core, 2 Vpp bandwidth | at most 10% | 0.88% (7.09 against 7.16 MHz) | tt, 1 kohm, 20 pF | met |
@@ -67,14 +67,14 @@ The inverted-burst mode has rows of its own on the inverted bench, which runs th
 
 The design targets still missed (the loop and element margins on the schematic, HD2 at tt against -42 dBc, the hold at 4.5 sigma of the offset), the thin-oxide lift with the DAC at 0 V asleep, the start-up nfet's excursion at wake, the transconductor's own configuration and the views for a chip's top level stand in signoff/pending with their records.
 
-Four records are made outside CI on the same netlists, each from the present design, with the core extracted and the other blocks as schematics. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot, on 1 kohm with 20 pF and on 1.5 kohm with 10 pF, into [doc/mismatch.csv](doc/mismatch.csv). Every one of the 1,200 samples stays within the 50 mV limit, with 31.0 mV at worst (tt, 1 kohm, 20 pF). The hold at 4.5 sigma is the mean offset at READY, plus 4.5 times its sigma, plus the largest excess of ref_error over the offset in any sample, against 50 mV:
+Four records are made outside CI on the same netlists, each from the present design, with the core extracted and the other blocks as schematics. `make mismatch` ran 300 samples of the transmit bench at tt and at ff_hot, on 1 kohm with 20 pF and on 1.5 kohm with 10 pF, into [doc/mismatch.csv](doc/mismatch.csv). Every one of the 1,200 samples stays within the 50 mV limit, with 34.5 mV at worst (tt, 1 kohm, 20 pF). The hold at 4.5 sigma is the mean offset at READY, plus 4.5 times its sigma, plus the largest excess of ref_error over the offset in any sample, against 50 mV:
 
 | Corner, load | Mean at READY | Sigma | Largest excess | Hold at 4.5 sigma |
 |---|---|---|---|---|
-| tt, 1 kohm, 20 pF | 3.71 mV | 9.83 mV | 5.48 mV | 53.4 mV |
-| ff_hot, 1 kohm, 20 pF | 1.33 mV | 9.23 mV | 8.23 mV | 51.1 mV |
-| tt, 1.5 kohm, 10 pF | 3.71 mV | 9.83 mV | 8.59 mV | 56.5 mV |
-| ff_hot, 1.5 kohm, 10 pF | 1.33 mV | 9.23 mV | 12.79 mV | 55.7 mV |
+| tt, 1 kohm, 20 pF | 3.97 mV | 9.69 mV | 5.47 mV | 53.0 mV |
+| ff_hot, 1 kohm, 20 pF | 1.57 mV | 9.10 mV | 8.15 mV | 50.7 mV |
+| tt, 1.5 kohm, 10 pF | 3.97 mV | 9.69 mV | 8.49 mV | 56.1 mV |
+| ff_hot, 1.5 kohm, 10 pF | 1.57 mV | 9.10 mV | 12.67 mV | 55.2 mV |
 
 The hold at 4.5 sigma is over 50 mV at each, so the design target stands in signoff/pending (offset_sigma_target). `make inverted` is described above. `make crossings` ran each block's shortest bench (por for the power-on reset) at ss 0 C, at ff 85 C on the low supplies, with the passives against the transistors, and with the DAC at 0 V while asleep, into [doc/crossings.csv](doc/crossings.csv). Every binding row holds there but thin_oxide_wake with the DAC at 0 V asleep at ff_hot, where the input pair's drains reach 2.15 V at wake (in signoff/pending). The thin-oxide rows come within 7 mV of their 1.98 V at ss_cold with the passives low (1.973 V quiescent). The tt-only rows miss at those crossings as expected: quiescent power is 1.90 mW at ff, 85 C with the passives high, and the HD2 stretch row reaches -36.7 dBc there. `make loop-views` ran the loop bench on the core's schematic and on its extracted layout at every corner and load into [doc/loop_views.csv](doc/loop_views.csv). At ff_hot, 1.5 kohm, 30 pF the margin is 50.7 deg at quiescence and 47.2 deg over the swing on the schematic, and 52.3 and 49.7 deg extracted. The two views differ by at most 3.09 deg (ss_hot, 500 ohm, 10 pF). The rows added with the mode and the clamp were also run once on the schematic at their worst corner and load (`signoff sim ... --schematic`): release_kick gives 3.56 mV against 4.14 extracted (ff_hot, 1.5 kohm, 10 pF), and the inverted bench at ss_hot, 500 ohm, 30 pF gives -72.97 dBc for the difference's second harmonic against -72.14 extracted. The same transmit run on the schematic gives 24.2 mV for the output's excursion at the wake edge, against 12.6 mV extracted, still within the 50 mV limit.
 
@@ -99,7 +99,7 @@ sievra_core (sievra_tia, sievra_follower and sievra_feedback) is drawn by `make 
 | Feedback | R1 and R2 of both sides, 46 res_high_po units | R2 ABBA, R1P R1N R1N R1P, R2 ABBA, an unmarked dummy strip at each end |
 | Lead capacitors | XCFP, XCFN | 10 by 10 um at the top of the channel, each on the ends of its own two tracks, mirror images |
 
-The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 52.3 deg (ff_hot, 1.5 kohm, 30 pF, CI's run of 2026-12-23), and runs three planted faults. LVS catches the sleep switch's drain drawn on the wrong net. LVS also catches a diode unit dropped from the follower's schematic. The third, hvi drawn only to a p+ ring's implant, is caught by `make layout-rules` (hvdifftap.22).
+The follower halves face each other across XMID, with their gates outwards towards the node-X networks and the mirrors that drive them, so that both networks have the same feed. Each chain's first unit lies next to its node's gate band, so the node's own wire ends at that unit's head and the rest of the chain and the capacitor lie behind it. The follower's bands lie outside its rings, so no node-X band crosses the well on OUT. The mirrors are drawn in 7 um fingers where the schematic gives 14 um (w = 70 um, nf = 5), because five fingers a side cannot share one centroid. LVS compares the total width of parallel fingers and drops the shorted dummies, and the extracted netlist simulates the drawn fingers. `signoff run signoff/core.toml` checks DRC, LVS and the loop on the extracted core, whose lowest phase margin is 52.3 deg (ff_hot, 1.5 kohm, 30 pF, CI's run of commit 006b8ad on 2026-12-24), and runs three planted faults. LVS catches the sleep switch's drain drawn on the wrong net. LVS also catches a diode unit dropped from the follower's schematic. The third, hvi drawn only to a p+ ring's implant, is caught by `make layout-rules` (hvdifftap.22).
 
 ![sievra_core layout](doc/sievra_core_layout.png)
 
@@ -121,7 +121,7 @@ make flow       # the sequencer through the OpenROAD flow into build/flow, with 
 
 The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch`, `make crossings`, `make loop-views` and `make inverted` run outside CI (JOBS sets the parallel runs). `make mismatch` simulates 1,200 transients and took about two hours with 7 parallel runs; the others take minutes.
 
-CI (`.ci/run`, which calls `make test`, with CI=true) took 13 minutes 13 seconds on a clean clone of commit 1cfc831 beside the locked limits, on an 8-core machine on 2026-12-23, with an empty HOME and nothing else running, and 79 CPU-minutes in all: about 20 seconds of Python tests, then the core's and the driver's sign-off runs, both SIGNOFF PASS with the lock check run. The driver's rows took 9 minutes 11 seconds of it and its seven planted faults 2 minutes 36 seconds. Earlier runs of the same circuits took 13 minutes 1 second (commit 02b4548), 14 minutes 24 seconds (643d666) and 15 minutes 40 seconds (37a9231).
+CI (`.ci/run`, which calls `make test`, with CI=true) took 19 minutes 14 seconds on a clean clone of commit 006b8ad beside the locked limits, on an 8-core machine on 2026-12-24, with an empty HOME and nothing else running, and 116 CPU-minutes in all: about 30 seconds of Python tests, a few seconds of layout/hvi_rules.drc, then the core's and the driver's sign-off runs, both SIGNOFF PASS with the lock check run. The driver's rows took 13 minutes 47 seconds of it and its seven planted faults 3 minutes 14 seconds. Earlier runs of the same circuits took 13 minutes 13 seconds (commit 1cfc831), 13 minutes 1 second (02b4548), 14 minutes 24 seconds (643d666) and 15 minutes 40 seconds (37a9231). The machine's speed varied on 2026-12-24: the hd2 bench at tt, 1 kohm, 20 pF took from 31 to 44 seconds in three runs on each of 006b8ad and ce761b9.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, KLayout (also for layout/hvi_rules.drc), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
