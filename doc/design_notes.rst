@@ -359,4 +359,4 @@ With INV added, OpenSTA's check_setup only warned of an unconstrained path, and 
 hvi short of the p+ rings
 -------------------------
 
-Around a group of 5 V devices whose outermost ring is a p+ tap, layout/sievra_core.py drew hvi (75/20) only as far as the ring's p+ implant, 0.125 um beyond the tap. The periphery rule hvdifftap.22 asks for 0.18 um. The kit's KLayout deck (sky130A_mr.drc) has no such rule, and the sign-off's drc check, which runs that deck and Magic's rules, passed the core with 16 short edges. Such a group now reserves at least 0.18 um beyond its outer ring (HVI_ENCLOSURE in the script), which made the core 0.44 um taller (119,396 um2). layout/hvi_rules.drc checks hvdifftap.21 to .23 on the drawn core in `make test` (`make layout-rules`), and a planted fault in signoff/core.toml puts the hvi back on the implant's edge.
+Around a group of 5 V devices whose outermost ring is a p+ tap, layout/sievra_core.py drew hvi (75/20) only as far as the ring's p+ implant, 0.125 um beyond the tap. The periphery rule hvdifftap.22 asks for 0.18 um. The kit's KLayout deck (sky130A_mr.drc) has no such rule, and the sign-off's drc check, which runs that deck and Magic's rules, passed the core with 16 short edges. Such a group now reserves at least 0.18 um beyond its outer ring (HVI_ENCLOSURE in the script), which made the drawn core 0.44 um taller (119,396 um2, `signoff run signoff/core.toml` on the layout of commit 006b8ad). layout/hvi_rules.drc checks hvdifftap.21 to .23 on the drawn core in `make test` (`make layout-rules`), and a planted fault in signoff/core.toml puts the hvi back on the implant's edge.

@@ -15,7 +15,8 @@ from measure.lyrdb import read_report
 
 RULES = ("hvdifftap.21", "hvdifftap.22", "hvdifftap.23")
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "hvi_rules.drc"
-POINT = re.compile(r"\(?(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?),(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)")
+NUMBER = r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?"
+POINT = re.compile(f"({NUMBER}),({NUMBER})")
 SHOWN = 3  # places printed for each broken rule
 
 
