@@ -121,7 +121,7 @@ make flow       # the sequencer through the OpenROAD flow into build/flow, with 
 
 The targets build what they need: a Python venv (numpy, scipy, matplotlib, pytest, gdstk) in .venv, the sequencer's Icarus image and its Yosys netlist on kit cells in build/sequencer, and the core's GDS. `make layout-picture` redraws doc/sievra_core_layout.png from the GDS with gdstk and matplotlib, and `make sizing` writes the gm/ID tables into build/sizing. `make flow` runs flow/run.sh, which places and routes the sequencer on sky130hd with the stock OpenROAD-flow-scripts flow and times it at the slow and fast corners (about a minute and a half on two cores, NUM_CORES sets them). The sign-off run builds it through the bench flow. `make mismatch`, `make crossings`, `make loop-views` and `make inverted` run outside CI (JOBS sets the parallel runs). `make mismatch` simulates 1,200 transients and took about two hours with 7 parallel runs; the others take minutes.
 
-CI (`.ci/run`, which calls `make test`, with CI=true) took 19 minutes 14 seconds on a clean clone of commit 006b8ad beside the locked limits, on an 8-core machine on 2026-12-24, with an empty HOME and nothing else running, and 116 CPU-minutes in all: about 30 seconds of Python tests, a few seconds of layout/hvi_rules.drc, then the core's and the driver's sign-off runs, both SIGNOFF PASS with the lock check run. The driver's rows took 13 minutes 47 seconds of it and its seven planted faults 3 minutes 14 seconds. Earlier runs of the same circuits took 13 minutes 13 seconds (commit 1cfc831), 13 minutes 1 second (02b4548), 14 minutes 24 seconds (643d666) and 15 minutes 40 seconds (37a9231). The machine's speed varied on 2026-12-24: the hd2 bench at tt, 1 kohm, 20 pF took from 31 to 44 seconds in three runs on each of 006b8ad and ce761b9.
+CI (`.ci/run`, which calls `make test`, with CI=true) took 13 minutes 53 seconds on a clean clone of commit 7284afb beside the locked limits, on an 8-core machine on 2026-12-24, with an empty HOME and nothing else running, and 80 CPU-minutes in all: about 26 seconds of Python tests, a few seconds of layout/hvi_rules.drc, then the core's and the driver's sign-off runs, both SIGNOFF PASS with the lock check run. The driver's rows took 9 minutes 26 seconds of it and its seven planted faults 2 minutes 43 seconds. Earlier runs of the same circuits took 15 minutes 25 seconds (commit 05e626c) and 19 minutes 14 seconds (006b8ad) that day, when the hd2 bench at tt, 1 kohm, 20 pF took from 31 to 44 seconds in three runs on each of 006b8ad and ce761b9, and 13 minutes 13 seconds (1cfc831), 13 minutes 1 second (02b4548), 14 minutes 24 seconds (643d666) and 15 minutes 40 seconds (37a9231) before.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic and netgen (through signoff), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, KLayout (also for layout/hvi_rules.drc), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
 
